@@ -1,0 +1,37 @@
+# ----------------------------------------------------------------------------
+# range_post.tcl   carrier at the end codes, from the tank and from div_out
+# ----------------------------------------------------------------------------
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+source [file join $root tools measure.tcl]
+
+set vddd $::env(SIGNOFF_VDDD)
+set divide 16
+
+foreach code {0 63} {
+    set table [measure::read_table \
+        [file join $::env(SIGNOFF_DIR) range_code$code.txt]]
+    set times [measure::column $table time]
+    set release [lindex [measure::edges $times [measure::column $table v(run)] \
+        [expr {$vddd / 2}] rise] 0]
+    if {$release eq ""} {
+        error "run never rose in range_code$code.txt"
+    }
+
+    # carrier from the tank, after 2 ns of start-up
+    set diff [measure::difference $table v(xdut.tank_p) v(xdut.tank_n)]
+    set carrier [measure::frequency $times $diff [expr {$release + 2e-9}]]
+    puts "f_code${code}_ghz = [expr {$carrier / 1e9}]"
+
+    # the test pin, as the production procedure reads it
+    set divided [measure::edges $times [measure::column $table v(div_out)] \
+        [expr {$vddd / 2}] rise]
+    set late {}
+    foreach time $divided {
+        if {$time > $release + 2e-9} {
+            lappend late $time
+        }
+    }
+    set period [measure::mean_period $late]
+    puts "div_out_code${code}_ghz = [expr {$divide / $period / 1e9}]"
+}

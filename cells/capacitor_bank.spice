@@ -1,0 +1,34 @@
+* ----------------------------------------------------------------------------
+* capacitor_bank.spice   6-bit differentially switched MIM bank
+* ----------------------------------------------------------------------------
+
+* one bit: MIM, switch, MIM
+* Switch nodes are pulled to the inverted code through rppd, so an off
+* switch sits with its junctions reverse biased at vddd and an on switch
+* has both plates near vss.
+.subckt bank_bit tank_p tank_n code vddd vss
+.param side = 3.82u
+.param wsw  = 4u
+.param fingers = 1
+xmim_p     tank_p    node_p    cap_cmim  w={side} l={side}
+xmim_n     tank_n    node_n    cap_cmim  w={side} l={side}
+xswitch    node_p    code      node_n    vss  sg13_lv_nmos  w={wsw} l=0.13u ng={fingers}
+xbias_p    node_p    code_b    vss       rppd  w=0.5u l=10u
+xbias_n    node_n    code_b    vss       rppd  w=0.5u l=10u
+xinv_p     code_b    code      vddd      vddd  sg13_lv_pmos  w=0.6u l=0.13u
+xinv_n     code_b    code      vss       vss   sg13_lv_nmos  w=0.3u l=0.13u
+.ends bank_bit
+
+.subckt capacitor_bank tank_p tank_n cap0 cap1 cap2 cap3 cap4 cap5 vddd vss
+
+
+* weights 1 to 32
+* MIM side for 20.3 fF per plate at the LSB (0.64 pF differential at code 63).
+* Switch width keeps Ron C below 1/40 of the MIM reactance at 3.25 GHz.
+xbit0      tank_p tank_n cap0 vddd vss  bank_bit  side=3.68u  wsw=4u    fingers=1
+xbit1      tank_p tank_n cap1 vddd vss  bank_bit  side=5.21u  wsw=8u    fingers=3
+xbit2      tank_p tank_n cap2 vddd vss  bank_bit  side=7.37u  wsw=16u   fingers=3
+xbit3      tank_p tank_n cap3 vddd vss  bank_bit  side=10.41u wsw=32u   fingers=7
+xbit4      tank_p tank_n cap4 vddd vss  bank_bit  side=14.73u wsw=64u   fingers=13
+xbit5      tank_p tank_n cap5 vddd vss  bank_bit  side=20.83u wsw=128u  fingers=25
+.ends capacitor_bank

@@ -1,0 +1,47 @@
+* ----------------------------------------------------------------------------
+* tank_buffer.spice   AC-coupled tank sense stage and clock inverters
+* ----------------------------------------------------------------------------
+
+.subckt tank_buffer tank_p tank_n nbias enable clk_stop clk_pre vddd vss
+
+* input coupling
+* 96 fF against about 15 fF of pair gate keeps 85% of the tank swing. Each
+* side adds about 13 fF to the tank, alike on both.
+xcouple_p  tank_p    in_p      cap_cmim  w=8u  l=8u
+xcouple_n  tank_n    in_n      cap_cmim  w=8u  l=8u
+xbias_p    in_p      bias_p    vss       rppd  w=0.5u l=10u
+xbias_n    in_n      bias_n    vss       rppd  w=0.5u l=10u
+
+* gate bias with built-in offset
+* bias_p sits about 60 mV under bias_n, so with the tank shunted the stage
+* rests as if tank_n led and both clocks rest low. A rising crossing is
+* seen once tank_p leads by about 75 mV at the tank.
+xdiv_top   vddd      bias_n    vss       rppd  w=0.5u l=16u
+xdiv_off   bias_n    bias_p    vss       rppd  w=0.5u l=3u
+xdiv_bot   bias_p    div_foot  vss       rppd  w=0.5u l=40u
+xdiv_sw    div_foot  enable    vss       vss   sg13_lv_nmos  w=1u   l=0.13u
+xdec_p     bias_p    vss       cap_cmim  w=6u  l=6u
+xdec_n     bias_n    vss       cap_cmim  w=6u  l=6u
+
+* enable
+xen_p      enable_b  enable    vddd      vddd  sg13_lv_pmos  w=1u   l=0.13u
+xen_n      enable_b  enable    vss       vss   sg13_lv_nmos  w=0.5u l=0.13u
+xgate_pass nbias     enable    tail_gate vss   sg13_lv_nmos  w=1u   l=0.13u
+xgate_off  tail_gate enable_b  vss       vss   sg13_lv_nmos  w=0.5u l=0.13u
+
+* sense pair, mirror loaded
+* 1 mA of tail lets the mirror output slew rail to rail within a quarter
+* period at 5 GHz.
+xtail      common    tail_gate vss       vss   sg13_lv_nmos  w=20u  l=0.5u  ng=4
+xpair_p    sense     in_p      common    vss   sg13_lv_nmos  w=8u   l=0.13u ng=2
+xpair_n    mirror    in_n      common    vss   sg13_lv_nmos  w=8u   l=0.13u ng=2
+xload_d    mirror    mirror    vddd      vddd  sg13_lv_pmos  w=12u  l=0.13u ng=2
+xload_o    sense     mirror    vddd      vddd  sg13_lv_pmos  w=12u  l=0.13u ng=2
+xrest      sense     enable    vddd      vddd  sg13_lv_pmos  w=1u   l=0.13u
+
+* clock inverters
+xstop_p    clk_stop  sense     vddd      vddd  sg13_lv_pmos  w=6u   l=0.13u
+xstop_n    clk_stop  sense     vss       vss   sg13_lv_nmos  w=3u   l=0.13u
+xpre_p     clk_pre   sense     vddd      vddd  sg13_lv_pmos  w=5u   l=0.13u
+xpre_n     clk_pre   sense     vss       vss   sg13_lv_nmos  w=2.5u l=0.13u
+.ends tank_buffer

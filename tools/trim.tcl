@@ -1,0 +1,211 @@
+# ----------------------------------------------------------------------------
+# trim.tcl   production trim: capacitor and bias codes per target
+# ----------------------------------------------------------------------------
+# Run as a signoff command bench: tclsh tools/trim.tcl
+# The transistor netlist comes from $SIGNOFF_HEADER and $SIGNOFF_NETLIST, and
+# every run works in $SIGNOFF_DIR.
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+source [file join $root tools measure.tcl]
+source [file join $root tools trim_search.tcl]
+
+namespace eval trim {
+    variable targets_ghz {3.5 4.0 4.5}
+    variable swing_goal_mv 220
+    variable middle_bias 2
+    variable divide 16
+    variable points [dict create]
+    variable sims 0
+}
+
+# ----------------------------------------------------------------------------
+# One free-running point: carrier from div_out and from the tank, and swing
+# ----------------------------------------------------------------------------
+
+proc trim::deck_text {cap bias} {
+    global root env
+    set lines [list "trim point cap $cap bias $bias" \
+        ".include $env(SIGNOFF_HEADER)" \
+        ".include $env(SIGNOFF_NETLIST)" \
+        ".include $root/benches/stimulus.spice" \
+        ".include $root/cells/lucid_burst.spice" \
+        ".include $root/cells/tank_inductor.spice" \
+        "vdda vdda 0 \{vdd\}" \
+        "vddd vddd 0 \{vddd\}" \
+        "vbias_i bias_i 0 pwl(0 0 1n 0 1.05n \{vddd\})" \
+        "vrun_i run_i 0 pwl(0 0 6n 0 6.05n \{vddd\})" \
+        "vfree_i free_i 0 \{vddd\}" \
+        "vn_i n_i 0 \{vddd\}"]
+    foreach bit {0 1 2 3 4 5} {
+        lappend lines "vc${bit}_i c${bit}_i 0 \{[expr {($cap >> $bit) & 1}]*vddd\}"
+        lappend lines "xd_c$bit c${bit}_i cap$bit vddd 0 bench_drive"
+    }
+    foreach bit {0 1} {
+        lappend lines "vib${bit}_i ib${bit}_i 0 \{[expr {($bias >> $bit) & 1}]*vddd\}"
+        lappend lines "xd_ib$bit ib${bit}_i ibias$bit vddd 0 bench_drive"
+    }
+    lappend lines \
+        "xd_bias bias_i bias_en vddd 0 bench_drive" \
+        "xd_run run_i run vddd 0 bench_drive" \
+        "xd_free free_i free_run vddd 0 bench_drive" \
+        "xd_n n_i n_code vddd 0 bench_drive" \
+        "xdut bias_en run free_run cap0 cap1 cap2 cap3 cap4 cap5 ibias0 ibias1\
+            n_code n_code n_code ant_p ant_n done div_out vdda vddd 0 lucid_burst" \
+        "xant ant_p ant_n 0 bench_antenna" \
+        "cdiv div_out 0 1p" \
+        ".save v(run) v(xdut.tank_p) v(xdut.tank_n) v(ant_p) v(ant_n) v(div_out)" \
+        ".control" \
+        "set num_threads=1" \
+        "option reltol=1e-4" \
+        "tran 2p 22n 0 10p" \
+        "set wr_singlescale" \
+        "set wr_vecnames" \
+        "option numdgt=12" \
+        "wrdata point.txt v(run) v(xdut.tank_p) v(xdut.tank_n) v(ant_p) v(ant_n) v(div_out)" \
+        ".endc" \
+        ".end"
+    return [join $lines \n]
+}
+
+proc trim::simulate {cap bias} {
+    global env
+    variable points
+    variable sims
+    variable divide
+    set key [list $cap $bias]
+    if {[dict exists $points $key]} {
+        return [dict get $points $key]
+    }
+
+    set folder $env(SIGNOFF_DIR)
+    set deck [file join $folder point.sp]
+    set channel [open $deck w]
+    puts $channel [deck_text $cap $bias]
+    close $channel
+    file delete [file join $folder point.txt]
+    if {[catch {exec ngspice -b $deck >& [file join $folder point.log]}]} {
+        error "ngspice failed at cap $cap bias $bias, see point.log"
+    }
+    incr sims
+
+    set vddd $env(SIGNOFF_VDDD)
+    set table [measure::read_table [file join $folder point.txt]]
+    set times [measure::column $table time]
+    set release [lindex [measure::edges $times [measure::column $table v(run)] \
+        [expr {$vddd / 2}] rise] 0]
+    if {$release eq ""} {
+        error "run never rose at cap $cap bias $bias"
+    }
+    set settled [expr {$release + 2e-9}]
+
+    set diff [measure::difference $table v(xdut.tank_p) v(xdut.tank_n)]
+    set tank [measure::frequency $times $diff $settled]
+    set divided {}
+    foreach time [measure::edges $times [measure::column $table v(div_out)] \
+            [expr {$vddd / 2}] rise] {
+        if {$time > $settled} {
+            lappend divided $time
+        }
+    }
+    set pin [expr {$divide / [measure::mean_period $divided]}]
+    set antenna [measure::difference $table v(ant_p) v(ant_n)]
+    set swing [measure::peak_abs $times $antenna $settled [lindex $times end]]
+
+    set point [dict create pin_ghz [expr {$pin / 1e9}] \
+        tank_ghz [expr {$tank / 1e9}] swing_mv [expr {$swing * 1e3}]]
+    dict set points $key $point
+    return $point
+}
+
+# Command prefixes for trim_search, which appends the code it varies.
+proc trim::pin_ghz {bias cap} {
+    return [dict get [simulate $cap $bias] pin_ghz]
+}
+proc trim::swing_mv {cap bias} {
+    return [dict get [simulate $cap $bias] swing_mv]
+}
+
+# ----------------------------------------------------------------------------
+# Procedure for one target
+# ----------------------------------------------------------------------------
+
+proc trim::trim_target {target} {
+    variable middle_bias
+    variable swing_goal_mv
+
+    # capacitor code at the middle bias code
+    set pair [trim_search::bisect [list trim::pin_ghz $middle_bias] $target 0 63]
+    set cap [trim_search::nearer [list trim::pin_ghz $middle_bias] $target $pair]
+
+    # lowest bias code that reaches the swing goal
+    set bias [trim_search::lowest_passing [list trim::swing_mv $cap] \
+        {0 1 2 3} $swing_goal_mv]
+
+    # capacitor code again at that bias code, nearer of the final bracket
+    if {$bias != $middle_bias} {
+        set pair [trim_search::bisect [list trim::pin_ghz $bias] $target 0 63]
+        set cap [trim_search::nearer [list trim::pin_ghz $bias] $target $pair]
+    }
+    return [dict merge [dict create target_ghz $target cap $cap bias $bias] \
+        [simulate $cap $bias]]
+}
+
+# ----------------------------------------------------------------------------
+# Main
+# ----------------------------------------------------------------------------
+
+proc trim::main {} {
+    global env
+    variable targets_ghz
+    variable sims
+
+    # ngspice reads the kit's start-up file from the working folder
+    set folder $env(SIGNOFF_DIR)
+    cd $folder
+    set init [file join $env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice .spiceinit]
+    set channel [open .spiceinit w]
+    puts $channel [string map [list {$PDK_ROOT/$PDK} $env(PDK_ROOT)/ihp-sg13g2] \
+        [exec cat $init]]
+    puts $channel "set num_threads=1"
+    close $channel
+
+    set table {}
+    foreach target $targets_ghz {
+        lappend table [trim_target $target]
+    }
+
+    # trim table, as the tester would write it
+    set channel [open [file join $folder trim_table.txt] w]
+    puts $channel [format "%-10s %-5s %-5s %-10s %-10s %-9s" \
+        target_ghz cap bias pin_ghz tank_ghz swing_mv]
+    foreach row $table {
+        dict with row {
+            puts $channel [format "%-10.3f %-5d %-5d %-10.4f %-10.4f %-9.1f" \
+                $target_ghz $cap $bias $pin_ghz $tank_ghz $swing_mv]
+        }
+    }
+    close $channel
+
+    # figures: the carrier from the tank, with the pin's reading beside it
+    set errors {}
+    set swings {}
+    foreach row $table {
+        dict with row {
+            set label [string map {. p} $target_ghz]
+            puts "cap_$label = $cap"
+            puts "bias_$label = $bias"
+            puts "tank_ghz_$label = $tank_ghz"
+            puts "div_out_ghz_$label = $pin_ghz"
+            lappend errors [expr {abs($tank_ghz - $target_ghz) / $target_ghz * 100}]
+            lappend swings $swing_mv
+        }
+    }
+    puts "simulations = $sims"
+    puts "error_pct = [lindex [measure::worst_max $errors] 0]"
+    puts "swing_mv = [lindex [measure::worst_min $swings] 0]"
+}
+
+if {[catch trim::main message]} {
+    puts stderr $message
+    exit 1
+}
