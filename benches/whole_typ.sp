@@ -25,7 +25,7 @@ vreq_i     req_i     0         pulse(0 {vddd} {first+period/2} {edge} {edge} {pe
 vfree_i    free_i    0         0
 vn0_i      n0_i      0         {vddd}
 vn1_i      n1_i      0         {vddd}
-vn2_i      n2_i      0         pwl(0 {vddd} {first+20*8*period} {vddd} {first+20*8*period+edge} 0)
+vn2_i      n2_i      0         pwl(0 {vddd} {first+20*8*period-20n} {vddd} {first+20*8*period-20n+edge} 0)
 * cap code 24
 vc0_i      c0_i      0         0
 vc1_i      c1_i      0         0
@@ -45,7 +45,7 @@ cdiv       div_out   0         1p
 .save v(run) v(xwhole.xmacro.tank_p) v(xwhole.xmacro.tank_n) v(done) v(error)
 .control
 set num_threads=1
-option reltol=1e-4
+option reltol=1e-3
 tran 10p 1680n 0 50p
 set wr_singlescale
 set wr_vecnames

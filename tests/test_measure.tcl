@@ -314,6 +314,21 @@ test burst_cycles-1.3 {a 2 mV ring after the stop is not counted} -body {
     measure::burst_cycles $times $diff $releases 18e-9
 } -result {16 8 4}
 
+test burst_cycles-1.6 {an excursion left armed by the last burst does not count in the next} -body {
+    # The first burst ends 30 mV low, the shunted tank then sits 1 mV low
+    # across the second release at 0.5 ns, and a 4 mV blip follows before
+    # any cycle of the second burst.
+    set step_times {}
+    set step_values {}
+    for {set index 0} {$index <= 1000} {incr index} {
+        set t [expr {$index * 1e-12}]
+        lappend step_times $t
+        lappend step_values [expr {$t < 100e-12 ? -0.030
+            : $t < 520e-12 ? -0.001 : $t < 560e-12 ? 0.004 : 0.0}]
+    }
+    measure::burst_cycles $step_times $step_values {0 500e-12} 1e-9
+} -result {0 0}
+
 test burst_cycles-1.4 {a 100 mV band misses the 40 mV first lobe} -body {
     set diff [bursts $times 0.040 0.0]
     measure::burst_cycles $times $diff $releases 18e-9 0.1

@@ -352,9 +352,18 @@ proc measure::burst_cycles {times diff releases end_time {hysteresis 0.005}} {
             ([lindex $times end])"
     }
 
-    set crossings [rising_crossings $times $diff $hysteresis]
+    # Each burst starts from the shunted tank, so the hysteresis is disarmed
+    # at every release and a small excursion left over from the previous
+    # burst cannot complete a crossing in this one.
     set counts {}
     foreach start $releases stop [concat [lrange $releases 1 end] $end_time] {
+        set first [lsearch -bisect -real $times $start]
+        if {$first < 0} {
+            set first 0
+        }
+        set last [lsearch -bisect -real $times $stop]
+        set crossings [rising_crossings [lrange $times $first $last] \
+            [lrange $diff $first $last] $hysteresis]
         set count 0
         foreach crossing $crossings {
             if {$crossing >= $start && ($crossing < $stop
