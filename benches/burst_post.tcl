@@ -43,6 +43,7 @@ puts "pulse_errors = [measure::pulse_errors $counts $expected]"
 
 set latencies {}
 set setups {}
+set missing 0
 set ringdowns {}
 foreach release $releases stop [concat [lrange $releases 1 end] $t_end] n $expected {
     set shunt {}
@@ -71,16 +72,18 @@ foreach release $releases stop [concat [lrange $releases 1 end] $t_end] n $expec
                 set last_rise $time
             }
         }
-        if {$last_rise eq ""} {
-            error "last did not rise before edge $n of the burst at $release"
+        if {$last_rise ne ""} {
+            lappend setups [expr {($edge_n - $last_rise) * 1e12}]
+        } else {
+            incr missing
         }
-        lappend setups [expr {($edge_n - $last_rise) * 1e12}]
     }
     lappend ringdowns [measure::ringdown_periods $times $antenna $shunt \
         $release $period $stop]
 }
 
 puts "stop_latency_ps = [lindex [measure::worst_max $latencies] 0]"
+puts "last_missing = $missing"
 if {[llength $setups] > 0} {
     puts "last_setup_ps = [lindex [measure::worst_min $setups] 0]"
 }

@@ -42,7 +42,7 @@ cdiv       div_out   0         1p
 .control
 set num_threads=1
 option reltol=1e-3
-tran 10p 540n 0 50p
+tran 10p 640n 0 50p
 set wr_singlescale
 set wr_vecnames
 option numdgt=12

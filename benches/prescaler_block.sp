@@ -75,11 +75,13 @@ set noaskquit
 
 * 32 clock edges after release, three carrier frequencies
 * Vectors are set again after each run, which starts a plot of its own.
+* Crossings are found with vector operations, so a missing edge gives a
+* failing figure and never a failed measure.
 foreach f 3.0e9 5.2e9 5.5e9
   alterparam freq=$f
   reset
   save clk_pre ck2 ck2_b last run
-  let t_stop = t_start + 35/$f
+  let t_stop = t_start + 37/$f
   tran 1p $&t_stop 0 2p
 
   let pairs = 16
@@ -88,27 +90,39 @@ foreach f 3.0e9 5.2e9 5.5e9
   let tag = $f/1e6
   set freq_tag = "$&tag"
 
+  * crossing times, 1 s added where a sample is no crossing
+  let n_all = length(time)
+  let t_now = time[1,n_all-1]
+  let up = v(clk_pre) gt half
+  let clk_rise = (up[1,n_all-1] - up[0,n_all-2]) gt 0.5
+  let clk_at = t_now + 1 - clk_rise
+  let up = v(ck2) gt half
+  let ck2_rise = (up[1,n_all-1] - up[0,n_all-2]) gt 0.5
+  let ck2_fall = (up[0,n_all-2] - up[1,n_all-1]) gt 0.5
+  let rise_at = t_now + 1 - ck2_rise
+  let fall_at = t_now + 1 - ck2_fall
+  let up = v(ck2_b) gt half
+  let b_rise_at = t_now + 1 - ((up[1,n_all-1] - up[0,n_all-2]) gt 0.5)
+  let b_fall_at = t_now + 1 - ((up[0,n_all-2] - up[1,n_all-1]) gt 0.5)
+  let up = v(last) gt half
+  let last_at = t_now + 1 - ((up[1,n_all-1] - up[0,n_all-2]) gt 0.5)
+
   * clock edges after release
   let t_clk = vector(2*pairs + 2)
+  let t_prev = 0
   let k = 0
   while k < 2*pairs + 2
-    let edge = k + 1
-    let t_edge = 0
-    meas tran t_edge when v(clk_pre)=$&half rise=$&edge
-    let t_clk[k] = t_edge
+    let t_clk[k] = vecmin(clk_at + (clk_at le t_prev))
+    let t_prev = t_clk[k]
     let k = k + 1
   end
 
-  * rising mid-rail crossings in the window
+  * rising edges in the window
+  * ck2 is counted up to 1.9 periods past the last clock edge, so a late
+  * edge still counts and the next rise, two periods on, does not.
   let t_first = t_clk[0] - period/2
   let t_clk_end = t_clk[2*pairs - 1] + period/2
-  let t_ck2_end = t_clk[2*pairs - 1] + period
-  let n_all = length(time)
-  let t_now = time[1,n_all-1]
-  let ck2_up = v(ck2) gt half
-  let ck2_rise = (ck2_up[1,n_all-1] - ck2_up[0,n_all-2]) gt 0.5
-  let clk_up = v(clk_pre) gt half
-  let clk_rise = (clk_up[1,n_all-1] - clk_up[0,n_all-2]) gt 0.5
+  let t_ck2_end = t_clk[2*pairs - 1] + 1.9*period
   let in_ck2 = (t_now gt t_first)*(t_now lt t_ck2_end)
   let in_clk = (t_now gt t_first)*(t_now lt t_clk_end)
   let ck2_edges = mean(ck2_rise*in_ck2)*(n_all - 1)
@@ -116,7 +130,7 @@ foreach f 3.0e9 5.2e9 5.5e9
   let ck2_edges_expected = floor(clk_edges/2 + 0.01)
 
   * levels and delays, worst over the window
-  * A delay that finds no edge stays at the window length and so fails.
+  * A delay with no edge within two periods counts as two periods.
   let high_worst = vdd_logic
   let low_worst = 0
   let delay_fall = 0
@@ -126,49 +140,67 @@ foreach f 3.0e9 5.2e9 5.5e9
   while j < pairs
     let t_odd = t_clk[2*j]
     let t_even = t_clk[2*j + 1]
-    let t_odd_next = t_clk[2*j + 2]
-    let t_even_next = t_clk[2*j + 3]
-    meas tran level_low min v(ck2) from=$&t_odd to=$&t_odd_next
-    meas tran level_high max v(ck2) from=$&t_even to=$&t_even_next
-    let t_fall = t_odd + 2*period
-    let t_rise = t_even + 2*period
-    let t_b_rise = t_odd + 2*period
-    let t_b_fall = t_even + 2*period
-    meas tran t_fall when v(ck2)=$&half fall=1 td=$&t_odd
-    meas tran t_rise when v(ck2)=$&half rise=1 td=$&t_even
-    meas tran t_b_rise when v(ck2_b)=$&half rise=1 td=$&t_odd
-    meas tran t_b_fall when v(ck2_b)=$&half fall=1 td=$&t_even
+    let in_low = (time ge t_odd)*(time le t_clk[2*j + 2])
+    let in_high = (time ge t_even)*(time le t_clk[2*j + 3])
+    let level_low = vecmin(v(ck2)*in_low + 10*(1 - in_low))
+    let level_high = vecmax(v(ck2)*in_high - 10*(1 - in_high))
+    let d_fall = vecmin(fall_at + (fall_at lt t_odd)) - t_odd
+    let d_rise = vecmin(rise_at + (rise_at lt t_even)) - t_even
+    let d_b_rise = vecmin(b_rise_at + (b_rise_at lt t_odd)) - t_odd
+    let d_b_fall = vecmin(b_fall_at + (b_fall_at lt t_even)) - t_even
     if level_low > low_worst
       let low_worst = level_low
     end
     if level_high < high_worst
       let high_worst = level_high
     end
-    if t_fall - t_odd > delay_fall
-      let delay_fall = t_fall - t_odd
+    if d_fall > delay_fall
+      let delay_fall = d_fall
     end
-    if t_rise - t_even > delay_rise
-      let delay_rise = t_rise - t_even
+    if d_rise > delay_rise
+      let delay_rise = d_rise
     end
-    if t_b_rise - t_odd > delay_b
-      let delay_b = t_b_rise - t_odd
+    if d_b_rise > delay_b
+      let delay_b = d_b_rise
     end
-    if t_b_fall - t_even > delay_b
-      let delay_b = t_b_fall - t_even
+    if d_b_fall > delay_b
+      let delay_b = d_b_fall
     end
     let j = j + 1
   end
+  if delay_fall > 2*period
+    let delay_fall = 2*period
+  end
+  if delay_rise > 2*period
+    let delay_rise = 2*period
+  end
+  if delay_b > 2*period
+    let delay_b = 2*period
+  end
 
   * zero decode after the seventh ck2 rise
-  let t_seventh = 0
-  let t_last = 0
-  meas tran t_seventh when v(ck2)=$&half rise=7
-  meas tran t_last when v(last)=$&half rise=1
-  let last_ps = (t_last - t_seventh)*1e12
+  * last is looked for from the sixth rise on, so an early rise reads
+  * negative. A missing edge reads 1 us.
+  let t_prev = 0
+  let k = 0
+  while k < 7
+    let t_sixth = t_prev
+    let t_prev = vecmin(rise_at + (rise_at le t_prev))
+    let k = k + 1
+  end
+  let t_seventh = t_prev
+  let t_last = vecmin(last_at + (last_at lt t_sixth))
+  if t_last > t_stop
+    let t_last = t_seventh + 1e-6
+  end
+  if t_seventh > t_stop
+    let t_last = t_seventh + 1e-6
+  end
 
   let fall_ps = delay_fall*1e12
   let rise_ps = delay_rise*1e12
   let ck2_b_ps = delay_b*1e12
+  let last_ps = (t_last - t_seventh)*1e12
   echo "ck2_edges_{$freq_tag}mhz = $&ck2_edges"
   echo "ck2_edges_expected_{$freq_tag}mhz = $&ck2_edges_expected"
   echo "ck2_high_v_{$freq_tag}mhz = $&high_worst"

@@ -1,7 +1,7 @@
 # ----------------------------------------------------------------------------
 # whole_post.tcl   pulses sent by the whole circuit against those requested
 # ----------------------------------------------------------------------------
-# Arguments: the expected N of each pulse, written COUNTxN (16x20 8x20).
+# Arguments: the expected N of each pulse, written NxCOUNT (16x20 8x20).
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root tools measure.tcl]

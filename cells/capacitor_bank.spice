@@ -15,6 +15,13 @@ xmim_n     tank_n    node_n    cap_cmim  w={side} l={side}
 xswitch    node_p    code      node_n    vss  sg13_lv_nmos  w={wsw} l=0.13u ng={fingers}
 xbias_p    node_p    code_b    vss       rppd  w=0.5u l=10u
 xbias_n    node_n    code_b    vss       rppd  w=0.5u l=10u
+
+* fast discharge when the bit turns on
+* The resistors alone take about 2.4 ns (MSB) to bring the plates from vddd
+* to vss, which shifts the carrier through the first burst after a code
+* change. An on bit's plates carry only common mode, so these add no loss.
+xdrain_p   node_p    code      vss       vss   sg13_lv_nmos  w=1u   l=0.13u
+xdrain_n   node_n    code      vss       vss   sg13_lv_nmos  w=1u   l=0.13u
 xinv_p     code_b    code      vddd      vddd  sg13_lv_pmos  w=0.6u l=0.13u
 xinv_n     code_b    code      vss       vss   sg13_lv_nmos  w=0.3u l=0.13u
 .ends bank_bit

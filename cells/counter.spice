@@ -31,7 +31,7 @@ xg6        q         n3        clear_b   q_b       vddd vss  counter_nand3  wp={
 * load = !run | (free_run & zero_seen & ck2)
 xrun_p     run_b     run       vddd      vddd  sg13_lv_pmos  w=1u   l=0.13u
 xrun_n     run_b     run       vss       vss   sg13_lv_nmos  w=0.5u l=0.13u
-xreload    free_run  zero_seen ck2       reload_b  vddd vss  counter_nand3
+xreload    free_run  zero_seen ck2_late  reload_b  vddd vss  counter_nand3
 xload      run       reload_b  vddd      load      vddd vss  counter_nand3
 
 * per-bit preset and clear
@@ -78,18 +78,46 @@ xl0_n2     l0_mid    code0_b   vss       vss   sg13_lv_nmos  w=2u   l=0.13u
 xbit1      q0        q1_b      set1_b    clr1_b    q1  q1_b  vddd vss  counter_flop  wp=2u wn=3u
 xbit2      q1        q2_b      set2_b    clr2_b    q2  q2_b  vddd vss  counter_flop
 
-* zero decode
-xlast_pa   last_m1   q0        vddd      vddd  sg13_lv_pmos  w=3u   l=0.13u
-xlast_pb   last_m2   q1        last_m1   vddd  sg13_lv_pmos  w=3u   l=0.13u
-xlast_pc   last      q2        last_m2   vddd  sg13_lv_pmos  w=3u   l=0.13u
-xlast_na   last      q0        vss       vss   sg13_lv_nmos  w=0.5u l=0.13u
-xlast_nb   last      q1        vss       vss   sg13_lv_nmos  w=0.5u l=0.13u
-xlast_nc   last      q2        vss       vss   sg13_lv_nmos  w=0.5u l=0.13u
+* count of one, decoded a whole ck2 period ahead
+* Down-counting never passes through 001 on its way elsewhere, so this
+* decode does not glitch before the count is one.
+xone_pc    one_m2    q2        vddd      vddd  sg13_lv_pmos  w=2u   l=0.13u
+xone_pb    one_m1    q1        one_m2    vddd  sg13_lv_pmos  w=2u   l=0.13u
+xone_pa    one       q0_b      one_m1    vddd  sg13_lv_pmos  w=2u   l=0.13u
+xone_na    one       q0_b      vss       vss   sg13_lv_nmos  w=0.5u l=0.13u
+xone_nb    one       q1        vss       vss   sg13_lv_nmos  w=0.5u l=0.13u
+xone_nc    one       q2        vss       vss   sg13_lv_nmos  w=0.5u l=0.13u
+
+* last, the count of one registered on the next ck2 edge
+* Registering the early decode takes the ripple and the decode out of the
+* two carrier periods that last has before the stop. The TSPC output is
+* held high (last low) while run is low, with its stack opened by run.
+xr1_p1     r1_top    one       vddd      vddd  sg13_lv_pmos  w=2u   l=0.13u
+xr1_p2     r_stage1  ck2       r1_top    vddd  sg13_lv_pmos  w=2u   l=0.13u
+xr1_n      r_stage1  one       vss       vss   sg13_lv_nmos  w=1u   l=0.13u
+xr2_p      r_stage2  ck2       vddd      vddd  sg13_lv_pmos  w=1.5u l=0.13u
+xr2_n1     r_stage2  r_stage1  r2_mid    vss   sg13_lv_nmos  w=2u   l=0.13u
+xr2_n2     r2_mid    ck2       vss       vss   sg13_lv_nmos  w=2u   l=0.13u
+xr3_p      last_b    r_stage2  vddd      vddd  sg13_lv_pmos  w=2u   l=0.13u
+xr3_n1     last_b    ck2       r3_mid    vss   sg13_lv_nmos  w=3u   l=0.13u
+xr3_n2     r3_mid    r_stage2  r3_low    vss   sg13_lv_nmos  w=3u   l=0.13u
+xr3_n3     r3_low    run       vss       vss   sg13_lv_nmos  w=3u   l=0.13u
+xr_clear   last_b    run       vddd      vddd  sg13_lv_pmos  w=1u   l=0.13u
+xlast_p    last      last_b    vddd      vddd  sg13_lv_pmos  w=4u   l=0.13u
+xlast_n    last      last_b    vss       vss   sg13_lv_nmos  w=2u   l=0.13u
+
+* late copy of ck2 for the free-run logic
+* Only the first stage loads ck2 itself. The reload and its flip-flop run
+* from this copy, which keeps ck2 fast for the stop path.
+xck2a_p    ck2_mid   ck2       vddd      vddd  sg13_lv_pmos  w=1u   l=0.13u
+xck2a_n    ck2_mid   ck2       vss       vss   sg13_lv_nmos  w=0.5u l=0.13u
+xck2b_p    ck2_late  ck2_mid   vddd      vddd  sg13_lv_pmos  w=3u   l=0.13u
+xck2b_n    ck2_late  ck2_mid   vss       vss   sg13_lv_nmos  w=1.5u l=0.13u
 
 * zero seen, for the free-run reload
 * Sampled on ck2, it holds the reload through the whole high phase after
 * the zero count, so the load ends half a period before the next edge.
-xseen      ck2       last      vddd      run       zero_seen  seen_b  vddd vss  counter_flop
+xseen      ck2_late  last      vddd      run       zero_seen  seen_b  vddd vss  counter_flop
 
 * test pin driver, 1 pF
 xdiv1_p    div_b1    zero_seen vddd      vddd  sg13_lv_pmos  w=1u   l=0.13u

@@ -25,19 +25,19 @@ xs1_pa     s1_top    last      vddd      vddd  sg13_lv_pmos  w=2u   l=0.13u
 xs1_pb     s1_top    ck2_b     vddd      vddd  sg13_lv_pmos  w=2u   l=0.13u
 xs1_pc     s1_top    free_b    vddd      vddd  sg13_lv_pmos  w=2u   l=0.13u
 xs1_pclk   armed_b   clk       s1_top    vddd  sg13_lv_pmos  w=3u   l=0.13u
-xs1_nclk   armed_b   clk_b     s1_n1     vss   sg13_lv_nmos  w=2u   l=0.13u
-xs1_na     s1_n1     last      s1_n2     vss   sg13_lv_nmos  w=2u   l=0.13u
-xs1_nb     s1_n2     ck2_b     s1_n3     vss   sg13_lv_nmos  w=2u   l=0.13u
-xs1_nc     s1_n3     free_b    vss       vss   sg13_lv_nmos  w=2u   l=0.13u
-xarm_p     armed     armed_b   vddd      vddd  sg13_lv_pmos  w=8u   l=0.13u
-xarm_n     armed     armed_b   vss       vss   sg13_lv_nmos  w=4u   l=0.13u
+xs1_nclk   armed_b   clk_b     s1_n1     vss   sg13_lv_nmos  w=4u   l=0.13u
+xs1_na     s1_n1     last      s1_n2     vss   sg13_lv_nmos  w=4u   l=0.13u
+xs1_nb     s1_n2     ck2_b     s1_n3     vss   sg13_lv_nmos  w=4u   l=0.13u
+xs1_nc     s1_n3     free_b    vss       vss   sg13_lv_nmos  w=4u   l=0.13u
+xarm_p     armed     armed_b   vddd      vddd  sg13_lv_pmos  w=12u  l=0.13u ng=2
+xarm_n     armed     armed_b   vss       vss   sg13_lv_nmos  w=6u   l=0.13u
 
 * stop stacks, open drain
 * The shunt gate carries about 250 fF. 24 um stacks pull it through
 * vddd/2 in about 35 ps at tt.
 xshunt_n1  shunt_g   clk       shunt_mid vss   sg13_lv_nmos  w=24u  l=0.13u ng=4
 xshunt_n2  shunt_mid armed     vss       vss   sg13_lv_nmos  w=24u  l=0.13u ng=4
-xtail_n1   tail_en   clk       tail_mid  vss   sg13_lv_nmos  w=2u   l=0.13u
+xtail_n1   tail_hold clk       tail_mid  vss   sg13_lv_nmos  w=2u   l=0.13u
 xtail_n2   tail_mid  armed     vss       vss   sg13_lv_nmos  w=2u   l=0.13u
 
 * release pull-up
@@ -64,25 +64,31 @@ xrelease   shunt_g   release_b vddd      vddd  sg13_lv_pmos  w=32u  l=0.13u ng=4
 xhold_n    shunt_g   run_b     vss       vss   sg13_lv_nmos  w=4u   l=0.13u
 
 * shunt gate keeper
-xsgk_inv_p sg_b      shunt_g   vddd      vddd  sg13_lv_pmos  w=0.5u l=0.13u
-xsgk_inv_n sg_b      shunt_g   vss       vss   sg13_lv_nmos  w=0.3u l=0.13u
-xsgk_p     shunt_g   sg_b      vddd      vddd  sg13_lv_pmos  w=0.5u l=0.5u
-xsgk_n     shunt_g   sg_b      vss       vss   sg13_lv_nmos  w=0.5u l=0.5u
+* A partial pull on the 250 fF gate must regenerate within a clock pulse,
+* so the keeper is a fraction of the stop stack rather than a trickle.
+xsgk_inv_p sg_b      shunt_g   vddd      vddd  sg13_lv_pmos  w=2u   l=0.13u
+xsgk_inv_n sg_b      shunt_g   vss       vss   sg13_lv_nmos  w=1u   l=0.13u
+xsgk_p     shunt_g   sg_b      vddd      vddd  sg13_lv_pmos  w=2u   l=0.13u
+xsgk_n     shunt_g   sg_b      vss       vss   sg13_lv_nmos  w=2u   l=0.13u
 
 * tail enable, set during the bias phase
+* The latch node tail_hold is kept small, so the stop stack flips it within
+* one clock pulse. A buffer then drives the tails and enables.
 xte_p1     te_mid    run       vddd      vddd  sg13_lv_pmos  w=2u   l=0.13u
-xte_p2     tail_en   bias_b    te_mid    vddd  sg13_lv_pmos  w=2u   l=0.13u
-xte_off    tail_en   bias_b    vss       vss   sg13_lv_nmos  w=1u   l=0.13u
-xtek_inv_p te_b      tail_en   vddd      vddd  sg13_lv_pmos  w=1u   l=0.13u
-xtek_inv_n te_b      tail_en   vss       vss   sg13_lv_nmos  w=0.5u l=0.13u
-xtek_p     tail_en   te_b      vddd      vddd  sg13_lv_pmos  w=0.5u l=0.5u
-xtek_n     tail_en   te_b      vss       vss   sg13_lv_nmos  w=0.5u l=0.5u
+xte_p2     tail_hold bias_b    te_mid    vddd  sg13_lv_pmos  w=2u   l=0.13u
+xte_off    tail_hold bias_b    vss       vss   sg13_lv_nmos  w=1u   l=0.13u
+xtek_inv_p te_b      tail_hold vddd      vddd  sg13_lv_pmos  w=1u   l=0.13u
+xtek_inv_n te_b      tail_hold vss       vss   sg13_lv_nmos  w=0.5u l=0.13u
+xtek_p     tail_hold te_b      vddd      vddd  sg13_lv_pmos  w=0.5u l=0.5u
+xtek_n     tail_hold te_b      vss       vss   sg13_lv_nmos  w=0.5u l=0.5u
+xteb_p     tail_en   te_b      vddd      vddd  sg13_lv_pmos  w=8u   l=0.13u
+xteb_n     tail_en   te_b      vss       vss   sg13_lv_nmos  w=4u   l=0.13u
 
 * done = run & !tail_en
 xdone_p1   done_mid  run_b     vddd      vddd  sg13_lv_pmos  w=2u   l=0.13u
-xdone_p2   done_raw  tail_en   done_mid  vddd  sg13_lv_pmos  w=2u   l=0.13u
+xdone_p2   done_raw  tail_hold done_mid  vddd  sg13_lv_pmos  w=2u   l=0.13u
 xdone_n1   done_raw  run_b     vss       vss   sg13_lv_nmos  w=0.5u l=0.13u
-xdone_n2   done_raw  tail_en   vss       vss   sg13_lv_nmos  w=0.5u l=0.13u
+xdone_n2   done_raw  tail_hold vss       vss   sg13_lv_nmos  w=0.5u l=0.13u
 xdoneb_p   done_b    done_raw  vddd      vddd  sg13_lv_pmos  w=1u   l=0.13u
 xdoneb_n   done_b    done_raw  vss       vss   sg13_lv_nmos  w=0.5u l=0.13u
 xdone_p    done      done_b    vddd      vddd  sg13_lv_pmos  w=4u   l=0.13u

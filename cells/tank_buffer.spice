@@ -30,18 +30,18 @@ xgate_pass nbias     enable    tail_gate vss   sg13_lv_nmos  w=1u   l=0.13u
 xgate_off  tail_gate enable_b  vss       vss   sg13_lv_nmos  w=0.5u l=0.13u
 
 * sense pair, mirror loaded
-* 1 mA of tail lets the mirror output slew rail to rail within a quarter
+* 1.5 mA of tail lets the mirror output slew rail to rail within a quarter
 * period at 5 GHz.
-xtail      common    tail_gate vss       vss   sg13_lv_nmos  w=20u  l=0.5u  ng=4
-xpair_p    sense     in_p      common    vss   sg13_lv_nmos  w=8u   l=0.13u ng=2
-xpair_n    mirror    in_n      common    vss   sg13_lv_nmos  w=8u   l=0.13u ng=2
-xload_d    mirror    mirror    vddd      vddd  sg13_lv_pmos  w=12u  l=0.13u ng=2
-xload_o    sense     mirror    vddd      vddd  sg13_lv_pmos  w=12u  l=0.13u ng=2
+xtail      common    tail_gate vss       vss   sg13_lv_nmos  w=30u  l=0.5u  ng=6
+xpair_p    sense     in_p      common    vss   sg13_lv_nmos  w=10u  l=0.13u ng=2
+xpair_n    mirror    in_n      common    vss   sg13_lv_nmos  w=10u  l=0.13u ng=2
+xload_d    mirror    mirror    vddd      vddd  sg13_lv_pmos  w=16u  l=0.13u ng=4
+xload_o    sense     mirror    vddd      vddd  sg13_lv_pmos  w=16u  l=0.13u ng=4
 xrest      sense     enable    vddd      vddd  sg13_lv_pmos  w=1u   l=0.13u
 
 * clock inverters
-xstop_p    clk_stop  sense     vddd      vddd  sg13_lv_pmos  w=6u   l=0.13u
-xstop_n    clk_stop  sense     vss       vss   sg13_lv_nmos  w=3u   l=0.13u
+xstop_p    clk_stop  sense     vddd      vddd  sg13_lv_pmos  w=10u  l=0.13u ng=2
+xstop_n    clk_stop  sense     vss       vss   sg13_lv_nmos  w=5u   l=0.13u
 xpre_p     clk_pre   sense     vddd      vddd  sg13_lv_pmos  w=5u   l=0.13u
 xpre_n     clk_pre   sense     vss       vss   sg13_lv_nmos  w=2.5u l=0.13u
 .ends tank_buffer

@@ -32,8 +32,8 @@ proc trim::deck_text {cap bias} {
         ".include $root/cells/tank_inductor.spice" \
         "vdda vdda 0 \{vdd\}" \
         "vddd vddd 0 \{vddd\}" \
-        "vbias_i bias_i 0 pwl(0 0 1n 0 1.05n \{vddd\})" \
-        "vrun_i run_i 0 pwl(0 0 6n 0 6.05n \{vddd\})" \
+        "vbias_i bias_i 0 pwl(0 0 0.5n 0 0.55n \{vddd\})" \
+        "vrun_i run_i 0 pwl(0 0 4.5n 0 4.55n \{vddd\})" \
         "vfree_i free_i 0 \{vddd\}" \
         "vn_i n_i 0 \{vddd\}"]
     foreach bit {0 1 2 3 4 5} {
@@ -57,7 +57,7 @@ proc trim::deck_text {cap bias} {
         ".control" \
         "set num_threads=1" \
         "option reltol=1e-4" \
-        "tran 2p 22n 0 10p" \
+        "tran 2p 17n 0 10p" \
         "set wr_singlescale" \
         "set wr_vecnames" \
         "option numdgt=12" \
@@ -142,9 +142,20 @@ proc trim::trim_target {target} {
         {0 1 2 3} $swing_goal_mv]
 
     # capacitor code again at that bias code, nearer of the final bracket
+    # The bias code moves the carrier by well under four codes, so the second
+    # search starts from a window around the first result and widens to the
+    # whole bank only when the target lies outside it.
     if {$bias != $middle_bias} {
-        set pair [trim_search::bisect [list trim::pin_ghz $bias] $target 0 63]
-        set cap [trim_search::nearer [list trim::pin_ghz $bias] $target $pair]
+        set measure [list trim::pin_ghz $bias]
+        set low [expr {max(0, $cap - 4)}]
+        set high [expr {min(63, $cap + 4)}]
+        if {[trim_search::measure $measure $low] < $target
+                || [trim_search::measure $measure $high] > $target} {
+            set low 0
+            set high 63
+        }
+        set pair [trim_search::bisect $measure $target $low $high]
+        set cap [trim_search::nearer $measure $target $pair]
     }
     return [dict merge [dict create target_ghz $target cap $cap bias $bias] \
         [simulate $cap $bias]]
