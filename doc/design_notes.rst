@@ -54,8 +54,9 @@ NMOS stage could not pull its output below about 0.42 V, where the following
 inverter still conducts, because the pair's source sits near 0.35 V. A
 cross-coupled PMOS converter latched. A self-biased complementary pair was
 starved at 1.2 V with two threshold drops in the stack. The stage now is a
-mirror-loaded pair at 1 mA with a 12 um mirror, which swings 0.14 to 1.09 V
-at 5 GHz with a 0.5 V differential tank.
+mirror-loaded pair at 1.5 mA with a 16 um mirror. At 1 mA it swung 0.14 to
+1.09 V at 5 GHz with a 0.5 V differential tank, and the larger tail was
+added to shorten the stop path.
 
 2.2 Rest state lost during the bias phase
 -----------------------------------------
@@ -85,6 +86,37 @@ edge, the shunt gate fell to 0.7 V and the tank died after two cycles. The
 flip-flop was replaced by a clocked latch that samples ``last & ck2_b``
 while the counted clock is low. The stacks see a settled level at the edge.
 
+3.2 Partial stop on a late arming level
+---------------------------------------
+
+When the arming level reached the sampling latch at the same moment as the
+counted edge, the stop stack opened for only part of the clock pulse. With a
+weak keeper the shunt gate then sat near 0.6 V, half on, for several clocks,
+and the tank restarted. The keeper is now a quarter of the stop stack, so a
+partial pull regenerates to one rail within the clock pulse and the stop is
+either taken or cleanly missed.
+
+3.3 A late clock copy on the latch output
+-----------------------------------------
+
+A third series PMOS, gated by a delayed clock, was tried on the latch output
+so that the arming level could not overlap the end of a clock pulse. The
+three-device stack was too slow to raise the stack gate within half a period
+at 3 GHz, and no burst stopped. It was removed.
+
+3.4 The stop misses edge N at cap 0 (open)
+------------------------------------------
+
+At 4.96 GHz the arming level rises about 15 ps after the counted edge
+reaches the latch, so the stop is missed and the tank runs until run falls.
+The arming level waits for ``ck2_b``, which follows the tank crossing by
+about 205 ps (75 ps in the sense stage and 130 ps in the prescaler), and the
+latch adds about 80 ps, against one period of 202 ps. Bursts at 3 GHz and at
+the mid-band codes stop on edge N. The fix is the fallback of the plan, a
+trim bit that moves the stop to the preceding falling crossing at the
+highest codes, or a faster divider path for ``ck2_b``. It stands in the
+pending list.
+
 4. Counter
 ==========
 
@@ -97,6 +129,27 @@ first stage is now a TSPC toggle whose load is forced on its dynamic nodes
 while ck2 rests high. ``last`` now follows the edge by about 140 ps. The
 upper stages stay six-NAND flip-flops because they toggle at most every
 second ck2 period.
+
+4.2 last too late at 5 GHz
+--------------------------
+
+With ``last`` decoded from a count of zero, the path from carrier edge N-2
+through the sense stage, the prescaler, the first stage and the decode took
+about 440 ps at tt, more than the two periods it has at 5 GHz. The counter
+now decodes a count of one, a whole ck2 period earlier, and registers it on
+the next ck2 edge in a TSPC stage, so ``last`` follows ck2 by about 90 ps.
+The reload flip-flop runs from a buffered copy of ck2 to keep the prescaler's
+load small.
+
+4.3 Prescaler at 5 GHz
+----------------------
+
+With 14 um of clocked gates the prescaler collapsed the buffer's clock at
+5.2 GHz, and its state node rose too late to survive the next precharge. The
+clocked gates were cut to 6.8 um and the state node drives only two small
+inverters. It now divides up to 5.5 GHz at tt and fast_cold, but only up to
+about 4.0 to 4.3 GHz at slow_cold and slow_hot, where a minimum inverter
+alone takes 42 ps. This is the DR-9 case, and it stands in the pending list.
 
 5. Driver and bias
 ==================
@@ -188,7 +241,15 @@ costs about 10 ms, almost all of it in device evaluation, and a 4 ps step
 limit forced 40,000 steps for every 160 ns. The whole-circuit decks use a
 50 ps step limit and reltol 1e-3, which halved the iterations.
 
-7.4 t80 interpolation
+7.4 Power window of three periods
+---------------------------------
+
+The power script averaged from the second to the fifth release, three
+periods, and printed the pulse period as a quarter of that window. Its own
+test with a known 100 ns period caught it. The bench now sends six pulses
+and averages over the four periods from the second to the sixth release.
+
+7.5 t80 interpolation
 ---------------------
 
 Straight lines between half-cycle peaks put t80 1.4% late for a 0.3 ns

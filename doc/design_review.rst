@@ -46,7 +46,10 @@ The findings are listed in the order of the review, with their severity.
      - The sampler's open-drain stack on the shunt gate is clocked by the
        counted edge itself, one inverter after the sense stage. Tail enables
        and ``done`` hang on a separate small stack. A clocked latch replaced
-       the planned TSPC stages (section 3 of the design notes).
+       the planned TSPC stages (section 3 of the design notes). The stop
+       lands about 170 ps after crossing N at tt, inside 3T/4 at 3 GHz and
+       mid-band, but the arming level is late at 4.96 GHz (section 3.4 of
+       the design notes); that case is open.
      - ``stop_latency_ps`` printed by the burst bench beside
        ``cycle_errors``; ``cycles`` and ``whole_corners`` rows.
    * - DR-3
@@ -103,11 +106,14 @@ The findings are listed in the order of the review, with their severity.
      - medium
      - The TSPC loop reaches 4.3 to 5.0 GHz at the slow corners against the
        5.1 GHz that code 0 needs.
-     - The prescaler was resized on its own bench with the real tank buffer.
-       The counter's first stage is a TSPC toggle, because the six-NAND stage
-       could not follow ck2 at 2.6 GHz.
-     - prescaler bench at slow_cold and slow_hot, recorded in the design
-       notes.
+     - The prescaler was resized on its own bench with the real tank buffer
+       and counter, and divides up to 5.5 GHz at tt and fast_cold but only up
+       to about 4.0 to 4.3 GHz at slow_cold and slow_hot. The counter's first
+       stage is a TSPC toggle and ``last`` is a registered count of one. The
+       slow-corner case is open in the pending list.
+     - prescaler bench (``benches/prescaler_block.sp``) at slow_cold and
+       slow_hot, recorded in section 4.3 of the design notes; ``cycles`` and
+       ``range_high`` rows at cap 0.
    * - DR-10
      - low
      - With a four-clock timeout, ``done`` at 200 MHz arrives on the timeout

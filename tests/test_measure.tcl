@@ -465,6 +465,22 @@ test start_phase-1.2 {burst starting 20 ps late} -body {
     format %.2f [measure::start_phase $times $wave 1e-9 250e-12]
 } -result 208.80
 
+test start_phase-1.3 {an excursion left armed before the release does not count} -body {
+    # 30 mV low before the release at 0.5 ns, 1 mV low across it, a 4 mV
+    # blip at 0.52 ns, then a kicked burst whose first rising crossing is at
+    # 0.7 ns.
+    set step_times {}
+    set step_values {}
+    for {set index 0} {$index <= 1000} {incr index} {
+        set t [expr {$index * 1e-12}]
+        lappend step_times $t
+        lappend step_values [expr {$t < 100e-12 ? -0.030
+            : $t < 520e-12 ? -0.001 : $t < 560e-12 ? 0.004
+            : $t < 600e-12 ? 0.0 : -0.1 * sin(2 * 3.14159265358979 * ($t - 600e-12) / 200e-12)}]
+    }
+    format %.1f [measure::start_phase $step_times $step_values 500e-12 200e-12]
+} -result 360.0
+
 test start_phase-2.1 {no crossing after release fails} -body {
     set wave [sample $times {tank $t 1e-9 4 4e9 0.3 0.3 1.0 0.0}]
     measure::start_phase $times $wave 2.5e-9 250e-12

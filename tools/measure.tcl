@@ -329,6 +329,20 @@ proc measure::rising_crossings {times values {hysteresis 0.005}} {
 # ----------------------------------------------------------------------------
 
 # burst_cycles times diff releases end_time -> cycle count of each burst
+# slice times values t_from t_to -> {times values} of the samples that
+# bracket the window, so a crossing at either end is kept.
+proc measure::slice {times values t_from t_to} {
+    set first [lsearch -bisect -real $times $t_from]
+    if {$first < 0} {
+        set first 0
+    }
+    set last [lsearch -bisect -real $times $t_to]
+    if {$last < [llength $times] - 1} {
+        incr last
+    }
+    return [list [lrange $times $first $last] [lrange $values $first $last]]
+}
+
 proc measure::burst_cycles {times diff releases end_time {hysteresis 0.005}} {
     check_vectors burst_cycles $times $diff
     check_numbers burst_cycles releases $releases
@@ -357,13 +371,8 @@ proc measure::burst_cycles {times diff releases end_time {hysteresis 0.005}} {
     # burst cannot complete a crossing in this one.
     set counts {}
     foreach start $releases stop [concat [lrange $releases 1 end] $end_time] {
-        set first [lsearch -bisect -real $times $start]
-        if {$first < 0} {
-            set first 0
-        }
-        set last [lsearch -bisect -real $times $stop]
-        set crossings [rising_crossings [lrange $times $first $last] \
-            [lrange $diff $first $last] $hysteresis]
+        lassign [slice $times $diff $start $stop] window_times window_diff
+        set crossings [rising_crossings $window_times $window_diff $hysteresis]
         set count 0
         foreach crossing $crossings {
             if {$crossing >= $start && ($crossing < $stop
@@ -617,7 +626,9 @@ proc measure::start_phase {times diff release period {hysteresis 0.005}} {
     if {$period <= 0} {
         error "start_phase: period $period is not positive"
     }
-    foreach crossing [rising_crossings $times $diff $hysteresis] {
+    # The hysteresis starts disarmed at the release, as in burst_cycles.
+    lassign [slice $times $diff $release [lindex $times end]] window_times window_diff
+    foreach crossing [rising_crossings $window_times $window_diff $hysteresis] {
         if {$crossing >= $release} {
             return [expr {360.0 * ($crossing - $release) / $period}]
         }

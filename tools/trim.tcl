@@ -57,7 +57,7 @@ proc trim::deck_text {cap bias} {
         ".control" \
         "set num_threads=1" \
         "option reltol=1e-4" \
-        "tran 2p 17n 0 10p" \
+        "tran 2p 19n 0 10p" \
         "set wr_singlescale" \
         "set wr_vecnames" \
         "option numdgt=12" \
@@ -98,8 +98,15 @@ proc trim::simulate {cap bias} {
     }
     set settled [expr {$release + 2e-9}]
 
+    # A bias code too low to keep the tank swinging leaves the tank and
+    # div_out flat. The swing is still a figure, and the frequencies are
+    # left empty, so only a search that needs them stops.
     set diff [measure::difference $table v(xdut.tank_p) v(xdut.tank_n)]
-    set tank [measure::frequency $times $diff $settled]
+    if {[catch {measure::frequency $times $diff $settled} tank]} {
+        set tank_ghz {}
+    } else {
+        set tank_ghz [expr {$tank / 1e9}]
+    }
     set divided {}
     foreach time [measure::edges $times [measure::column $table v(div_out)] \
             [expr {$vddd / 2}] rise] {
@@ -107,19 +114,27 @@ proc trim::simulate {cap bias} {
             lappend divided $time
         }
     }
-    set pin [expr {$divide / [measure::mean_period $divided]}]
+    if {[llength $divided] < 2} {
+        set pin_ghz {}
+    } else {
+        set pin_ghz [expr {$divide / [measure::mean_period $divided] / 1e9}]
+    }
     set antenna [measure::difference $table v(ant_p) v(ant_n)]
     set swing [measure::peak_abs $times $antenna $settled [lindex $times end]]
 
-    set point [dict create pin_ghz [expr {$pin / 1e9}] \
-        tank_ghz [expr {$tank / 1e9}] swing_mv [expr {$swing * 1e3}]]
+    set point [dict create pin_ghz $pin_ghz tank_ghz $tank_ghz \
+        swing_mv [expr {$swing * 1e3}]]
     dict set points $key $point
     return $point
 }
 
 # Command prefixes for trim_search, which appends the code it varies.
 proc trim::pin_ghz {bias cap} {
-    return [dict get [simulate $cap $bias] pin_ghz]
+    set value [dict get [simulate $cap $bias] pin_ghz]
+    if {$value eq ""} {
+        error "div_out is flat at cap $cap bias $bias"
+    }
+    return $value
 }
 proc trim::swing_mv {cap bias} {
     return [dict get [simulate $cap $bias] swing_mv]
@@ -129,33 +144,52 @@ proc trim::swing_mv {cap bias} {
 # Procedure for one target
 # ----------------------------------------------------------------------------
 
+# Capacitor code nearest target at one bias code. The search starts from a
+# bracket of two codes around guess and doubles it until it holds the
+# target, so a good guess costs three runs instead of a bisection of the
+# whole bank.
+proc trim::search_code {bias target guess} {
+    set measure [list trim::pin_ghz $bias]
+    set half 1
+    while 1 {
+        set low [expr {max(0, $guess - $half)}]
+        set high [expr {min(63, $guess + $half)}]
+        if {[trim_search::measure $measure $low] >= $target
+                && [trim_search::measure $measure $high] <= $target} {
+            break
+        }
+        if {$low == 0 && $high == 63} {
+            error "target $target GHz lies outside the bank at bias $bias"
+        }
+        set half [expr {2 * $half}]
+    }
+    set pair [trim_search::bisect $measure $target $low $high]
+    return [trim_search::nearer $measure $target $pair]
+}
+
+# First guess from the end codes, with 1/f^2 taken as linear in the code.
+proc trim::guess {bias target} {
+    set f_first [pin_ghz $bias 0]
+    set f_last [pin_ghz $bias 63]
+    set share [expr {(1.0 / $target**2 - 1.0 / $f_first**2)
+        / (1.0 / $f_last**2 - 1.0 / $f_first**2)}]
+    return [expr {max(0, min(63, round(63 * $share)))}]
+}
+
 proc trim::trim_target {target} {
     variable middle_bias
     variable swing_goal_mv
 
     # capacitor code at the middle bias code
-    set pair [trim_search::bisect [list trim::pin_ghz $middle_bias] $target 0 63]
-    set cap [trim_search::nearer [list trim::pin_ghz $middle_bias] $target $pair]
+    set cap [search_code $middle_bias $target [guess $middle_bias $target]]
 
     # lowest bias code that reaches the swing goal
     set bias [trim_search::lowest_passing [list trim::swing_mv $cap] \
         {0 1 2 3} $swing_goal_mv]
 
     # capacitor code again at that bias code, nearer of the final bracket
-    # The bias code moves the carrier by well under four codes, so the second
-    # search starts from a window around the first result and widens to the
-    # whole bank only when the target lies outside it.
     if {$bias != $middle_bias} {
-        set measure [list trim::pin_ghz $bias]
-        set low [expr {max(0, $cap - 4)}]
-        set high [expr {min(63, $cap + 4)}]
-        if {[trim_search::measure $measure $low] < $target
-                || [trim_search::measure $measure $high] > $target} {
-            set low 0
-            set high 63
-        }
-        set pair [trim_search::bisect $measure $target $low $high]
-        set cap [trim_search::nearer $measure $target $pair]
+        set cap [search_code $bias $target $cap]
     }
     return [dict merge [dict create target_ghz $target cap $cap bias $bias] \
         [simulate $cap $bias]]
@@ -216,7 +250,10 @@ proc trim::main {} {
     puts "swing_mv = [lindex [measure::worst_min $swings] 0]"
 }
 
-if {[catch trim::main message]} {
-    puts stderr $message
-    exit 1
+# Run only as a command, so the tests can source the procedures.
+if {[file normalize [info script]] eq [file normalize $::argv0]} {
+    if {[catch trim::main message]} {
+        puts stderr $message
+        exit 1
+    }
 }
