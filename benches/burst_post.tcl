@@ -46,32 +46,13 @@ set setups {}
 set missing 0
 set ringdowns {}
 foreach release $releases stop [concat [lrange $releases 1 end] $t_end] n $expected {
-    set shunt {}
-    foreach time $shunts {
-        if {$time > $release && $time < $stop} {
-            set shunt $time
-            break
-        }
-    }
-    if {$shunt eq ""} {
-        error "no shunt between $release and $stop"
-    }
-    set inside {}
-    foreach time $crossings {
-        if {$time >= $release && $time < $shunt} {
-            lappend inside $time
-        }
-    }
+    set shunt [measure::first_after $shunts $release $stop]
+    set inside [measure::between $crossings $release $shunt]
     set period [measure::mean_period $inside]
     lappend latencies [expr {($shunt - [lindex $inside end]) * 1e12}]
     if {[llength $inside] >= $n} {
         set edge_n [lindex $inside $n-1]
-        set last_rise {}
-        foreach time $lasts {
-            if {$time > $release && $time < $edge_n} {
-                set last_rise $time
-            }
-        }
+        set last_rise [lindex [measure::between $lasts $release $edge_n] end]
         if {$last_rise ne ""} {
             lappend setups [expr {($edge_n - $last_rise) * 1e12}]
         } else {

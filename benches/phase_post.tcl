@@ -21,22 +21,8 @@ if {[llength $releases] != 5} {
 # The period is each burst's own mean, from release to its shunt.
 set phases {}
 foreach release $releases {
-    set shunt {}
-    foreach time $shunts {
-        if {$time > $release} {
-            set shunt $time
-            break
-        }
-    }
-    if {$shunt eq ""} {
-        error "no shunt after the release at $release"
-    }
-    set inside {}
-    foreach time $crossings {
-        if {$time > $release && $time < $shunt} {
-            lappend inside $time
-        }
-    }
+    set shunt [measure::first_after $shunts $release]
+    set inside [measure::between $crossings $release $shunt]
     set period [measure::mean_period $inside]
     lappend phases [measure::start_phase $times $diff $release $period]
 }

@@ -21,16 +21,7 @@ if {[llength $releases] != 2} {
 # last half of the N = 16 burst itself.
 set t80s {}
 foreach release $releases code {0 63} {
-    set shunt {}
-    foreach time $shunts {
-        if {$time > $release} {
-            set shunt $time
-            break
-        }
-    }
-    if {$shunt eq ""} {
-        error "no shunt after the release at $release"
-    }
+    set shunt [measure::first_after $shunts $release]
     set t80 [expr {[measure::t80 $times $diff $release $shunt] * 1e9}]
     puts "t80_code${code}_ns = $t80"
     lappend t80s $t80

@@ -314,18 +314,25 @@ test burst_cycles-1.3 {a 2 mV ring after the stop is not counted} -body {
     measure::burst_cycles $times $diff $releases 18e-9
 } -result {16 8 4}
 
+# 1 ns on a 1 ps grid: 30 mV low to 0.1 ns, 1 mV low to 0.52 ns, a 4 mV
+# blip to 0.56 ns, then the expression tail in t.
+proc leftover_signal {tail} {
+    set times {}
+    set values {}
+    for {set index 0} {$index <= 1000} {incr index} {
+        set t [expr {$index * 1e-12}]
+        lappend times $t
+        lappend values [expr {$t < 100e-12 ? -0.030
+            : $t < 520e-12 ? -0.001 : $t < 560e-12 ? 0.004 : [expr $tail]}]
+    }
+    return [list $times $values]
+}
+
 test burst_cycles-1.6 {an excursion left armed by the last burst does not count in the next} -body {
     # The first burst ends 30 mV low, the shunted tank then sits 1 mV low
     # across the second release at 0.5 ns, and a 4 mV blip follows before
     # any cycle of the second burst.
-    set step_times {}
-    set step_values {}
-    for {set index 0} {$index <= 1000} {incr index} {
-        set t [expr {$index * 1e-12}]
-        lappend step_times $t
-        lappend step_values [expr {$t < 100e-12 ? -0.030
-            : $t < 520e-12 ? -0.001 : $t < 560e-12 ? 0.004 : 0.0}]
-    }
+    lassign [leftover_signal {0.0}] step_times step_values
     measure::burst_cycles $step_times $step_values {0 500e-12} 1e-9
 } -result {0 0}
 
@@ -469,15 +476,9 @@ test start_phase-1.3 {an excursion left armed before the release does not count}
     # 30 mV low before the release at 0.5 ns, 1 mV low across it, a 4 mV
     # blip at 0.52 ns, then a kicked burst whose first rising crossing is at
     # 0.7 ns.
-    set step_times {}
-    set step_values {}
-    for {set index 0} {$index <= 1000} {incr index} {
-        set t [expr {$index * 1e-12}]
-        lappend step_times $t
-        lappend step_values [expr {$t < 100e-12 ? -0.030
-            : $t < 520e-12 ? -0.001 : $t < 560e-12 ? 0.004
-            : $t < 600e-12 ? 0.0 : -0.1 * sin(2 * 3.14159265358979 * ($t - 600e-12) / 200e-12)}]
-    }
+    lassign [leftover_signal {$t < 600e-12 ? 0.0
+        : -0.1 * sin(2 * 3.14159265358979 * ($t - 600e-12) / 200e-12)}] \
+        step_times step_values
     format %.1f [measure::start_phase $step_times $step_values 500e-12 200e-12]
 } -result 360.0
 
@@ -738,5 +739,26 @@ test worst_max-2.2 {a field of legal characters that is no number fails} -body {
 test worst_min-2.1 {a non-number fails} -body {
     measure::worst_min {1.0 low}
 } -returnCodes error -result {worst_min: values holds 'low', which is not a number}
+
+# ----------------------------------------------------------------------------
+# first_after, between
+# ----------------------------------------------------------------------------
+
+test first_after-1.1 {first event after a time, in both orders of search} -body {
+    list [measure::first_after {1e-9 3e-9 5e-9} 2e-9] \
+        [measure::first_after {1e-9 3e-9 5e-9} 3e-9 6e-9]
+} -result {3e-9 5e-9}
+
+test first_after-2.1 {no event in the window fails} -body {
+    measure::first_after {1e-9 3e-9} 1e-9 2e-9
+} -returnCodes error -result {first_after: no event between 1e-9 and 2e-9}
+
+test between-1.1 {window keeps its start and drops its end} -body {
+    measure::between {1 2 3 4} 2 4
+} -result {2 3}
+
+test between-2.1 {garbled window fails} -body {
+    measure::between {1 2} x 4
+} -returnCodes error -match glob -result {between: *}
 
 cleanupTests

@@ -329,6 +329,29 @@ proc measure::rising_crossings {times values {hysteresis 0.005}} {
 # ----------------------------------------------------------------------------
 
 # burst_cycles times diff releases end_time -> cycle count of each burst
+# first_after events time ?before? -> the first event after time (and
+# before before); fails when there is none.
+proc measure::first_after {events time {before {}}} {
+    check_numbers first_after time [list $time]
+    foreach event $events {
+        if {$event > $time && ($before eq "" || $event < $before)} {
+            return $event
+        }
+    }
+    if {$before eq ""} {
+        error "first_after: no event after $time"
+    }
+    error "first_after: no event between $time and $before"
+}
+
+# between values t_from t_to -> the values with t_from <= value < t_to
+proc measure::between {values t_from t_to} {
+    check_numbers between "window" [list $t_from $t_to]
+    return [lmap value $values {
+        expr {$value >= $t_from && $value < $t_to ? $value : [continue]}
+    }]
+}
+
 # slice times values t_from t_to -> {times values} of the samples that
 # bracket the window, so a crossing at either end is kept.
 proc measure::slice {times values t_from t_to} {

@@ -1,0 +1,92 @@
+..
+   ---------------------------------------------------------------------------
+   datasheet.rst   lucid-burst macro datasheet, first cut
+   ---------------------------------------------------------------------------
+
+=====================
+lucid-burst datasheet
+=====================
+
+1. Description
+==============
+
+lucid-burst sends carrier bursts of exactly N cycles (N = 4 to 16, even) at
+a trimmed carrier between 3.25 and 4.75 GHz into a 50 ohm differential
+antenna. An NMOS cross-coupled LC VCO with a 6-bit switched MIM bank is its
+own time base. A TSPC prescaler and a set/reset ripple counter count carrier
+cycles, and a stop sampler shunts the tank on the N-th rising crossing, so
+the main lobe is 2f0/N without a frequency reference. The macro runs from
+1.2 V analog and digital supplies on IHP SG13G2 sg13_lv devices, and a
+sequencer on sg13g2_stdcell times each pulse from an external clock.
+
+2. Ports
+========
+
+The macro's ports are listed below. Digital inputs are on vddd.
+
+===============  =========  ===================================================
+Port             Direction  Function
+===============  =========  ===================================================
+vdda, vddd, vss  supply     1.2 V analog, 1.2 V digital, ground
+ant_p, ant_n     output     antenna, 50 ohm differential
+bias_en          input      bias on, tank held shunted
+run              input      release the tank; the burst runs to the terminal
+                            count
+free_run         input      test mode: no stop, the counter divides
+                            continuously
+cap[5:0]         input      capacitor code, 0 is the highest frequency
+ibias[1:0]       input      VCO tail current code (1.0, 1.5, 2.0, 2.5 mA)
+n_code[2:0]      input      N = 2 (n_code + 1), legal values 1 to 7
+done             output     terminal count reached, cleared when run falls
+div_out          output     test pin, carrier / N in free-run mode, 1 pF load
+===============  =========  ===================================================
+
+3. Operation
+============
+
+One clock before release the sequencer raises bias_en. The bias DAC, the
+tank buffer and the driver's pre-driver settle while a 180 um PMOS holds
+the tank at zero differential voltage. When run rises, a one-shot lifts the
+shunt gate, and a second one-shot started by the shunt gate itself pulls
+tank_p down through a 30 um kick device, so every burst starts with the
+same negative lobe. The first rising differential crossing follows about
+0.25 ns after release at 4 GHz.
+
+The tank buffer, a mirror-loaded pair with a built-in offset of about
+75 mV at the tank, clocks the prescaler and the stop sampler. The counter
+is preloaded with n_code while run is low, counts prescaler cycles down and
+raises last on the ck2 edge at carrier edge N-2, as a count of one
+registered a ck2 period after it is decoded. The stop sampler takes last and
+the inverted prescaler output while its clock is low and, on the counted
+edge N, pulls the shunt gate low through an open-drain stack. A keeper
+holds the shunt gate until run falls, so no later edge can release the
+tank. A separate stack drops the VCO tail, the buffer and the pre-driver and
+raises done. The sequencer synchronises done and powers the macro down.
+
+The driver's output pair switches a tail of 22.7 mA (tt) into 50 ohm rppd
+loads in parallel with the antenna, so its fully switched swing is
+I_tail (R_L || 25 ohm), about 380 mV, and the tank amplitude sets how close
+to it the pair switches.
+
+4. Figures
+==========
+
+The figures below come from ngspice 45 runs of the project's benches on the
+schematic (no layout is drawn yet), at the typical corner (tt, 1.20 V, 27 C)
+unless stated. Each names its bench.
+
+RESULTS_TABLE
+
+5. Limitations
+==============
+
+The first cut is signed off at no corner. The open rows and parts stand in
+the sign-off pending list, which CI prints. The known design limits are
+these:
+
+- The stop misses edge N at cap 0 (4.96 GHz at tt), because the arming
+  level waits about 205 ps for the inverted prescaler output against a
+  202 ps period.
+- The prescaler divides only up to about 4.0 to 4.3 GHz at the slow corners.
+- The bias reference is a resistor into a diode, so the driver and VCO
+  currents follow supply and process by -31% and +38%.
