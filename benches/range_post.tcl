@@ -26,12 +26,12 @@ foreach code {0 63} {
     # the test pin, as the production procedure reads it
     set divided [measure::edges $times [measure::column $table v(div_out)] \
         [expr {$vddd / 2}] rise]
-    set late {}
-    foreach time $divided {
-        if {$time > $release + 2e-9} {
-            lappend late $time
-        }
+    # The pin is printed beside the tank's figure and judged by no row, so a
+    # flat pin is reported by its edge count instead of stopping the script.
+    set late [measure::between $divided [expr {$release + 2e-9}] [lindex $times end]]
+    puts "div_out_code${code}_edges = [llength $late]"
+    if {[llength $late] >= 2} {
+        set period [measure::mean_period $late]
+        puts "div_out_code${code}_ghz = [expr {$divide / $period / 1e9}]"
     }
-    set period [measure::mean_period $late]
-    puts "div_out_code${code}_ghz = [expr {$divide / $period / 1e9}]"
 }

@@ -554,6 +554,34 @@ test range_post-2.1 {missing and garbled vector files are refused} -setup {
     removeDirectory post_range_bad
 } -result {ok ok}
 
+test range_post-1.4 {a flat div_out is reported by its edge count, the carrier still is} -setup {
+    set directory [makeDirectory post_range_flat]
+    range_file $directory 0 4.0e9
+    range_file $directory 63 3.0e9
+    # flatten div_out of code 63 in place
+    set path [file join $directory range_code63.txt]
+    set channel [open $path]
+    set lines [split [string trimright [read $channel] \n] \n]
+    close $channel
+    set flat [list [lindex $lines 0]]
+    foreach line [lrange $lines 1 end] {
+        set fields [regexp -all -inline {\S+} $line]
+        lset fields end 0.0
+        lappend flat [join $fields { }]
+    }
+    set channel [open $path w]
+    puts $channel [join $flat \n]
+    close $channel
+} -body {
+    set run [run_post range $directory]
+    set figures [dict get $run figures]
+    list [dict get $run status] [dict get $figures div_out_code63_edges] \
+        [dict exists $figures div_out_code63_ghz] \
+        [expr {abs([dict get $figures f_code63_ghz] - 3.0) < 0.003}]
+} -cleanup {
+    removeDirectory post_range_flat
+} -result {0 0 0 1}
+
 test range_post-2.2 {a missing code 63 file fails after the code 0 figures} -setup {
     set directory [makeDirectory post_range_half]
     range_file $directory 0 4.0e9
@@ -563,7 +591,7 @@ test range_post-2.2 {a missing code 63 file fails after the code 0 figures} -set
         [string match "*no vector file*range_code63.txt*" [dict get $run stderr]]
 } -cleanup {
     removeDirectory post_range_half
-} -result {1 {f_code0_ghz div_out_code0_ghz} 1}
+} -result {1 {f_code0_ghz div_out_code0_edges div_out_code0_ghz} 1}
 
 # ----------------------------------------------------------------------------
 # startup_post.tcl

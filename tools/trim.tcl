@@ -14,6 +14,7 @@ namespace eval trim {
     variable swing_goal_mv 220
     variable middle_bias 2
     variable divide 16
+    variable bank_slope [expr {1.73 / 63}]
     variable points [dict create]
     variable sims 0
 }
@@ -167,13 +168,16 @@ proc trim::search_code {bias target guess} {
     return [trim_search::nearer $measure $target $pair]
 }
 
-# First guess from the end codes, with 1/f^2 taken as linear in the code.
+# First guess from one run at the middle code, with 1/f^2 taken as linear
+# in the code and the bank's slope from the design (code 63 holds 2.73 times
+# the capacitance of code 0). The end codes are not run, because at the slow
+# corners the prescaler cannot follow code 0.
 proc trim::guess {bias target} {
-    set f_first [pin_ghz $bias 0]
-    set f_last [pin_ghz $bias 63]
-    set share [expr {(1.0 / $target**2 - 1.0 / $f_first**2)
-        / (1.0 / $f_last**2 - 1.0 / $f_first**2)}]
-    return [expr {max(0, min(63, round(63 * $share)))}]
+    variable bank_slope
+    set f_middle [pin_ghz $bias 32]
+    set ratio [expr {($f_middle / $target)**2}]
+    set code [expr {($ratio * (1 + 32 * $bank_slope) - 1) / $bank_slope}]
+    return [expr {max(0, min(63, round($code)))}]
 }
 
 proc trim::trim_target {target} {
@@ -214,9 +218,21 @@ proc trim::main {} {
     puts $channel "set num_threads=1"
     close $channel
 
+    # A target that cannot be trimmed (div_out flat, or the target outside
+    # the bank) is reported and counted, and the worst figures are printed
+    # only when every target was trimmed.
     set table {}
+    set failures 0
     foreach target $targets_ghz {
-        lappend table [trim_target $target]
+        if {[catch {trim_target $target} row options]} {
+            if {[string match "ngspice failed*" $row]} {
+                return -options $options $row
+            }
+            puts stderr "target $target GHz: $row"
+            incr failures
+        } else {
+            lappend table $row
+        }
     }
 
     # trim table, as the tester would write it
@@ -246,8 +262,11 @@ proc trim::main {} {
         }
     }
     puts "simulations = $sims"
-    puts "error_pct = [lindex [measure::worst_max $errors] 0]"
-    puts "swing_mv = [lindex [measure::worst_min $swings] 0]"
+    puts "trim_failures = $failures"
+    if {$failures == 0} {
+        puts "error_pct = [lindex [measure::worst_max $errors] 0]"
+        puts "swing_mv = [lindex [measure::worst_min $swings] 0]"
+    }
 }
 
 # Run only as a command, so the tests can source the procedures.
