@@ -75,7 +75,109 @@ The figures below come from ngspice 45 runs of the project's benches on the
 schematic (no layout is drawn yet), at the typical corner (tt, 1.20 V, 27 C)
 unless stated. Each names its bench.
 
-RESULTS_TABLE
+The figures are from the first sign-off run of the schematic.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - tt
+     - slow_cold
+     - slow_hot
+     - fast_cold
+     - Bench
+   * - whole_typ, pulse errors in 40 pulses
+     - 0
+     - 0 (40 sent, 37 min on one core)
+     - --
+     - --
+     - --
+     - whole_typ
+   * - whole_corners, pulse errors in 6 pulses
+     - 0
+     - 0
+     - 6
+     - 6
+     - 0
+     - whole_corners
+   * - power at 10 MP/s, N = 16, 4.0 GHz
+     - at most 3.2 mW
+     - 2.88 mW
+     - --
+     - --
+     - --
+     - power
+   * - cycles, N = 4, 8, 16 at cap 0 and 63
+     - 0 errors
+     - 77 (cap 0 misses the stop; cap 63 exact)
+     - 106
+     - 106
+     - 0
+     - burst
+   * - ringdown after the shunt
+     - at most 1 period
+     - 0.77
+     - 0.49
+     - 0.46
+     - 0.19
+     - burst
+   * - cycles under mismatch, 10 samples at tt
+     - 0 errors
+     - 77 in every sample (cap 0)
+     - --
+     - --
+     - --
+     - burst
+   * - range_high, code 0
+     - at least 4.75 GHz
+     - 4.94
+     - 4.89
+     - 4.87
+     - 4.98
+     - range
+   * - range_low, code 63
+     - at most 3.25 GHz
+     - 2.99
+     - not yet run with the present bench
+     - not yet run with the present bench
+     - 3.12
+     - range
+   * - trim accuracy, 3.5, 4.0, 4.5 GHz
+     - at most 1%
+     - 0.37%
+     - no figure (4.5 GHz untrimmable)
+     - no figure (4.5 GHz untrimmable)
+     - not yet recorded
+     - trim
+   * - swing at the trimmed codes
+     - at least 200 mV
+     - 238 mV
+     - no figure
+     - no figure
+     - not yet recorded
+     - trim
+   * - startup, release to 80%
+     - at most 1 ns
+     - 0.30 ns
+     - 1.81 ns
+     - 2.36 ns
+     - 0.22 ns
+     - startup
+   * - model main-lobe bandwidth
+     - within 10%
+     - not built
+     - --
+     - --
+     - --
+     - --
+   * - phase spread at 4.0 GHz (stretch), 10 mismatch samples
+     - under 5 deg
+     - about 10 deg (the first pulse after power-up is 9 deg early)
+     - --
+     - --
+     - --
+     - phase
 
 5. Limitations
 ==============
