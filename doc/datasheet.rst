@@ -139,23 +139,23 @@ The figures are from the first sign-off run of the schematic.
    * - range_low, code 63
      - at most 3.25 GHz
      - 2.99
-     - not yet run with the present bench
-     - not yet run with the present bench
+     - 2.87
+     - 2.87
      - 3.12
      - range
    * - trim accuracy, 3.5, 4.0, 4.5 GHz
      - at most 1%
      - 0.37%
-     - no figure (4.5 GHz untrimmable)
-     - no figure (4.5 GHz untrimmable)
-     - not yet recorded
+     - no figure (div_out flat)
+     - no figure (div_out flat)
+     - 6.1% (div_out reads carrier/18 at 3.5 GHz)
      - trim
    * - swing at the trimmed codes
      - at least 200 mV
      - 238 mV
      - no figure
      - no figure
-     - not yet recorded
+     - 224 mV
      - trim
    * - startup, release to 80%
      - at most 1 ns
@@ -173,7 +173,7 @@ The figures are from the first sign-off run of the schematic.
      - --
    * - phase spread at 4.0 GHz (stretch), 10 mismatch samples
      - under 5 deg
-     - about 10 deg (the first pulse after power-up is 9 deg early)
+     - 0.05 to 10.1 deg (the first pulse after power-up is up to 10 deg early)
      - --
      - --
      - --

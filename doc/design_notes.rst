@@ -151,6 +151,26 @@ inverters. It now divides up to 5.5 GHz at tt and fast_cold, but only up to
 about 4.0 to 4.3 GHz at slow_cold and slow_hot, where a minimum inverter
 alone takes 42 ps. This is the DR-9 case, and it stands in the pending list.
 
+4.4 Free-run division by 18 at fast_cold
+----------------------------------------
+
+In free-run at fast_cold the counter divided the 3.5 GHz carrier by 18
+instead of 16, so ``div_out`` read 3.30 GHz while the tank ran at 3.71 GHz,
+and the production trim, which reads ``div_out``, settled 6.1% away from its
+target. This is the case of DR-6. The range and trim benches take the
+carrier from the tank, so the error shows in ``trim_accuracy``. The cause in
+the reload path is not found yet.
+
+4.5 No division at the slow corners
+-----------------------------------
+
+At slow_cold and slow_hot ``div_out`` stays flat at every code, the counter
+never raises ``last`` and no burst stops. At code 0 the prescaler cannot
+follow 4.87 GHz, and at code 63 the tank swings only 0.2 V differential
+with the VCO tail 31% low from the resistor-into-diode bias, which is close
+to the tank buffer's offset. A bias that holds the tail current over the
+corners is the first fix to try.
+
 5. Driver and bias
 ==================
 

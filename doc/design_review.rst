@@ -85,7 +85,9 @@ The findings are listed in the order of the review, with their severity.
      - The range and trim benches take the carrier from the tank's crossings
        and print ``div_out`` beside it. The production procedure keeps
        reading ``div_out``.
-     - range and trim benches. The planted counter fault is not built yet
+     - range and trim benches. At fast_cold the counter itself divided by
+       18 in free-run and ``trim_accuracy`` caught it through the tank
+       figure (design notes 4.4). The planted counter fault is not built yet
        and stands in the pending list.
    * - DR-7
      - medium

@@ -41,12 +41,12 @@ The table gives each row of the specification with its limit and the figure meas
 | ringdown after the shunt | at most 1 period | 0.77 | 0.49 | 0.46 | 0.19 | burst |
 | cycles under mismatch, 10 samples at tt | 0 errors | 77 in every sample (cap 0) | | | | burst |
 | range_high, code 0 | at least 4.75 GHz | 4.94 | 4.89 | 4.87 | 4.98 | range |
-| range_low, code 63 | at most 3.25 GHz | 2.99 | not yet run with the present bench | not yet run with the present bench | 3.12 | range |
-| trim accuracy, 3.5, 4.0, 4.5 GHz | at most 1% | 0.37% | no figure (4.5 GHz untrimmable) | no figure (4.5 GHz untrimmable) | not yet recorded | trim |
-| swing at the trimmed codes | at least 200 mV | 238 mV | no figure | no figure | not yet recorded | trim |
+| range_low, code 63 | at most 3.25 GHz | 2.99 | 2.87 | 2.87 | 3.12 | range |
+| trim accuracy, 3.5, 4.0, 4.5 GHz | at most 1% | 0.37% | no figure (div_out flat) | no figure (div_out flat) | 6.1% (div_out reads carrier/18 at 3.5 GHz) | trim |
+| swing at the trimmed codes | at least 200 mV | 238 mV | no figure | no figure | 224 mV | trim |
 | startup, release to 80% | at most 1 ns | 0.30 ns | 1.81 ns | 2.36 ns | 0.22 ns | startup |
 | model main-lobe bandwidth | within 10% | not built | | | | |
-| phase spread at 4.0 GHz (stretch), 10 mismatch samples | under 5 deg | about 10 deg (the first pulse after power-up is 9 deg early) | | | | phase |
+| phase spread at 4.0 GHz (stretch), 10 mismatch samples | under 5 deg | 0.05 to 10.1 deg (the first pulse after power-up is up to 10 deg early) | | | | phase |
 
 ## 3. Set-up
 
