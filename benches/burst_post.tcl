@@ -22,14 +22,14 @@ set lasts [measure::edges $times [measure::column $table v(xdut.last)] \
     [expr {$vddd / 2}] rise]
 set diff [measure::difference $table v(xdut.tank_p) v(xdut.tank_n)]
 set antenna [measure::difference $table v(ant_p) v(ant_n)]
-set crossings [measure::rising_crossings $times $diff]
 set t_end [lindex $times end]
 
 # ----------------------------------------------------------------------------
 # Cycle count
 # ----------------------------------------------------------------------------
 
-set counts [measure::burst_cycles $times $diff $releases $t_end]
+set bursts [measure::burst_crossings $times $diff $releases $t_end]
+set counts [lmap inside $bursts {llength $inside}]
 set index 0
 foreach count $counts {
     puts "cycles_[incr index] = $count"
@@ -45,9 +45,10 @@ set latencies {}
 set setups {}
 set missing 0
 set ringdowns {}
-foreach release $releases stop [concat [lrange $releases 1 end] $t_end] n $expected {
+foreach release $releases stop [concat [lrange $releases 1 end] $t_end] n $expected \
+        burst $bursts {
     set shunt [measure::first_after $shunts $release $stop]
-    set inside [measure::between $crossings $release $shunt]
+    set inside [measure::between $burst $release $shunt]
     set period [measure::mean_period $inside]
     lappend latencies [expr {($shunt - [lindex $inside end]) * 1e12}]
     if {[llength $inside] >= $n} {

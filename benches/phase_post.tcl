@@ -13,16 +13,16 @@ set releases [measure::edges $times [measure::column $table v(run)] \
 set shunts [measure::edges $times [measure::column $table v(xdut.xcore.shunt_g)] \
     [expr {$vddd / 2}] fall]
 set diff [measure::difference $table v(xdut.tank_p) v(xdut.tank_n)]
-set crossings [measure::rising_crossings $times $diff]
 if {[llength $releases] != 5} {
     error "expected five releases, found [llength $releases]"
 }
+set bursts [measure::burst_crossings $times $diff $releases [lindex $times end]]
 
 # The period is each burst's own mean, from release to its shunt.
 set phases {}
-foreach release $releases {
+foreach release $releases burst $bursts {
     set shunt [measure::first_after $shunts $release]
-    set inside [measure::between $crossings $release $shunt]
+    set inside [measure::between $burst $release $shunt]
     set period [measure::mean_period $inside]
     lappend phases [measure::start_phase $times $diff $release $period]
 }

@@ -336,6 +336,14 @@ test burst_cycles-1.6 {an excursion left armed by the last burst does not count 
     measure::burst_cycles $step_times $step_values {0 500e-12} 1e-9
 } -result {0 0}
 
+test burst_crossings-1.1 {crossing times of each burst, disarmed at every release} -body {
+    lassign [leftover_signal {0.0}] step_times step_values
+    set first [measure::burst_crossings $times [bursts $times 0.040 0.0] $releases 18e-9]
+    list [lmap inside $first {llength $inside}] \
+        [expr {abs([lindex $first 1 0] - 7.125e-9) < 2e-12}] \
+        [measure::burst_crossings $step_times $step_values {0 500e-12} 1e-9]
+} -result {{16 8 4} 1 {{} {}}}
+
 test burst_cycles-1.4 {a 100 mV band misses the 40 mV first lobe} -body {
     set diff [bursts $times 0.040 0.0]
     measure::burst_cycles $times $diff $releases 18e-9 0.1

@@ -328,7 +328,6 @@ proc measure::rising_crossings {times values {hysteresis 0.005}} {
 # Cycle counts
 # ----------------------------------------------------------------------------
 
-# burst_cycles times diff releases end_time -> cycle count of each burst
 # first_after events time ?before? -> the first event after time (and
 # before before); fails when there is none.
 proc measure::first_after {events time {before {}}} {
@@ -366,46 +365,60 @@ proc measure::slice {times values t_from t_to} {
     return [list [lrange $times $first $last] [lrange $values $first $last]]
 }
 
-proc measure::burst_cycles {times diff releases end_time {hysteresis 0.005}} {
-    check_vectors burst_cycles $times $diff
-    check_numbers burst_cycles releases $releases
-    check_numbers burst_cycles end_time [list $end_time]
+# burst_crossings times diff releases end_time -> the rising crossing times
+# of each burst, one list a burst, from its release to the next release or
+# end_time
+proc measure::burst_crossings {times diff releases end_time {hysteresis 0.005}} {
+    return [burst_windows burst_crossings $times $diff $releases $end_time \
+        $hysteresis]
+}
+
+# The work of burst_crossings, with errors named after the caller.
+proc measure::burst_windows {caller times diff releases end_time hysteresis} {
+    check_vectors $caller $times $diff
+    check_numbers $caller releases $releases
+    check_numbers $caller end_time [list $end_time]
     set previous {}
     foreach release $releases {
         if {$previous ne "" && $release <= $previous} {
-            error "burst_cycles: releases do not increase at $release"
+            error "$caller: releases do not increase at $release"
         }
         set previous $release
     }
     if {[lindex $releases 0] < [lindex $times 0]} {
-        error "burst_cycles: release [lindex $releases 0] lies before the data"
+        error "$caller: release [lindex $releases 0] lies before the data"
     }
     if {$end_time <= [lindex $releases end]} {
-        error "burst_cycles: end time $end_time is not after the last\
+        error "$caller: end time $end_time is not after the last\
             release [lindex $releases end]"
     }
     if {$end_time > [lindex $times end]} {
-        error "burst_cycles: end time $end_time lies after the data\
+        error "$caller: end time $end_time lies after the data\
             ([lindex $times end])"
     }
 
     # Each burst starts from the shunted tank, so the hysteresis is disarmed
     # at every release and a small excursion left over from the previous
     # burst cannot complete a crossing in this one.
-    set counts {}
+    set bursts {}
     foreach start $releases stop [concat [lrange $releases 1 end] $end_time] {
         lassign [slice $times $diff $start $stop] window_times window_diff
-        set crossings [rising_crossings $window_times $window_diff $hysteresis]
-        set count 0
-        foreach crossing $crossings {
+        set inside {}
+        foreach crossing [rising_crossings $window_times $window_diff $hysteresis] {
             if {$crossing >= $start && ($crossing < $stop
                     || ($stop == $end_time && $crossing == $end_time))} {
-                incr count
+                lappend inside $crossing
             }
         }
-        lappend counts $count
+        lappend bursts $inside
     }
-    return $counts
+    return $bursts
+}
+
+# burst_cycles times diff releases end_time -> cycle count of each burst
+proc measure::burst_cycles {times diff releases end_time {hysteresis 0.005}} {
+    return [lmap inside [burst_windows burst_cycles $times $diff $releases \
+        $end_time $hysteresis] {llength $inside}]
 }
 
 proc measure::check_counts {caller what counts} {
