@@ -46,7 +46,8 @@ xdut       bias_en run free_run cap cap cap cap cap cap ib0 ib1 n0 n1 n2
 xant       ant_p ant_n 0  bench_antenna
 cdiv       div_out   0         1p
 
-.save v(run) v(xdut.tank_p) v(xdut.tank_n) v(ant_p) v(ant_n) v(xdut.xcore.shunt_g) v(xdut.last) v(done)
+.save v(run) v(xdut.tank_p) v(xdut.tank_n) v(ant_p) v(ant_n) v(xdut.xcore.shunt_g) v(xdut.last)
++ v(xdut.xcore.xstop.armed) v(xdut.xcore.clk_stop)
 .control
 set num_threads=1
 option reltol=1e-4
@@ -54,6 +55,6 @@ tran 2p 90n 0 20p
 set wr_singlescale
 set wr_vecnames
 option numdgt=12
-wrdata burst.txt v(run) v(xdut.tank_p) v(xdut.tank_n) v(ant_p) v(ant_n) v(xdut.xcore.shunt_g) v(xdut.last) v(done)
+wrdata burst.txt v(run) v(xdut.tank_p) v(xdut.tank_n) v(ant_p) v(ant_n) v(xdut.xcore.shunt_g) v(xdut.last) v(xdut.xcore.xstop.armed) v(xdut.xcore.clk_stop)
 .endc
 .end

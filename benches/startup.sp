@@ -1,4 +1,4 @@
-startup: release to 80% of the tank amplitude at N = 16, cap 0 and 63
+startup: release to 80% of the settled tank amplitude, cap 0 and 63
 * ----------------------------------------------------------------------------
 * startup.sp   oscillation start-up after release
 * ----------------------------------------------------------------------------
@@ -6,17 +6,18 @@ startup: release to 80% of the tank amplitude at N = 16, cap 0 and 63
 .include $ROOT/cells/lucid_burst.spice
 .include $ROOT/cells/tank_inductor.spice
 
-.param slot = 15n
+.param slot = 29n
 .param edge = 50p
 
 vdda       vdda      0         {vdd}
 vddd       vddd      0         {vddd}
 
-* two slots: cap 0, then cap 63, both at N = 16
-vbias_i    bias_i    0         pulse(0 {vddd} 1n {edge} {edge} 12n {slot})
-vrun_i     run_i     0         pulse(0 {vddd} 6n {edge} {edge} 7n {slot})
-vcap_i     cap_i     0         pwl(0 0 {slot} 0 {slot+edge} {vddd})
-vfree_i    free_i    0         0
+* Two free-running slots, cap 0 then cap 63. Each runs 22 ns after its
+* release, so the last half of the record gives the settled amplitude.
+vbias_i    bias_i    0         pulse(0 {vddd} 1n {edge} {edge} 27n {slot})
+vrun_i     run_i     0         pulse(0 {vddd} 6n {edge} {edge} 22n {slot})
+vcap_i     cap_i     0         pwl(0 0 {slot-0.5n} 0 {slot-0.5n+edge} {vddd})
+vfree_i    free_i    0         {vddd}
 vn_i       n_i       0         {vddd}
 vib0_i     ib0_i     0         0
 vib1_i     ib1_i     0         {vddd}
@@ -34,14 +35,14 @@ xdut       bias_en run free_run cap cap cap cap cap cap ib0 ib1
 xant       ant_p ant_n 0  bench_antenna
 cdiv       div_out   0         1p
 
-.save v(run) v(xdut.tank_p) v(xdut.tank_n) v(xdut.xcore.shunt_g)
+.save v(run) v(xdut.tank_p) v(xdut.tank_n)
 .control
 set num_threads=1
 option reltol=1e-4
-tran 2p 30n 0 20p
+tran 2p 57n 0 20p
 set wr_singlescale
 set wr_vecnames
 option numdgt=12
-wrdata startup.txt v(run) v(xdut.tank_p) v(xdut.tank_n) v(xdut.xcore.shunt_g)
+wrdata startup.txt v(run) v(xdut.tank_p) v(xdut.tank_n)
 .endc
 .end

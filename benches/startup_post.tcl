@@ -10,19 +10,22 @@ set table [measure::read_table [file join $::env(SIGNOFF_DIR) startup.txt]]
 set times [measure::column $table time]
 set releases [measure::edges $times [measure::column $table v(run)] \
     [expr {$vddd / 2}] rise]
-set shunts [measure::edges $times [measure::column $table v(xdut.xcore.shunt_g)] \
+set ends [measure::edges $times [measure::column $table v(run)] \
     [expr {$vddd / 2}] fall]
 set diff [measure::difference $table v(xdut.tank_p) v(xdut.tank_n)]
 if {[llength $releases] != 2} {
     error "expected two releases, found [llength $releases]"
 }
 
-# The burst ends at its shunt, so the reference amplitude is that of the
-# last half of the N = 16 burst itself.
+# The stop is disabled, so the tank runs free until run falls and the last
+# half of each record gives the settled amplitude.
 set t80s {}
 foreach release $releases code {0 63} {
-    set shunt [measure::first_after $shunts $release]
-    set t80 [expr {[measure::t80 $times $diff $release $shunt] * 1e9}]
+    set end [measure::first_after $ends $release]
+    if {$end - $release < 20e-9} {
+        error "record after the release at $release is shorter than 20 ns"
+    }
+    set t80 [expr {[measure::t80 $times $diff $release $end] * 1e9}]
     puts "t80_code${code}_ns = $t80"
     lappend t80s $t80
 }

@@ -344,6 +344,24 @@ test burst_crossings-1.1 {crossing times of each burst, disarmed at every releas
         [measure::burst_crossings $step_times $step_values {0 500e-12} 1e-9]
 } -result {{16 8 4} 1 {{} {}}}
 
+# An 8-cycle burst at 4 GHz released at 0.2 ns from a 3 mV residual below
+# zero. The kick's first excursion is positive, and the shunt falls a
+# quarter period after the eighth rising crossing.
+proc kicked_signal {} {
+    set times [grid 0 3e-9 1e-12]
+    set values [sample $times {
+        expr {$t < 0.2e-9 || $t > 0.2e-9 + 8.25 / 4e9 ? -0.003
+            : -0.003 + 0.3 * sin(2.0 * $::pi * 4e9 * ($t - 0.2e-9))}
+    }]
+    return [list $times $values]
+}
+
+test burst_cycles-1.7 {a burst released from a -3 mV residual counts N} -body {
+    lassign [kicked_signal] kick_times kick_values
+    list [measure::burst_cycles $kick_times $kick_values {0.2e-9} 3e-9] \
+        [llength [measure::rising_crossings $kick_times $kick_values 0.005 1]]
+} -result {8 9}
+
 test burst_cycles-1.4 {a 100 mV band misses the 40 mV first lobe} -body {
     set diff [bursts $times 0.040 0.0]
     measure::burst_cycles $times $diff $releases 18e-9 0.1

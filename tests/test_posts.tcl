@@ -156,19 +156,21 @@ proc refused {run reason} {
 # ----------------------------------------------------------------------------
 
 # Each burst is a dict of its cycle count and the keys below. The tank
-# starts delay after release as -amplitude sin(2 pi f t), so its first
-# rising crossing is half a period in, and is shunted latency after its
-# last rising crossing. The antenna follows the tank to the crest after
-# that crossing and then decays as exp(-t / ring). Last rises setup before
-# the last rising crossing, or never when setup is empty. With rise above
-# zero the tank envelope is 1 - exp(-t / rise).
+# starts delay after release as amplitude sin(2 pi f t), positive first as
+# after the kick, so counted edge k (the k-th falling crossing) comes at
+# k - 0.5 periods and cycle k ends at k periods. The shunt gate falls
+# latency after counted edge N, and the antenna decays as exp(-t / ring)
+# from 25 ps after that. The stop latch clock rises 30 ps after each counted
+# edge, armed rises qualifier before its edge N, and last rises setup before
+# 1.5 periods after counted edge N-2, or never when setup is empty. With
+# rise above zero the tank envelope is 1 - exp(-t / rise).
 proc plan {bursts {first 1e-9} {gap 1.5e-9}} {
     set release $first
     set plan {}
     foreach burst $bursts {
         set burst [dict merge {
-            frequency 4e9  delay 30e-12  latency 40e-12  setup 100e-12
-            ring 20e-12    rise 0
+            frequency 4e9  delay 30e-12  latency 160e-12  setup 100e-12
+            ring 20e-12    rise 0        qualifier 60e-12
         } $burst]
         set period [expr {1.0 / [dict get $burst frequency]}]
         set cycles [dict get $burst cycles]
@@ -178,7 +180,7 @@ proc plan {bursts {first 1e-9} {gap 1.5e-9}} {
         dict set burst start $start
         dict set burst crossing $crossing
         dict set burst shunt [expr {$crossing + [dict get $burst latency]}]
-        dict set burst cut [expr {$start + ($cycles - 0.25) * $period}]
+        dict set burst cut [expr {$crossing + [dict get $burst latency] + 25e-12}]
         lappend plan $burst
         set release [expr {$release + $cycles * $period + $gap}]
     }
@@ -191,9 +193,9 @@ proc plan_end {plan {gap 1.5e-9}} {
         + [dict get $burst cycles] / [dict get $burst frequency] + $gap}]
 }
 
-# Columns diff, antenna, run, shunt, last and done of a plan.
+# Columns diff, antenna, run, shunt, last, done, armed and clock of a plan.
 proc burst_columns {times plan} {
-    set names {diff antenna run shunt last done}
+    set names {diff antenna run shunt last done armed clock}
     foreach name $names {
         set column($name) {}
     }
@@ -217,12 +219,12 @@ proc burst_columns {times plan} {
         if {$t < $start} {
             set value 0.0
         } elseif {$t <= $shunt} {
-            set value [expr {-0.5 * sin($omega * ($t - $start))}]
+            set value [expr {0.5 * sin($omega * ($t - $start))}]
             if {$rise > 0} {
                 set value [expr {$value * (1.0 - exp(-($t - $start) / $rise))}]
             }
         } else {
-            set value [expr {-0.5 * sin($omega * ($shunt - $start))
+            set value [expr {0.5 * sin($omega * ($shunt - $start))
                 * exp(-($t - $shunt) / 5e-12)}]
             if {$rise > 0} {
                 set value [expr {$value * (1.0 - exp(-($shunt - $start) / $rise))}]
@@ -232,7 +234,7 @@ proc burst_columns {times plan} {
         if {$t < $start} {
             lappend column(antenna) 0.0
         } elseif {$t <= $cut} {
-            lappend column(antenna) [expr {-0.3 * sin($omega * ($t - $start))}]
+            lappend column(antenna) [expr {0.3 * sin($omega * ($t - $start))}]
         } else {
             lappend column(antenna) [expr {0.3 * exp(-($t - $cut) / $ring)}]
         }
@@ -244,9 +246,19 @@ proc burst_columns {times plan} {
         if {$setup eq ""} {
             lappend column(last) 0.0
         } else {
-            lappend column(last) [expr {1.2 * ([edge $t [expr {$crossing - $setup}]]
-                - [edge $t [expr {$shunt + 100e-12}]])}]
+            lappend column(last) [expr {1.2 * ([edge $t [expr {$crossing
+                - 0.5 / $frequency - $setup}]] - [edge $t [expr {$shunt + 100e-12}]])}]
         }
+        lappend column(armed) [expr {1.2 * ([edge $t [expr {$crossing + 30e-12
+            - $qualifier}]] - [edge $t [expr {$shunt + 100e-12}]])}]
+        set rank [expr {int(floor(($t - $start - 30e-12) * $frequency - 0.25))}]
+        set clock 0.0
+        if {$rank >= 0 && $rank < $cycles} {
+            set rise [expr {$start + 30e-12 + ($rank + 0.5) / $frequency}]
+            set clock [expr {1.2 * ([edge $t $rise]
+                - [edge $t [expr {$rise + 0.5 / $frequency}]])}]
+        }
+        lappend column(clock) $clock
         lappend column(done) [expr {1.2 * ([edge $t $shunt]
             - [edge $t [expr {$shunt + 300e-12}]])}]
     }
@@ -265,9 +277,10 @@ proc minus {values offset} {
 # burst_post.tcl
 # ----------------------------------------------------------------------------
 
-# Ring-down in periods of a 4 GHz burst with the given latency and ring.
-proc ringdown {latency ring} {
-    return [expr {0.25 - $latency * 4e9 + $ring * log(10.0) * 4e9}]
+# Ring-down in periods of a 4 GHz burst whose antenna decays with ring
+# from 25 ps after the shunt gate's centre, 21 ps after its 30% point.
+proc ringdown {ring} {
+    return [expr {(21e-12 + $ring * log(10.0)) * 4e9}]
 }
 
 proc burst_file {name cycles {changes {}}} {
@@ -287,14 +300,15 @@ proc burst_file {name cycles {changes {}}} {
     set directory [makeDirectory $name]
     write_vectors [file join $directory burst.txt] \
         {time v(run) v(xdut.tank_p) v(xdut.tank_n) v(ant_p) v(ant_n)
-            v(xdut.xcore.shunt_g) v(xdut.last) v(done)} \
+            v(xdut.xcore.shunt_g) v(xdut.last) v(xdut.xcore.xstop.armed)
+            v(xdut.xcore.clk_stop)} \
         [list $times [dict get $columns run] \
             [plus [dict get $columns diff] 1.2] \
             [minus [dict get $columns diff] 1.2] \
             [plus [dict get $columns antenna] 0.9] \
             [minus [dict get $columns antenna] 0.9] \
             [dict get $columns shunt] [dict get $columns last] \
-            [dict get $columns done]]
+            [dict get $columns armed] [dict get $columns clock]]
     return $directory
 }
 
@@ -307,8 +321,13 @@ test burst_post-1.1 {six exact bursts} -setup {
         cycles_1 16 0  cycles_2 8 0  cycles_3 4 0 \
         cycles_4 16 0  cycles_5 8 0  cycles_6 4 0 \
         cycle_errors 0 0  pulse_errors 0 0  last_missing 0 0 \
-        stop_latency_ps 40 0.5  last_setup_ps 100 0.5 \
-        ringdown_periods [ringdown 40e-12 20e-12] 0.005]
+        stop_missing 0 0  armed_missing 0 0 \
+        stop_delay_ps_1 164 0.5  stop_delay_periods_1 0.656 0.002 \
+        stop_delay_min_ps 164 0.5  stop_delay_max_ps 164 0.5 \
+        stop_window_early_ps 82.5 0.2  stop_window_late_ps 270 0.2 \
+        stop_early_margin_ps 81.5 0.5  stop_late_margin_ps 106 0.5 \
+        qualifier_margin_ps 60 0.5  last_setup_ps 100 0.5 \
+        ringdown_periods [ringdown 20e-12] 0.005]
 } -cleanup {
     removeDirectory post_burst_exact
 } -result ok
@@ -334,28 +353,34 @@ test burst_post-1.3 {an extra and a missing cycle add, not cancel} -setup {
     removeDirectory post_burst_both
 } -result ok
 
-test burst_post-1.4 {worst latency first, worst ring-down last} -setup {
+test burst_post-1.4 {worst delay and margins first, worst ring-down last} -setup {
     set directory [burst_file post_burst_worst_a $expected_cycles {
-        0 {latency 55e-12 setup 70e-12}
+        0 {latency 200e-12 setup 70e-12 qualifier 40e-12}
+        1 {latency 120e-12}
         5 {ring 50e-12}
     }]
 } -body {
     check [run_post burst $directory] [list \
-        stop_latency_ps 55 0.5  last_setup_ps 70 0.5  last_missing 0 0 \
-        ringdown_periods [ringdown 40e-12 50e-12] 0.005]
+        stop_delay_min_ps 124 0.5  stop_delay_max_ps 204 0.5 \
+        stop_early_margin_ps 41.5 0.5  stop_late_margin_ps 66 0.5 \
+        last_setup_ps 70 0.5  qualifier_margin_ps 40 0.5  last_missing 0 0 \
+        ringdown_periods [ringdown 50e-12] 0.005]
 } -cleanup {
     removeDirectory post_burst_worst_a
 } -result ok
 
-test burst_post-1.5 {worst latency last, worst ring-down first} -setup {
+test burst_post-1.5 {worst delay and margins last, worst ring-down first} -setup {
     set directory [burst_file post_burst_worst_b $expected_cycles {
         0 {ring 50e-12}
-        5 {latency 55e-12 setup 70e-12}
+        4 {latency 120e-12}
+        5 {latency 200e-12 setup 70e-12 qualifier 40e-12}
     }]
 } -body {
     check [run_post burst $directory] [list \
-        stop_latency_ps 55 0.5  last_setup_ps 70 0.5  last_missing 0 0 \
-        ringdown_periods [ringdown 40e-12 50e-12] 0.005]
+        stop_delay_min_ps 124 0.5  stop_delay_max_ps 204 0.5 \
+        stop_early_margin_ps 41.5 0.5  stop_late_margin_ps 66 0.5 \
+        last_setup_ps 70 0.5  qualifier_margin_ps 40 0.5  last_missing 0 0 \
+        ringdown_periods [ringdown 50e-12] 0.005]
 } -cleanup {
     removeDirectory post_burst_worst_b
 } -result ok
@@ -373,6 +398,33 @@ test burst_post-1.6 {a burst without last is counted and the rest still give set
     removeDirectory post_burst_no_last
 } -result ok
 
+test burst_post-1.7 {the window follows the band, from the longest and shortest period} -setup {
+    set directory [burst_file post_burst_band $expected_cycles {
+        0 {frequency 5e9 latency 180e-12}  1 {frequency 5e9 latency 180e-12}
+        2 {frequency 5e9 latency 180e-12}  3 {frequency 3e9 latency 180e-12}
+        4 {frequency 3e9 latency 180e-12}  5 {frequency 3e9 latency 180e-12}
+    }]
+} -body {
+    check [run_post burst $directory] {
+        cycle_errors 0 0  stop_window_early_ps 110 0.2  stop_window_late_ps 216 0.2
+        stop_early_margin_ps 74 0.5  stop_late_margin_ps 32 0.5
+    }
+} -cleanup {
+    removeDirectory post_burst_band
+} -result ok
+
+test burst_post-1.8 {a shunt before counted edge N cuts the burst and leaves no delay} -setup {
+    set directory [burst_file post_burst_early $expected_cycles {
+        1 {latency 40e-12}
+    }]
+} -body {
+    check [run_post burst $directory] {
+        cycles_2 7 0  cycle_errors 1 0  stop_delay_ps_2 44 0.5  stop_early_margin_ps -38.5 0.5
+    }
+} -cleanup {
+    removeDirectory post_burst_early
+} -result ok
+
 test burst_post-2.1 {missing and garbled vector files are refused} -setup {
     set directory [burst_file post_burst_bad $expected_cycles]
     set empty [makeDirectory post_burst_none]
@@ -380,7 +432,7 @@ test burst_post-2.1 {missing and garbled vector files are refused} -setup {
     set missing [run_post burst $empty]
     garble [file join $directory burst.txt] cut
     list [refused $missing "*no vector file*burst.txt*"] \
-        [refused [run_post burst $directory] "*fields, the header has 9*"]
+        [refused [run_post burst $directory] "*fields, the header has 10*"]
 } -cleanup {
     removeDirectory post_burst_bad
     removeDirectory post_burst_none
@@ -597,38 +649,42 @@ test range_post-2.2 {a missing code 63 file fails after the code 0 figures} -set
 # startup_post.tcl
 # ----------------------------------------------------------------------------
 
-# For an envelope 1 - exp(-t / tau) over d seconds, the mean over the last
-# half is m = 1 - (2 tau / d)(exp(-d / 2 tau) - exp(-d / tau)), and 80% of
-# it is reached at -tau ln(1 - 0.8 m).
-proc t80_ns {tau duration} {
-    set mean [expr {1.0 - 2.0 * $tau / $duration
-        * (exp(-$duration / (2.0 * $tau)) - exp(-$duration / $tau))}]
-    return [expr {-$tau * log(1.0 - 0.8 * $mean) * 1e9}]
-}
-
-proc startup_file {name rise_0 rise_63} {
-    set plan [plan [list \
-        [dict create cycles 16 delay 0 rise $rise_0] \
-        [dict create cycles 16 delay 0 rise $rise_63]]]
-    set times [time_grid 0 [plan_end $plan] 2e-12]
-    set columns [burst_columns $times $plan]
+# Two free-running records at 4 GHz, released at 1 ns and 25 ns, each
+# with envelope 1 - exp(-t / tau) and run high for length seconds. Over a
+# record of 20 ns or more the settled amplitude is 1, so 80% of it is
+# reached at tau ln 5.
+proc startup_file {name tau_0 tau_63 {length 22e-9}} {
+    set times [time_grid 0 48e-9 2e-12]
+    set run {}
+    set diff {}
+    foreach t $times {
+        set level 0.0
+        set value 0.0
+        foreach release {1e-9 25e-9} tau [list $tau_0 $tau_63] {
+            if {$t > $release - 50e-12 && $t < $release + $length + 50e-12} {
+                set level [expr {1.2 * ([edge $t $release]
+                    - [edge $t [expr {$release + $length}]])}]
+            }
+            if {$t >= $release && $t <= $release + $length} {
+                set value [expr {0.5 * sin(2.0 * $::pi * 4e9 * ($t - $release))
+                    * (1.0 - exp(-($t - $release) / $tau))}]
+            }
+        }
+        lappend run $level
+        lappend diff $value
+    }
     set directory [makeDirectory $name]
     write_vectors [file join $directory startup.txt] \
-        {time v(run) v(xdut.tank_p) v(xdut.tank_n) v(xdut.xcore.shunt_g)} \
-        [list $times [dict get $columns run] \
-            [plus [dict get $columns diff] 1.2] \
-            [minus [dict get $columns diff] 1.2] [dict get $columns shunt]]
+        {time v(run) v(xdut.tank_p) v(xdut.tank_n)} \
+        [list $times $run [plus $diff 1.2] [minus $diff 1.2]]
     return $directory
 }
-
-# Each burst runs 3.875 ns to its last crossing plus 40 ps to the shunt.
-set startup_duration 3.915e-9
 
 test startup_post-1.1 {slow start at code 0 is the worst} -setup {
     set directory [startup_file post_startup_a 0.5e-9 0.3e-9]
 } -body {
-    set slow [t80_ns 0.5e-9 $startup_duration]
-    set fast [t80_ns 0.3e-9 $startup_duration]
+    set slow [expr {0.5 * log(5.0)}]
+    set fast [expr {0.3 * log(5.0)}]
     check [run_post startup $directory] [list \
         t80_code0_ns $slow [expr {0.02 * $slow}] \
         t80_code63_ns $fast [expr {0.02 * $fast}] \
@@ -640,14 +696,22 @@ test startup_post-1.1 {slow start at code 0 is the worst} -setup {
 test startup_post-1.2 {slow start at code 63 is the worst} -setup {
     set directory [startup_file post_startup_b 0.3e-9 0.5e-9]
 } -body {
-    set slow [t80_ns 0.5e-9 $startup_duration]
-    set fast [t80_ns 0.3e-9 $startup_duration]
+    set slow [expr {0.5 * log(5.0)}]
+    set fast [expr {0.3 * log(5.0)}]
     check [run_post startup $directory] [list \
         t80_code0_ns $fast [expr {0.02 * $fast}] \
         t80_code63_ns $slow [expr {0.02 * $slow}] \
         t80_ns $slow [expr {0.02 * $slow}]]
 } -cleanup {
     removeDirectory post_startup_b
+} -result ok
+
+test startup_post-1.3 {a record shorter than 20 ns is refused} -setup {
+    set directory [startup_file post_startup_short 0.3e-9 0.5e-9 15e-9]
+} -body {
+    refused [run_post startup $directory] "*shorter than 20 ns*"
+} -cleanup {
+    removeDirectory post_startup_short
 } -result ok
 
 test startup_post-2.1 {missing and garbled vector files are refused} -setup {
@@ -784,7 +848,7 @@ test phase_post-1.1 {start phases of five bursts and their spread} -setup {
     foreach burst $phase_bursts {
         lassign $burst frequency delay
         lappend expected start_phase_[incr index]_deg \
-            [expr {180.0 + 360.0 * $delay * $frequency}] 0.05
+            [expr {360.0 + 360.0 * $delay * $frequency}] 0.05
     }
     check [run_post phase $directory] [concat $expected {spread_deg 12.96 0.05}]
 } -cleanup {

@@ -285,8 +285,9 @@ proc measure::edges {times values level direction} {
     return $result
 }
 
-# rising_crossings times diff ?hysteresis? -> rising zero-crossing times
-proc measure::rising_crossings {times values {hysteresis 0.005}} {
+# rising_crossings times diff ?hysteresis? ?start_armed? -> rising
+# zero-crossing times; with start_armed 0 the first sample never arms
+proc measure::rising_crossings {times values {hysteresis 0.005} {start_armed 1}} {
     check_vectors rising_crossings $times $values
     check_numbers rising_crossings hysteresis [list $hysteresis]
     if {$hysteresis < 0} {
@@ -301,7 +302,7 @@ proc measure::rising_crossings {times values {hysteresis 0.005}} {
     set zero {}
     set t0 [lindex $times 0]
     set v0 [lindex $values 0]
-    if {$v0 < -$half} {
+    if {$start_armed && $v0 < -$half} {
         set armed 1
     }
     foreach t [lrange $times 1 end] v [lrange $values 1 end] {
@@ -398,13 +399,15 @@ proc measure::burst_windows {caller times diff releases end_time hysteresis} {
     }
 
     # Each burst starts from the shunted tank, so the hysteresis is disarmed
-    # at every release and a small excursion left over from the previous
-    # burst cannot complete a crossing in this one.
+    # at every release, whatever the level there. A residual left below the
+    # band by the previous stop must not turn the kick's first rise into a
+    # counted crossing.
     set bursts {}
     foreach start $releases stop [concat [lrange $releases 1 end] $end_time] {
         lassign [slice $times $diff $start $stop] window_times window_diff
         set inside {}
-        foreach crossing [rising_crossings $window_times $window_diff $hysteresis] {
+        foreach crossing [rising_crossings $window_times $window_diff \
+                $hysteresis 0] {
             if {$crossing >= $start && ($crossing < $stop
                     || ($stop == $end_time && $crossing == $end_time))} {
                 lappend inside $crossing
@@ -664,7 +667,7 @@ proc measure::start_phase {times diff release period {hysteresis 0.005}} {
     }
     # The hysteresis starts disarmed at the release, as in burst_cycles.
     lassign [slice $times $diff $release [lindex $times end]] window_times window_diff
-    foreach crossing [rising_crossings $window_times $window_diff $hysteresis] {
+    foreach crossing [rising_crossings $window_times $window_diff $hysteresis 0] {
         if {$crossing >= $release} {
             return [expr {360.0 * ($crossing - $release) / $period}]
         }
