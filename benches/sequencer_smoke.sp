@@ -25,8 +25,9 @@ lucid-burst sequencer smoke testbench
 .param edge_0=6.25n
 .param request_period={8*clk_period}
 .param t_reset=20n
-.param t_stop=440n
+.param t_stop=560n
 .csparam clk_period={clk_period}
+.csparam t_stop={t_stop}
 
 * ----------------------------------------------------------------------------
 * Supply
@@ -48,8 +49,12 @@ vnreq0_in  nreq0_in  0 pwl(0 0 280n 0 280.05n {vddd})
 vnreq1_in  nreq1_in  0 pwl(0 0 180n 0 180.05n {vddd} 280n {vddd} 280.05n 0)
 vnreq2_in  nreq2_in  0 pwl(0 0 80n 0 80.05n {vddd} 180n {vddd} 180.05n 0)
 
-* done is withheld from the third pulse only
-vdone_off  done_off  0 pwl(0 0 240n 0 240.05n {vddd} 350n {vddd} 350.05n 0)
+* done is withheld from the third pulse and through test mode
+vdone_off  done_off  0 pwl(0 0 240n 0 240.05n {vddd} 350n {vddd} 350.05n 0
++                          395n 0 395.05n {vddd})
+
+* test mode from 400 ns to 500 ns, with the request at 450 ns inside it
+vfree_in   free_in   0 pwl(0 {vddd} 400n {vddd} 400.05n 0 500n 0 500.05n {vddd})
 
 xclk_drive  clk       clk_in    vddd 0 sg13g2_inv_2
 xreset      rst_n     reset_in  vddd 0 sg13g2_inv_1
@@ -60,7 +65,7 @@ xnreq2      n_req2    nreq2_in  vddd 0 sg13g2_inv_1
 xdone_on    done_on   done_off  vddd 0 sg13g2_inv_1
 
 * static settings, cap_req 37 and ibias_req 2
-xtest_free  test_free vddd 0 sg13g2_tielo
+xtest_free  test_free free_in   vddd 0 sg13g2_inv_1
 xcap0       cap_req0  vddd 0 sg13g2_tiehi
 xcap1       cap_req1  vddd 0 sg13g2_tielo
 xcap2       cap_req2  vddd 0 sg13g2_tiehi
@@ -123,8 +128,8 @@ xdone    done    run delay4 done_on vddd 0 sg13g2_and3_1
 set num_threads=1
 save v(clk) v(rst_n) v(tx_req) v(done) v(bias_en) v(run) v(free_run)
 + v(n_code0) v(n_code1) v(n_code2) v(n_req0) v(n_req1) v(n_req2)
-+ v(error) v(busy)
-tran 0.1n 440n 0 1n
++ v(error) v(busy) v(test_free)
+tran 0.1n $&t_stop 0 1n
 
 let half = 0.6
 let failures = 0
@@ -192,7 +197,7 @@ let error_check = run_fall_3 + 2n
 meas tran error_after_timeout find v(error) at=$&error_check
 let error_check = run_rise_4
 meas tran error_after_request find v(error) at=$&error_check
-meas tran free_run_max max v(free_run) from=25n to=440n
+meas tran free_run_max max v(free_run) from=25n to=395n
 echo "error_before_timeout_v = $&error_before_timeout"
 echo "timeout_clocks = $&timeout_clocks"
 echo "error_after_timeout_v = $&error_after_timeout"
@@ -203,6 +208,23 @@ let failures = failures + (abs(timeout_clocks - 6) gt 0.05)
 let failures = failures + (error_after_timeout lt half)
 let failures = failures + (error_after_request gt half)
 let failures = failures + (free_run_max gt half)
+
+* test mode holds bias_en, run and free_run, and raises no error
+meas tran test_bias_min min v(bias_en) from=420n to=495n
+meas tran test_run_min min v(run) from=420n to=495n
+meas tran test_free_min min v(free_run) from=420n to=495n
+meas tran test_error_max max v(error) from=395n to=560n
+let test_end = -1
+meas tran test_end when v(run)=0.6 fall=5
+let test_end_clocks = (test_end - 500n) / clk_period
+echo "test_bias_min_v = $&test_bias_min"
+echo "test_run_min_v = $&test_run_min"
+echo "test_free_run_min_v = $&test_free_min"
+echo "test_error_max_v = $&test_error_max"
+echo "test_end_clocks = $&test_end_clocks"
+let failures = failures + (test_bias_min lt half) + (test_run_min lt half)
+let failures = failures + (test_free_min lt half) + (test_error_max gt half)
+let failures = failures + (test_end_clocks lt 0) + (test_end_clocks gt 2)
 
 echo "sequencer_failures = $&failures"
 rusage time

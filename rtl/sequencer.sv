@@ -55,15 +55,18 @@ module sequencer (
     logic pulse_next;
     logic idle_next;
 
+    // While test_free is high the macro runs free for the trim, so
+    // requests are ignored and raise no error.
     assign legal     = n_req != 3'd0;
-    assign accept    = tx_req && !busy && legal;
-    assign collision = tx_req && busy;
+    assign accept    = tx_req && !busy && legal && !test_free;
+    assign collision = tx_req && busy && !test_free;
 
     // done_seen is ignored at the first clock after run rose. It still holds
     // done from the accepting edge, which a free-running macro may have left
     // high, and a real done cannot reach it before the next clock.
     assign finished  = busy && run && done_seen && run_clocks != 3'd0;
-    assign timeout   = busy && run && !done_seen && run_clocks == LastRunClock;
+    assign timeout   = busy && run && !done_seen && run_clocks == LastRunClock
+                       && !test_free;
     assign stop      = collision || finished || timeout;
 
     // Every pulse end leaves one clock with run low, so the macro's stop
@@ -100,7 +103,7 @@ module sequencer (
 
             if (accept)
                 error <= 1'b0;
-            else if (tx_req || timeout)
+            else if ((tx_req && !test_free) || timeout)
                 error <= 1'b1;
 
             if (busy && run)
