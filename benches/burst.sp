@@ -1,13 +1,13 @@
-burst: cycle count, stop latency and ring-down at N = 16, 8, 4 and cap 0, 63
+burst: cycle count, stop delay, ring-down and bank settling at N = 16, 8, 4 and cap 0, 63
 * ----------------------------------------------------------------------------
-* burst.sp   cycle count, stop latency and ring-down
+* burst.sp   cycle count, stop delay, ring-down and settling
 * ----------------------------------------------------------------------------
 .include $ROOT/benches/stimulus.spice
 .include $ROOT/cells/lucid_burst.spice
 .include $ROOT/cells/tank_inductor.spice
 
 * ----------------------------------------------------------------------------
-* Schedule: six 15 ns slots, bias at +1 ns, release at +6 ns, off at +13 ns
+* Schedule: seven 15 ns slots, bias at +1 ns, release at +6 ns, off at +13 ns
 * ----------------------------------------------------------------------------
 .param slot = 15n
 .param tb = 1n
@@ -22,10 +22,12 @@ vddd       vddd      0         {vddd}
 vbias_i    bias_i    0         pulse(0 {vddd} {tb} {edge} {edge} {toff-tb} {slot})
 vrun_i     run_i     0         pulse(0 {vddd} {tr} {edge} {edge} {toff-tr} {slot})
 
-* codes: slots 1 to 3 at cap 0, slots 4 to 6 at cap 63; N = 16, 8, 4
-vcap_i     cap_i     0         pwl(0 0 {3*slot} 0 {3*slot+edge} {vddd})
+* codes: slots 1 to 3 at cap 0, 4 to 6 at cap 63, 7 at cap 0; N = 16, 8, 4,
+* 16, 8, 4, 8. The bank changes at the bias edge of slots 4 and 7, one 5 ns
+* clock before their release.
+vcap_i     cap_i     0         pwl(0 0 {3*slot+tb} 0 {3*slot+tb+edge} {vddd} {6*slot+tb} {vddd} {6*slot+tb+edge} 0)
 vn0_i      n0_i      0         {vddd}
-vn1_i      n1_i      0         pwl(0 {vddd} {1*slot} {vddd} {1*slot+edge} {vddd} {2*slot} {vddd} {2*slot+edge} 0 {3*slot} 0 {3*slot+edge} {vddd} {4*slot} {vddd} {4*slot+edge} {vddd} {5*slot} {vddd} {5*slot+edge} 0)
+vn1_i      n1_i      0         pwl(0 {vddd} {2*slot} {vddd} {2*slot+edge} 0 {3*slot} 0 {3*slot+edge} {vddd} {5*slot} {vddd} {5*slot+edge} 0 {6*slot} 0 {6*slot+edge} {vddd})
 vn2_i      n2_i      0         pwl(0 {vddd} {1*slot} {vddd} {1*slot+edge} 0 {3*slot} 0 {3*slot+edge} {vddd} {4*slot} {vddd} {4*slot+edge} 0)
 vfree_i    free_i    0         0
 vib0_i     ib0_i     0         0
@@ -51,7 +53,7 @@ cdiv       div_out   0         1p
 .control
 set num_threads=1
 option reltol=1e-4
-tran 2p 90n 0 20p
+tran 2p 105n 0 20p
 set wr_singlescale
 set wr_vecnames
 option numdgt=12

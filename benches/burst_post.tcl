@@ -5,7 +5,7 @@
 set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root tools measure.tcl]
 
-set expected {16 8 4 16 8 4}
+set expected {16 8 4 16 8 4 8}
 set vddd $::env(SIGNOFF_VDDD)
 set table [measure::read_table [file join $::env(SIGNOFF_DIR) burst.txt]]
 set times [measure::column $table time]
@@ -133,3 +133,21 @@ if {[llength $setups] > 0} {
     puts "last_setup_ps = [expr {[lindex [measure::worst_min $setups] 0] * 1e12}]"
 }
 puts "ringdown_periods = [lindex [measure::worst_max $ringdowns] 0]"
+
+# ----------------------------------------------------------------------------
+# Bank settling
+# ----------------------------------------------------------------------------
+# Bursts 4 and 7 follow a change of the bank from 0 to 63 and back. Each is
+# compared over its first eight cycles with the settled burst of eight
+# cycles at the same code (bursts 5 and 2).
+
+set shifts {}
+foreach changed {3 6} settled {4 1} code {63 0} {
+    set fresh [lrange [lindex $bursts $changed] 0 7]
+    set steady [lrange [lindex $bursts $settled] 0 7]
+    set shift [expr {100.0 * abs([measure::mean_period $steady]
+        / [measure::mean_period $fresh] - 1.0)}]
+    puts "settle_shift_code${code}_pct = $shift"
+    lappend shifts $shift
+}
+puts "settle_error_pct = [lindex [measure::worst_max $shifts] 0]"

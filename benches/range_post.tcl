@@ -7,6 +7,7 @@ source [file join $root tools measure.tcl]
 
 set vddd $::env(SIGNOFF_VDDD)
 set divide 16
+set division_errors {}
 
 foreach code {0 63} {
     set table [measure::read_table \
@@ -30,8 +31,14 @@ foreach code {0 63} {
     # flat pin is reported by its edge count instead of stopping the script.
     set late [measure::between $divided [expr {$release + 2e-9}] [lindex $times end]]
     puts "div_out_code${code}_edges = [llength $late]"
+    # A flat pin divides by nothing, which counts as a 100% error.
     if {[llength $late] >= 2} {
         set period [measure::mean_period $late]
-        puts "div_out_code${code}_ghz = [expr {$divide / $period / 1e9}]"
+        set divided [expr {$divide / $period}]
+        puts "div_out_code${code}_ghz = [expr {$divided / 1e9}]"
+        lappend division_errors [expr {100.0 * abs($divided - $carrier) / $carrier}]
+    } else {
+        lappend division_errors 100.0
     }
 }
+puts "div_error_pct = [lindex [measure::worst_max $division_errors] 0]"

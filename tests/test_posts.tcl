@@ -312,16 +312,16 @@ proc burst_file {name cycles {changes {}}} {
     return $directory
 }
 
-set expected_cycles {16 8 4 16 8 4}
+set expected_cycles {16 8 4 16 8 4 8}
 
-test burst_post-1.1 {six exact bursts} -setup {
+test burst_post-1.1 {seven exact bursts} -setup {
     set directory [burst_file post_burst_exact $expected_cycles]
 } -body {
     check [run_post burst $directory] [list \
         cycles_1 16 0  cycles_2 8 0  cycles_3 4 0 \
-        cycles_4 16 0  cycles_5 8 0  cycles_6 4 0 \
+        cycles_4 16 0  cycles_5 8 0  cycles_6 4 0  cycles_7 8 0 \
         cycle_errors 0 0  pulse_errors 0 0  last_missing 0 0 \
-        stop_missing 0 0  armed_missing 0 0 \
+        stop_missing 0 0  armed_missing 0 0  settle_error_pct 0 0.01 \
         stop_delay_ps_1 164 0.5  stop_delay_periods_1 0.656 0.002 \
         stop_delay_min_ps 164 0.5  stop_delay_max_ps 164 0.5 \
         stop_window_early_ps 82.5 0.2  stop_window_late_ps 270 0.2 \
@@ -333,7 +333,7 @@ test burst_post-1.1 {six exact bursts} -setup {
 } -result ok
 
 test burst_post-1.2 {one extra cycle in the second burst} -setup {
-    set directory [burst_file post_burst_extra {16 9 4 16 8 4}]
+    set directory [burst_file post_burst_extra {16 9 4 16 8 4 8}]
 } -body {
     check [run_post burst $directory] {
         cycles_1 16 0  cycles_2 9 0  cycles_3 4 0
@@ -344,7 +344,7 @@ test burst_post-1.2 {one extra cycle in the second burst} -setup {
 } -result ok
 
 test burst_post-1.3 {an extra and a missing cycle add, not cancel} -setup {
-    set directory [burst_file post_burst_both {16 9 3 16 8 4}]
+    set directory [burst_file post_burst_both {16 9 3 16 8 4 8}]
 } -body {
     check [run_post burst $directory] {
         cycles_2 9 0  cycles_3 3 0  cycle_errors 2 0  pulse_errors 2 0
@@ -357,7 +357,7 @@ test burst_post-1.4 {worst delay and margins first, worst ring-down last} -setup
     set directory [burst_file post_burst_worst_a $expected_cycles {
         0 {latency 200e-12 setup 70e-12 qualifier 40e-12}
         1 {latency 120e-12}
-        5 {ring 50e-12}
+        6 {ring 50e-12}
     }]
 } -body {
     check [run_post burst $directory] [list \
@@ -373,7 +373,7 @@ test burst_post-1.5 {worst delay and margins last, worst ring-down first} -setup
     set directory [burst_file post_burst_worst_b $expected_cycles {
         0 {ring 50e-12}
         4 {latency 120e-12}
-        5 {latency 200e-12 setup 70e-12 qualifier 40e-12}
+        6 {latency 200e-12 setup 70e-12 qualifier 40e-12}
     }]
 } -body {
     check [run_post burst $directory] [list \
@@ -403,6 +403,7 @@ test burst_post-1.7 {the window follows the band, from the longest and shortest 
         0 {frequency 5e9 latency 180e-12}  1 {frequency 5e9 latency 180e-12}
         2 {frequency 5e9 latency 180e-12}  3 {frequency 3e9 latency 180e-12}
         4 {frequency 3e9 latency 180e-12}  5 {frequency 3e9 latency 180e-12}
+        6 {frequency 5e9 latency 180e-12}
     }]
 } -body {
     check [run_post burst $directory] {
@@ -423,6 +424,32 @@ test burst_post-1.8 {a shunt before counted edge N cuts the burst and leaves no 
     }
 } -cleanup {
     removeDirectory post_burst_early
+} -result ok
+
+test burst_post-1.9 {a slow bank after the change to 63 is the worst shift} -setup {
+    set directory [burst_file post_burst_settle_a $expected_cycles {
+        3 {frequency 3.98e9}  6 {frequency 4.01e9}
+    }]
+} -body {
+    check [run_post burst $directory] {
+        cycle_errors 0 0  settle_shift_code63_pct 0.5 0.002
+        settle_shift_code0_pct 0.25 0.002  settle_error_pct 0.5 0.002
+    }
+} -cleanup {
+    removeDirectory post_burst_settle_a
+} -result ok
+
+test burst_post-1.10 {a fast bank after the change to 0 is the worst shift} -setup {
+    set directory [burst_file post_burst_settle_b $expected_cycles {
+        3 {frequency 4.01e9}  6 {frequency 3.96e9}
+    }]
+} -body {
+    check [run_post burst $directory] {
+        cycle_errors 0 0  settle_shift_code63_pct 0.25 0.002
+        settle_shift_code0_pct 1.0 0.002  settle_error_pct 1.0 0.002
+    }
+} -cleanup {
+    removeDirectory post_burst_settle_b
 } -result ok
 
 test burst_post-2.1 {missing and garbled vector files are refused} -setup {
@@ -524,21 +551,21 @@ test whole_post-2.2 {missing and garbled vector files are refused} -setup {
 
 # Free-running tank released at 0.5 ns. It runs at 6 GHz for the first
 # 1.5 ns, which a measurement that keeps the start-up would see. Div_out
-# rises at tank cycles 2, 18, 34 and so on, so its first edge also falls
-# in the start-up.
-proc range_file {directory code carrier} {
+# rises at tank cycles 2, 18, 34 and so on (every divide cycles), so its
+# first edge also falls in the start-up.
+proc range_file {directory code carrier {divide 16}} {
     set release 0.5e-9
     set settle 1.5e-9
     set stop 14e-9
     set rises {}
     set falls {}
-    for {set cycle 2} {1} {incr cycle 16} {
+    for {set cycle 2} {1} {incr cycle $divide} {
         set rise [cycle_time $release $settle $carrier $cycle]
         if {$rise > $stop} {
             break
         }
         lappend rises $rise
-        lappend falls [cycle_time $release $settle $carrier [expr {$cycle + 8}]]
+        lappend falls [cycle_time $release $settle $carrier [expr {$cycle + $divide / 2}]]
     }
 
     set times [time_grid 0 $stop 2.5e-12]
@@ -587,9 +614,35 @@ test range_post-1.1 {4.0 GHz at code 0 and 3.0 GHz at code 63} -setup {
     check [run_post range $directory] {
         f_code0_ghz 4.0 0.004  div_out_code0_ghz 4.0 0.004
         f_code63_ghz 3.0 0.003  div_out_code63_ghz 3.0 0.003
+        div_error_pct 0 0.1
     }
 } -cleanup {
     removeDirectory post_range
+} -result ok
+
+test range_post-1.2 {a division by 18 at code 63 is the worst error} -setup {
+    set directory [makeDirectory post_range_18]
+    range_file $directory 0 4.0e9
+    range_file $directory 63 3.0e9 18
+} -body {
+    check [run_post range $directory] {
+        f_code63_ghz 3.0 0.003  div_out_code63_ghz 2.6667 0.003
+        div_error_pct 11.11 0.1
+    }
+} -cleanup {
+    removeDirectory post_range_18
+} -result ok
+
+test range_post-1.3 {a division by 14 at code 0 is the worst error} -setup {
+    set directory [makeDirectory post_range_14]
+    range_file $directory 0 4.0e9 14
+    range_file $directory 63 3.0e9 18
+} -body {
+    check [run_post range $directory] {
+        div_out_code0_ghz 4.5714 0.005  div_error_pct 14.29 0.1
+    }
+} -cleanup {
+    removeDirectory post_range_14
 } -result ok
 
 test range_post-2.1 {missing and garbled vector files are refused} -setup {
@@ -629,10 +682,11 @@ test range_post-1.4 {a flat div_out is reported by its edge count, the carrier s
     set figures [dict get $run figures]
     list [dict get $run status] [dict get $figures div_out_code63_edges] \
         [dict exists $figures div_out_code63_ghz] \
-        [expr {abs([dict get $figures f_code63_ghz] - 3.0) < 0.003}]
+        [expr {abs([dict get $figures f_code63_ghz] - 3.0) < 0.003}] \
+        [dict get $figures div_error_pct]
 } -cleanup {
     removeDirectory post_range_flat
-} -result {0 0 0 1}
+} -result {0 0 0 1 100.0}
 
 test range_post-2.2 {a missing code 63 file fails after the code 0 figures} -setup {
     set directory [makeDirectory post_range_half]
