@@ -79,8 +79,11 @@ foreach release $releases stop [concat [lrange $releases 1 end] $t_end] n $expec
         puts "stop_delay_ps_$index = [format %.1f [expr {$delay * 1e12}]]"
         puts "stop_delay_periods_$index = [format %.3f [expr {$delay / $period}]]"
 
-        set clock_n [measure::first_after $clocks $edge_n $stop]
-        set armed [lindex [measure::between $arms $release $clock_n] end]
+        set clock_n [lindex [measure::between $clocks $edge_n $stop] 0]
+        set armed {}
+        if {$clock_n ne ""} {
+            set armed [lindex [measure::between $arms $release $clock_n] end]
+        }
         if {$armed eq ""} {
             incr missing_armed
         } else {
