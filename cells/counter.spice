@@ -2,130 +2,153 @@
 * counter.spice   set/reset ripple down-counter of the prescaler
 * ----------------------------------------------------------------------------
 
-* three-input NAND
-.subckt counter_nand3 a b c y vddd vss
-.param wp=1u wn=1.5u
-xpa        y         a         vddd      vddd  sg13_lv_pmos  w={wp} l=0.13u
-xpb        y         b         vddd      vddd  sg13_lv_pmos  w={wp} l=0.13u
-xpc        y         c         vddd      vddd  sg13_lv_pmos  w={wp} l=0.13u
-xna        y         a         mid1      vss   sg13_lv_nmos  w={wn} l=0.13u
-xnb        mid1      b         mid2      vss   sg13_lv_nmos  w={wn} l=0.13u
-xnc        mid2      c         vss       vss   sg13_lv_nmos  w={wn} l=0.13u
-.ends counter_nand3
+* ----------------------------------------------------------------------------
+* Counter bit
+* ----------------------------------------------------------------------------
+* TSPC toggle on the rising edge of clock, with the count forced while load
+* is high. The bit's own clock is the forced level of the bit below, so the
+* load must hold in either clock phase. In the evaluate phase it forces the
+* stage nodes, in the precharge phase it forces q itself, and every forcing
+* path is cut where it would oppose a clocked device in the other phase.
+.subckt counter_bit clock q stage1 load load_b code code_b clear_gate vddd vss
+.param wp=1u wn=1u wo=1u wf=0.5u wc=1u
+xs1_p1     s1_top    q         vddd      vddd  sg13_lv_pmos  w={wp}   l=0.13u  ; stage 1 rises in the low phase
+xs1_p2     stage1    clock     s1_top    vddd  sg13_lv_pmos  w={wp}   l=0.13u  ; matches xs1_p1 in the stack
+xs1_n      stage1    q         vss       vss   sg13_lv_nmos  w={wn/2} l=0.13u  ; only follows q rising
+xs2_p      s2        clock     vddd      vddd  sg13_lv_pmos  w={wc}   l=0.13u  ; precharge within a short low phase
+xs2_n1     s2        stage1    s2_mid    vss   sg13_lv_nmos  w={wn}   l=0.13u  ; evaluate stack
+xs2_n2     s2_mid    clock     vss       vss   sg13_lv_nmos  w={wn}   l=0.13u  ; clock at the bottom, no charge sharing
+xs3_p      q         s2        vddd      vddd  sg13_lv_pmos  w={2*wo} l=0.13u  ; q rise, the counting edge of the next bit
+xs3_n1     q         s2        s3_mid    vss   sg13_lv_nmos  w={wo}   l=0.13u  ; on top, so q shares no charge while s2 is low
+xs3_n2     s3_mid    clock     vss       vss   sg13_lv_nmos  w={wo}   l=0.13u  ; matches xs3_n1 in the stack
 
-* edge-triggered flip-flop with preset and clear
-* Six-NAND positive-edge structure. preset_b and clear_b are active low
-* and override the clock, which lets the count load while run is low.
-.subckt counter_flop clock d preset_b clear_b q q_b vddd vss
-.param wp=1u wn=1.5u
-xg1        preset_b  n4        n2        n1        vddd vss  counter_nand3  wp={wp} wn={wn}
-xg2        n1        clear_b   clock     n2        vddd vss  counter_nand3  wp={wp} wn={wn}
-xg3        n2        clock     n4        n3        vddd vss  counter_nand3  wp={wp} wn={wn}
-xg4        n3        clear_b   d         n4        vddd vss  counter_nand3  wp={wp} wn={wn}
-xg5        preset_b  n2        q_b       q         vddd vss  counter_nand3  wp={wp} wn={wn}
-xg6        q         n3        clear_b   q_b       vddd vss  counter_nand3  wp={wp} wn={wn}
-.ends counter_flop
+* load to one
+xset_n1    s2        load      set_mid   vss   sg13_lv_nmos  w=0.5u   l=0.13u  ; shares the clocked foot, so never fights the precharge
+xset_n2    set_mid   code      s2_mid    vss   sg13_lv_nmos  w=0.5u   l=0.13u  ; matches xset_n1
+xset_p1    set_top   load_b    vddd      vddd  sg13_lv_pmos  w={4*wf} l=0.13u  ; sets q within the load while the clock is low
+xset_p2    q         code_b    set_top   vddd  sg13_lv_pmos  w={4*wf} l=0.13u  ; matches xset_p1
 
+* load to zero
+xclr_p1    clr_top   load_b    vddd      vddd  sg13_lv_pmos  w=0.5u   l=0.13u  ; lifts stage 2 after a discharge
+xclr_p2    s2        code      clr_top   vddd  sg13_lv_pmos  w=0.5u   l=0.13u  ; matches xclr_p1
+xclr_n1    stage1    load      clr_mid1  vss   sg13_lv_nmos  w=0.5u   l=0.13u  ; cuts the evaluate stack, only while the clock is high
+xclr_n2    clr_mid1  code_b    clr_mid2  vss   sg13_lv_nmos  w=0.5u   l=0.13u  ; matches xclr_n1
+xclr_n3    clr_mid2  clear_gate vss      vss   sg13_lv_nmos  w=0.5u   l=0.13u  ; off while stage 1 is transparent
+xclr_n4    q         load      clr_mid3  vss   sg13_lv_nmos  w={2*wf} l=0.13u  ; clears q within the load while the clock is low
+xclr_n5    clr_mid3  code_b    vss       vss   sg13_lv_nmos  w={2*wf} l=0.13u  ; matches xclr_n4
+.ends counter_bit
+
+* ----------------------------------------------------------------------------
+* Counter
+* ----------------------------------------------------------------------------
 .subckt counter ck2 run free_run n_code0 n_code1 n_code2 last div_out vddd vss
 
-* load = !run | (free_run & zero_seen & ck2)
-xrun_p     run_b     run       vddd      vddd  sg13_lv_pmos  w=1u   l=0.13u
-xrun_n     run_b     run       vss       vss   sg13_lv_nmos  w=0.5u l=0.13u
-xreload    free_run  zero_seen ck2_late  reload_b  vddd vss  counter_nand3
-xload      run       reload_b  vddd      load      vddd vss  counter_nand3
+* control inversions
+xrunb_p    run_b     run       vddd      vddd  sg13_lv_pmos  w=1u     l=0.13u  ; drives three small gates
+xrunb_n    run_b     run       vss       vss   sg13_lv_nmos  w=0.5u   l=0.13u  ; balanced with xrunb_p
+xcode0_p   code0_b   n_code0   vddd      vddd  sg13_lv_pmos  w=0.5u   l=0.13u  ; static, minimum
+xcode0_n   code0_b   n_code0   vss       vss   sg13_lv_nmos  w=0.3u   l=0.13u  ; static, minimum
+xcode1_p   code1_b   n_code1   vddd      vddd  sg13_lv_pmos  w=0.5u   l=0.13u  ; static, minimum
+xcode1_n   code1_b   n_code1   vss       vss   sg13_lv_nmos  w=0.3u   l=0.13u  ; static, minimum
+xcode2_p   code2_b   n_code2   vddd      vddd  sg13_lv_pmos  w=0.5u   l=0.13u  ; static, minimum
+xcode2_n   code2_b   n_code2   vss       vss   sg13_lv_nmos  w=0.3u   l=0.13u  ; static, minimum
 
-* per-bit preset and clear
-xcode0_p   code0_b   n_code0   vddd      vddd  sg13_lv_pmos  w=0.5u l=0.13u
-xcode0_n   code0_b   n_code0   vss       vss   sg13_lv_nmos  w=0.3u l=0.13u
-xcode1_p   code1_b   n_code1   vddd      vddd  sg13_lv_pmos  w=0.5u l=0.13u
-xcode1_n   code1_b   n_code1   vss       vss   sg13_lv_nmos  w=0.3u l=0.13u
-xcode2_p   code2_b   n_code2   vddd      vddd  sg13_lv_pmos  w=0.5u l=0.13u
-xcode2_n   code2_b   n_code2   vss       vss   sg13_lv_nmos  w=0.3u l=0.13u
-xset1      load      n_code1   vddd      set1_b    vddd vss  counter_nand3
-xclr1      load      code1_b   vddd      clr1_b    vddd vss  counter_nand3
-xset2      load      n_code2   vddd      set2_b    vddd vss  counter_nand3
-xclr2      load      code2_b   vddd      clr2_b    vddd vss  counter_nand3
+* load of the upper bits = !run | wrap
+* In free-run the upper bits are held at their code from counted edge N-1
+* to N+1, so the wrap that ripples up from the first stage at edge N never
+* lands. The first stage reloads by itself on edge N (below).
+xldb_pr    load_b    run_b     ldb_top   vddd  sg13_lv_pmos  w=3u     l=0.13u  ; two-stack, the end of the reload is timed
+xldb_pw    ldb_top   wrap      vddd      vddd  sg13_lv_pmos  w=3u     l=0.13u  ; matches xldb_pr
+xldb_nr    load_b    run_b     vss       vss   sg13_lv_nmos  w=0.5u   l=0.13u  ; static
+xldb_nw    load_b    wrap      vss       vss   sg13_lv_nmos  w=1u     l=0.13u  ; starts the reload of the upper bits
+xload_p    load      load_b    vddd      vddd  sg13_lv_pmos  w=2u     l=0.13u  ; six load gates
+xload_n    load      load_b    vss       vss   sg13_lv_nmos  w=2u     l=0.13u  ; load falling ends the reload
 
+* ----------------------------------------------------------------------------
+* Ripple stages
+* ----------------------------------------------------------------------------
+* A down-count ripples on the rising edge of the bit below. Only the wrap
+* from zero passes through a count of one on its way, and it does so after
+* the ck2 edge that registers last, inside the register's hold time.
+*
+* The first stage loads from run alone, while ck2 rests high, so its
+* clearing stack needs no clock. In free-run it reloads synchronously. On
+* counted edge N the count is zero and q0 toggles to one, which is right
+* for an odd n_code. For an even one, stage 1 is held low while last is
+* high, so edge N leaves q0 at zero. The stack overpowers the two-high
+* PMOS pair of stage 1 during the ck2 low phase before edge N.
+xbit0      ck2 q0 stage1_0 run_b run n_code0 code0_b vddd vddd vss  counter_bit  wp=1u wn=1.5u wo=2u wf=0.13u wc=2u
+xbit1      q0  q1 stage1_1 load load_b n_code1 code1_b q0   vddd vss  counter_bit  wp=1u wn=1u   wo=2u wf=0.5u  wc=1u
+xbit2      q1  q2 stage1_2 load load_b n_code2 code2_b q1   vddd vss  counter_bit  wp=1u wn=1u   wo=1u wf=0.5u  wc=1u
+xhold_n1   stage1_0  last      hold_mid1 vss   sg13_lv_nmos  w=1.5u   l=0.13u  ; ratioed against a 1u PMOS stack
+xhold_n2   hold_mid1 free_run  hold_mid2 vss   sg13_lv_nmos  w=2u     l=0.13u  ; matches xhold_n1
+xhold_n3   hold_mid2 code0_b   vss       vss   sg13_lv_nmos  w=2u     l=0.13u  ; matches xhold_n1
 
-* first stage, TSPC toggle
-* The first stage sees ck2 at up to 2.6 GHz, beyond the six-NAND flop. A
-* TSPC toggle with its load forced on the dynamic nodes takes its place.
-* ck2 rests high while run is low, so the load acts with stage 2
-* evaluating and holds the count statically.
-xt1_p1     t1_top    q0        vddd      vddd  sg13_lv_pmos  w=3u   l=0.13u
-xt1_p2     t_stage1  ck2       t1_top    vddd  sg13_lv_pmos  w=3u   l=0.13u
-xt1_n      t_stage1  q0        vss       vss   sg13_lv_nmos  w=1u   l=0.13u
-xt2_p      t_stage2  ck2       vddd      vddd  sg13_lv_pmos  w=2u   l=0.13u
-xt2_n1     t_stage2  t_stage1  t2_mid    vss   sg13_lv_nmos  w=2u   l=0.13u
-xt2_n2     t2_mid    ck2       vss       vss   sg13_lv_nmos  w=2u   l=0.13u
-xt3_p      q0        t_stage2  vddd      vddd  sg13_lv_pmos  w=3u   l=0.13u
-xt3_n1     q0        ck2       t3_mid    vss   sg13_lv_nmos  w=3u   l=0.13u
-xt3_n2     t3_mid    t_stage2  vss       vss   sg13_lv_nmos  w=3u   l=0.13u
-xq0b_p     q0_b      q0        vddd      vddd  sg13_lv_pmos  w=1u   l=0.13u
-xq0b_n     q0_b      q0        vss       vss   sg13_lv_nmos  w=0.5u l=0.13u
+* count of one, one = q0 & !q1 & !q2
+xq0b_p     q0_b      q0        vddd      vddd  sg13_lv_pmos  w=1u     l=0.13u  ; decode within one ck2 period
+xq0b_n     q0_b      q0        vss       vss   sg13_lv_nmos  w=0.5u   l=0.13u  ; balanced with xq0b_p
+xone_pc    one_m2    q2        vddd      vddd  sg13_lv_pmos  w=2u     l=0.13u  ; three-stack, doubled for a light load on q1 and q2
+xone_pb    one_m1    q1        one_m2    vddd  sg13_lv_pmos  w=2u     l=0.13u  ; matches xone_pc
+xone_pa    one       q0_b      one_m1    vddd  sg13_lv_pmos  w=2u     l=0.13u  ; matches xone_pc
+xone_na    one       q0_b      vss       vss   sg13_lv_nmos  w=0.5u   l=0.13u  ; one falls with time to spare
+xone_nb    one       q1        vss       vss   sg13_lv_nmos  w=0.5u   l=0.13u  ; one falls with time to spare
+xone_nc    one       q2        vss       vss   sg13_lv_nmos  w=0.5u   l=0.13u  ; one falls with time to spare
 
-* first stage load
-xl1_n1     t_stage2  load      l1_mid    vss   sg13_lv_nmos  w=2u   l=0.13u
-xl1_n2     l1_mid    n_code0   vss       vss   sg13_lv_nmos  w=2u   l=0.13u
-xl0_nand   load      code0_b   vddd      zero_b    vddd vss  counter_nand3
-xl0_p      t_stage2  zero_b    vddd      vddd  sg13_lv_pmos  w=2u   l=0.13u
-xl0_n1     t_stage1  load      l0_mid    vss   sg13_lv_nmos  w=2u   l=0.13u
-xl0_n2     l0_mid    code0_b   vss       vss   sg13_lv_nmos  w=2u   l=0.13u
-
-* ripple stages
-* A down-count ripples on the rising edge of the stage below. Its passing
-* states are always above the final one, so the zero decode never glitches.
-xbit1      q0        q1_b      set1_b    clr1_b    q1  q1_b  vddd vss  counter_flop  wp=2u wn=3u
-xbit2      q1        q2_b      set2_b    clr2_b    q2  q2_b  vddd vss  counter_flop
-
-* count of one, decoded a whole ck2 period ahead
-* Down-counting never passes through 001 on its way elsewhere, so this
-* decode does not glitch before the count is one.
-xone_pc    one_m2    q2        vddd      vddd  sg13_lv_pmos  w=2u   l=0.13u
-xone_pb    one_m1    q1        one_m2    vddd  sg13_lv_pmos  w=2u   l=0.13u
-xone_pa    one       q0_b      one_m1    vddd  sg13_lv_pmos  w=2u   l=0.13u
-xone_na    one       q0_b      vss       vss   sg13_lv_nmos  w=0.5u l=0.13u
-xone_nb    one       q1        vss       vss   sg13_lv_nmos  w=0.5u l=0.13u
-xone_nc    one       q2        vss       vss   sg13_lv_nmos  w=0.5u l=0.13u
-
+* ----------------------------------------------------------------------------
 * last, the count of one registered on the next ck2 edge
-* Registering the early decode takes the ripple and the decode out of the
-* two carrier periods that last has before the stop. The TSPC output is
-* held high (last low) while run is low, with its stack opened by run.
-xr1_p1     r1_top    one       vddd      vddd  sg13_lv_pmos  w=2u   l=0.13u
-xr1_p2     r_stage1  ck2       r1_top    vddd  sg13_lv_pmos  w=2u   l=0.13u
-xr1_n      r_stage1  one       vss       vss   sg13_lv_nmos  w=1u   l=0.13u
-xr2_p      r_stage2  ck2       vddd      vddd  sg13_lv_pmos  w=1.5u l=0.13u
-xr2_n1     r_stage2  r_stage1  r2_mid    vss   sg13_lv_nmos  w=2u   l=0.13u
-xr2_n2     r2_mid    ck2       vss       vss   sg13_lv_nmos  w=2u   l=0.13u
-xr3_p      last_b    r_stage2  vddd      vddd  sg13_lv_pmos  w=2u   l=0.13u
-xr3_n1     last_b    ck2       r3_mid    vss   sg13_lv_nmos  w=3u   l=0.13u
-xr3_n2     r3_mid    r_stage2  r3_low    vss   sg13_lv_nmos  w=3u   l=0.13u
-xr3_n3     r3_low    run       vss       vss   sg13_lv_nmos  w=3u   l=0.13u
-xr_clear   last_b    run       vddd      vddd  sg13_lv_pmos  w=1u   l=0.13u
-xlast_p    last      last_b    vddd      vddd  sg13_lv_pmos  w=4u   l=0.13u
-xlast_n    last      last_b    vss       vss   sg13_lv_nmos  w=2u   l=0.13u
+* ----------------------------------------------------------------------------
+* Master and slave are clocked inverters, the master open while ck2 is low.
+* The slave's pull-down takes ck2 itself, so last rises two gates after the
+* edge, and its other gate is the master's output, which is settled before
+* the edge and cannot move while ck2 is high. With a count other than one
+* the pull-down is then open at the edge and last cannot dip, which would
+* arm the stop latch while the prescaler phase falls. The NMOS side of the
+* master closes on ck2_b, one gate late, which is still before the first
+* ripple of the count can reach one. While run is low the master is held
+* at a count other than one, against no opposing device because ck2 rests
+* high.
+xm_p1      m_top     one       vddd      vddd  sg13_lv_pmos  w=1u     l=0.13u  ; settles within a ck2 low phase
+xm_p2      master    ck2       m_top     vddd  sg13_lv_pmos  w=1u     l=0.13u  ; matches xm_p1
+xm_n1      master    ck2_b     m_mid     vss   sg13_lv_nmos  w=1u     l=0.13u  ; one rising is on the setup path
+xm_n2      m_mid     one       vss       vss   sg13_lv_nmos  w=1u     l=0.13u  ; matches xm_n1
+xm_clear   master    run       vddd      vddd  sg13_lv_pmos  w=0.5u   l=0.13u  ; static, against no opposing device
+xmb_p      master_b  master    vddd      vddd  sg13_lv_pmos  w=2u     l=0.13u  ; settles before the edge
+xmb_n      master_b  master    vss       vss   sg13_lv_nmos  w=1u     l=0.13u  ; balanced with xmb_p
+xs_p1      s_top     master_b  vddd      vddd  sg13_lv_pmos  w=3u     l=0.13u  ; ends the free-run reload, within a ck2 high phase
+xs_p2      last_b    ck2_b     s_top     vddd  sg13_lv_pmos  w=3u     l=0.13u  ; matches xs_p1
+xs_n1      last_b    ck2       s_mid     vss   sg13_lv_nmos  w=4u     l=0.13u  ; last rises, the timed edge
+xs_n2      s_mid     master_b  vss       vss   sg13_lv_nmos  w=5u     l=0.13u  ; matches xs_n1
+xlast_p    last      last_b    vddd      vddd  sg13_lv_pmos  w=8u     l=0.13u  ; stop latch input and 8 fF of wire
+xlast_n    last      last_b    vss       vss   sg13_lv_nmos  w=2u     l=0.13u  ; threshold low enough for last_b rising
 
-* late copy of ck2 for the free-run logic
-* Only the first stage loads ck2 itself. The reload and its flip-flop run
-* from this copy, which keeps ck2 fast for the stop path.
-xck2a_p    ck2_mid   ck2       vddd      vddd  sg13_lv_pmos  w=1u   l=0.13u
-xck2a_n    ck2_mid   ck2       vss       vss   sg13_lv_nmos  w=0.5u l=0.13u
-xck2b_p    ck2_late  ck2_mid   vddd      vddd  sg13_lv_pmos  w=3u   l=0.13u
-xck2b_n    ck2_late  ck2_mid   vss       vss   sg13_lv_nmos  w=1.5u l=0.13u
-
-* zero seen, for the free-run reload
-* Sampled on ck2, it holds the reload through the whole high phase after
-* the zero count, so the load ends half a period before the next edge.
-xseen      ck2_late  last      vddd      run       zero_seen  seen_b  vddd vss  counter_flop
+* ----------------------------------------------------------------------------
+* Free-run wrap flag and test pin
+* ----------------------------------------------------------------------------
+* wrap is last & free_run, taken by a latch that is open while ck2 is low.
+* It is high from counted edge N-1 to N+1 and cleared while run is low.
+* Both latch clocks are copies of ck2, and last_b falls well after both
+* have closed the latch.
+xck2b_p    ck2_b     ck2       vddd      vddd  sg13_lv_pmos  w=2u     l=0.13u  ; latch and slave clock, six gates
+xck2b_n    ck2_b     ck2       vss       vss   sg13_lv_nmos  w=1u     l=0.13u  ; balanced with xck2b_p
+xck2d_p    ck2_d     ck2_b     vddd      vddd  sg13_lv_pmos  w=1u     l=0.13u  ; latch clock only
+xck2d_n    ck2_d     ck2_b     vss       vss   sg13_lv_nmos  w=0.5u   l=0.13u  ; latch clock only
+xfreeb_p   free_b    free_run  vddd      vddd  sg13_lv_pmos  w=0.5u   l=0.13u  ; static, minimum
+xfreeb_n   free_b    free_run  vss       vss   sg13_lv_nmos  w=0.3u   l=0.13u  ; static, minimum
+xwrap_p1   wrap_top1 free_b    vddd      vddd  sg13_lv_pmos  w=2u     l=0.13u  ; three-stack, the reload starts from it
+xwrap_p2   wrap_top2 last_b    wrap_top1 vddd  sg13_lv_pmos  w=1u     l=0.13u  ; light load on last_b, settled long before
+xwrap_p3   wrap      ck2_d     wrap_top2 vddd  sg13_lv_pmos  w=2u     l=0.13u  ; matches xwrap_p1
+xwrap_n1   wrap      ck2_b     wrap_mid  vss   sg13_lv_nmos  w=1u     l=0.13u  ; the end of the reload is timed
+xwrap_n2   wrap_mid  last_b    vss       vss   sg13_lv_nmos  w=0.5u   l=0.13u  ; light load on last_b, settled long before
+xwrap_off  wrap      free_b    vss       vss   sg13_lv_nmos  w=0.5u   l=0.13u  ; static
+xwrap_clr  wrap      run_b     vss       vss   sg13_lv_nmos  w=0.5u   l=0.13u  ; latch is closed while run is low
 
 * test pin driver, 1 pF
-xdiv1_p    div_b1    zero_seen vddd      vddd  sg13_lv_pmos  w=1u   l=0.13u
-xdiv1_n    div_b1    zero_seen vss       vss   sg13_lv_nmos  w=0.5u l=0.13u
-xdiv2_p    div_b2    div_b1    vddd      vddd  sg13_lv_pmos  w=4u   l=0.13u
-xdiv2_n    div_b2    div_b1    vss       vss   sg13_lv_nmos  w=2u   l=0.13u
-xdiv3_p    div_b3    div_b2    vddd      vddd  sg13_lv_pmos  w=16u  l=0.13u ng=2
-xdiv3_n    div_b3    div_b2    vss       vss   sg13_lv_nmos  w=8u   l=0.13u
-xdiv4_p    div_out   div_b3    vddd      vddd  sg13_lv_pmos  w=64u  l=0.13u ng=8
-xdiv4_n    div_out   div_b3    vss       vss   sg13_lv_nmos  w=32u  l=0.13u ng=4
+xdiv1_p    div_b1    wrap      vddd      vddd  sg13_lv_pmos  w=1u     l=0.13u  ; light load on the latch node
+xdiv1_n    div_b1    wrap      vss       vss   sg13_lv_nmos  w=0.5u   l=0.13u  ; balanced with xdiv1_p
+xdiv2_p    div_b2    div_b1    vddd      vddd  sg13_lv_pmos  w=4u     l=0.13u  ; taper of four
+xdiv2_n    div_b2    div_b1    vss       vss   sg13_lv_nmos  w=2u     l=0.13u  ; balanced with xdiv2_p
+xdiv3_p    div_b3    div_b2    vddd      vddd  sg13_lv_pmos  w=16u    l=0.13u ng=2  ; taper of four
+xdiv3_n    div_b3    div_b2    vss       vss   sg13_lv_nmos  w=8u     l=0.13u  ; balanced with xdiv3_p
+xdiv4_p    div_out   div_b3    vddd      vddd  sg13_lv_pmos  w=64u    l=0.13u ng=8  ; 1 pF pin within a ck2 period
+xdiv4_n    div_out   div_b3    vss       vss   sg13_lv_nmos  w=32u    l=0.13u ng=4  ; balanced with xdiv4_p
 .ends counter
