@@ -21,7 +21,7 @@ counter: free-run division, last timing and preset after a wrap, n_code 1 to 7
 .param lead   = 100p
 .param rest   = 1.5n
 .param t1     = 0.6n
-.param t1e    = {t1 + (2*count + 4)*period}
+.param t1e    = {t1 + (2*count + 8)*period}
 .param t2     = {t1e + rest}
 .param t2e    = {t2 + (count + 17)*period}
 .param t3     = {t2e + rest}
@@ -124,8 +124,8 @@ while i < 3
     save v(tank_p) v(tank_n) v(run) v(clk_stop) v(ck2) v(last) v(div_out) v(xcount.q0) v(xcount.q1) v(xcount.q2) v(xcount.wrap)
     let period = 1/f_now
     let count = 2*(code_now + 1)
-    let t_stop = 0.6n + 3n + (4*count + 22)*period + 0.2n
-    let t_step = period/16
+    let t_stop = 0.6n + 3n + (4*count + 26)*period + 0.2n
+    let t_step = period/12
     tran $&t_step $&t_stop
     let tag = f_now/1e6
     set file = "counter_{$&code_now}_{$&tag}.txt"

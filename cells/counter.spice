@@ -57,8 +57,8 @@ xcode2_n   code2_b   n_code2   vss       vss   sg13_lv_nmos  w=0.3u   l=0.13u  ;
 * In free-run the upper bits are held at their code from counted edge N-1
 * to N+1, so the wrap that ripples up from the first stage at edge N never
 * lands. The first stage reloads by itself on edge N (below).
-xldb_pr    load_b    run_b     ldb_top   vddd  sg13_lv_pmos  w=3u     l=0.13u  ; two-stack, the end of the reload is timed
-xldb_pw    ldb_top   wrap      vddd      vddd  sg13_lv_pmos  w=3u     l=0.13u  ; matches xldb_pr
+xldb_pr    load_b    run_b     ldb_top   vddd  sg13_lv_pmos  w=2u     l=0.13u  ; two-stack, the end of the reload is timed
+xldb_pw    ldb_top   wrap      vddd      vddd  sg13_lv_pmos  w=2u     l=0.13u  ; matches xldb_pr
 xldb_nr    load_b    run_b     vss       vss   sg13_lv_nmos  w=0.5u   l=0.13u  ; static
 xldb_nw    load_b    wrap      vss       vss   sg13_lv_nmos  w=1u     l=0.13u  ; starts the reload of the upper bits
 xload_p    load      load_b    vddd      vddd  sg13_lv_pmos  w=2u     l=0.13u  ; six load gates
@@ -127,18 +127,19 @@ xlast_n    last      last_b    vss       vss   sg13_lv_nmos  w=2u     l=0.13u  ;
 * wrap is last & free_run, taken by a latch that is open while ck2 is low.
 * It is high from counted edge N-1 to N+1 and cleared while run is low.
 * Both latch clocks are copies of ck2, and last_b falls well after both
-* have closed the latch.
+* have closed the latch. At N=4 and the top carrier the latch has one
+* carrier period to swing, hence its width.
 xck2b_p    ck2_b     ck2       vddd      vddd  sg13_lv_pmos  w=2u     l=0.13u  ; latch and slave clock, six gates
 xck2b_n    ck2_b     ck2       vss       vss   sg13_lv_nmos  w=1u     l=0.13u  ; balanced with xck2b_p
-xck2d_p    ck2_d     ck2_b     vddd      vddd  sg13_lv_pmos  w=1u     l=0.13u  ; latch clock only
-xck2d_n    ck2_d     ck2_b     vss       vss   sg13_lv_nmos  w=0.5u   l=0.13u  ; latch clock only
+xck2d_p    ck2_d     ck2_b     vddd      vddd  sg13_lv_pmos  w=2u     l=0.13u  ; opens the latch early in a short low phase
+xck2d_n    ck2_d     ck2_b     vss       vss   sg13_lv_nmos  w=1u     l=0.13u  ; balanced with xck2d_p
 xfreeb_p   free_b    free_run  vddd      vddd  sg13_lv_pmos  w=0.5u   l=0.13u  ; static, minimum
 xfreeb_n   free_b    free_run  vss       vss   sg13_lv_nmos  w=0.3u   l=0.13u  ; static, minimum
-xwrap_p1   wrap_top1 free_b    vddd      vddd  sg13_lv_pmos  w=2u     l=0.13u  ; three-stack, the reload starts from it
-xwrap_p2   wrap_top2 last_b    wrap_top1 vddd  sg13_lv_pmos  w=1u     l=0.13u  ; light load on last_b, settled long before
+xwrap_p1   wrap_top1 free_b    vddd      vddd  sg13_lv_pmos  w=2u     l=0.13u  ; settles within a ck2 low phase at N=4
+xwrap_p2   wrap_top2 last_b    wrap_top1 vddd  sg13_lv_pmos  w=2u     l=0.13u  ; matches xwrap_p1
 xwrap_p3   wrap      ck2_d     wrap_top2 vddd  sg13_lv_pmos  w=2u     l=0.13u  ; matches xwrap_p1
-xwrap_n1   wrap      ck2_b     wrap_mid  vss   sg13_lv_nmos  w=1u     l=0.13u  ; the end of the reload is timed
-xwrap_n2   wrap_mid  last_b    vss       vss   sg13_lv_nmos  w=0.5u   l=0.13u  ; light load on last_b, settled long before
+xwrap_n1   wrap      ck2_b     wrap_mid  vss   sg13_lv_nmos  w=2u     l=0.13u  ; settles within a ck2 low phase at N=4
+xwrap_n2   wrap_mid  last_b    vss       vss   sg13_lv_nmos  w=2u     l=0.13u  ; matches xwrap_n1
 xwrap_off  wrap      free_b    vss       vss   sg13_lv_nmos  w=0.5u   l=0.13u  ; static
 xwrap_clr  wrap      run_b     vss       vss   sg13_lv_nmos  w=0.5u   l=0.13u  ; latch is closed while run is low
 
