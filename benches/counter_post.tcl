@@ -168,8 +168,10 @@ foreach run $runs {
         set t_tank [nearest $crossings [expr {$t_clock - $buffer_delay}]]
         set t_due [expr {$t_tank + 1.5 * $period}]
 
+        # prescaler: N/2 rises of ck2 up to edge N, counted to 1.9 periods
+        # past it, so a slow ck2 still counts and the next one does not
         set ck2_count [count_in $ck2_rises $t_release \
-            [expr {[lindex $burst [expr {$count - 1}]] + 0.9 * $period}]]
+            [expr {[lindex $burst [expr {$count - 1}]] + 1.9 * $period}]]
         if {$ck2_count != $count / 2} {
             incr errors(prescaler,$mhz)
         }
