@@ -8,17 +8,17 @@ bias: nbias settling, start-up on every bias_en pulse, tail and unit currents
 .include $ROOT/cells/tank_buffer.spice
 
 * ----------------------------------------------------------------------------
-* Four bias_en pulses of one 80 MHz clock, codes 0 to 3
+* Supply ramp, then four bias_en pulses of one 80 MHz clock, codes 0 to 3
 * ----------------------------------------------------------------------------
-* The code pins change while bias_en is low, so each pulse starts the
-* reference from its off state at a new code.
+* The reference core starts on the supply ramp. The code pins change while
+* bias_en is low, so each pulse turns the nbias line on at a new code.
 .param on = 12.5n
 .param off = 8n
-.param first = 2n
+.param first = 30n
 .param edge = 50p
 .param slot = {on + off}
 
-vdda_bias  vdda_bias 0         {vdd}
+vdda_bias  vdda_bias 0         pwl(0 0 1n {vdd})
 vdda_load  vdda_load 0         {vdd}
 vdda_tank  vdda_tank 0         {vdd}
 vdda_unit  vdda_unit 0         {vdd}
@@ -59,11 +59,17 @@ vunit_d    vdda_unit unit_d    0.6
 .control
 set num_threads=1
 option reltol=1e-4 method=gear
-tran 5p 86n 0 10p
+tran 5p 110n 0 10p
 
 let supply = v(vddd)
 meas tran vhalf avg supply from=1n to=1.5n
 let vth = vhalf/2
+
+* core start on the supply ramp
+meas tran v_core avg v(xdac.ref_a) from=25n to=29n
+let core_error = abs(v(xdac.ref_a) - v_core)/v_core
+meas tran t_core when core_error=0.02 cross=last from=0 to=29n
+let core_start_ns = t_core*1e9
 
 * per pulse: final nbias, settling to 2 %, currents
 let settle = vector(4)*0
@@ -73,7 +79,7 @@ let unit = vector(4)*0
 let started = 0
 let index = 0
 while index < 4
-  let t_start = 2n + index*20.5n
+  let t_start = 30n + index*20.5n
   let t_end = t_start + 12.5n
   let t_win = t_end - 1n
   meas tran t_rise when v(bias_en)=$&vth rise=1 from=$&t_start
@@ -93,8 +99,8 @@ while index < 4
 end
 
 * reference supply, on at code 3 and off between pulses
-meas tran i_bias_on  avg i(vdda_bias) from=73n to=74n
-meas tran i_bias_off avg i(vdda_bias) from=79n to=80n
+meas tran i_bias_on  avg i(vdda_bias) from=101n to=102n
+meas tran i_bias_off avg i(vdda_bias) from=107n to=108n
 let ref_on_ua  = -i_bias_on*1e6
 let ref_off_ua = -i_bias_off*1e6
 
@@ -116,6 +122,7 @@ print settle_ns
 print tail_ma_code0 tail_ma_code1 tail_ma_code2 tail_ma_code3
 print nbias_v unit_ua unit_ua_spread
 print ref_on_ua ref_off_ua
+print core_start_ns
 print bias_started
 .endc
 .end
