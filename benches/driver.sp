@@ -90,9 +90,17 @@ let swing_mv_0v5_3g5 = swing[0]
 let swing_mv_0v5_4g5 = swing[1]
 let swing_mv_0v8_3g5 = swing[2]
 let swing_mv_0v8_4g5 = swing[3]
+* spread against the typical figures of this bench
+let typical_0v5 = 235.6
+let typical_0v8 = 267.7
 let swing_mv = vecmin(swing)
+let swing_mv_0v5 = min(swing[0], swing[1])
+let swing_mv_0v8 = min(swing[2], swing[3])
+let spread_pct_0v5 = 100*(swing_mv_0v5/typical_0v5 - 1)
+let spread_pct_0v8 = 100*(swing_mv_0v8/typical_0v8 - 1)
 print swing_mv_0v5_3g5 swing_mv_0v5_4g5 swing_mv_0v8_3g5 swing_mv_0v8_4g5
-print swing_mv
+print swing_mv swing_mv_0v5 swing_mv_0v8
+print spread_pct_0v5 spread_pct_0v8
 print pre_ma tail_ma off_ua
 .endc
 .end

@@ -37,9 +37,9 @@ xpre_mn   pre_n     pre_gn    pre_cs vss  sg13_lv_nmos w=28u   l=0.13u ng=8     
 xpre_rp   pre_p     vdda      vss    rppd w=4u l=3.6u                           ; 250 ohm, pole near 3 GHz with the output gate
 xpre_rn   pre_n     vdda      vss    rppd w=4u l=3.6u                           ; matches xpre_rp
 
-* tail, 3.5 mA at tt
-xpre_sw   pre_cs    pre_on    pre_td vss  sg13_lv_nmos w=80u   l=0.13u ng=16    ; 70 mV drop
-xpre_t    pre_td    nbias     vss    vss  sg13_lv_nmos w=80u   l=0.5u  ng=40    ; 40 units, gate drive for the output pair at 5 GHz
+* tail, 3.6 mA at tt
+xpre_sw   pre_cs    pre_on    pre_td vss  sg13_lv_nmos w=70u   l=0.13u ng=14    ; 70 mV drop
+xpre_t    pre_td    nbias     vss    vss  sg13_lv_nmos w=70u   l=0.5u  ng=35    ; 35 units, gate drive for the output pair at 5 GHz
 
 * ----------------------------------------------------------------------------
 * Output pair
@@ -56,9 +56,9 @@ xout_mn   ant_n     out_gn    out_cs vss  sg13_lv_nmos w=99u   l=0.13u ng=22    
 xout_rp   ant_p     vdda      vss    rppd w=20u l=3.58u                         ; 50 ohm back termination
 xout_rn   ant_n     vdda      vss    rppd w=20u l=3.58u                         ; matches xout_rp
 
-* switched tail, 22.7 mA at tt
-xout_sw   out_cs    out_on    out_td vss  sg13_lv_nmos w=300u  l=0.13u ng=60    ; 85 mV drop
-xout_t    out_td    tail_bias vss    vss  sg13_lv_nmos w=288u  l=0.18u ng=72    ; 44 times the replica tail
+* switched tail, 17 mA at tt
+xout_sw   out_cs    out_on    out_td vss  sg13_lv_nmos w=408u  l=0.13u ng=82    ; 60 mV drop, the tail is short of headroom at slow_hot
+xout_t    out_td    tail_bias vss    vss  sg13_lv_nmos w=196u  l=0.18u ng=49    ; 30 times the replica tail
 
 * ----------------------------------------------------------------------------
 * Tail bias replica
@@ -69,13 +69,13 @@ xout_t    out_td    tail_bias vss    vss  sg13_lv_nmos w=288u  l=0.18u ng=72    
 * would slow nbias past its settling budget and carry the switching kick of
 * the tail into the VCO current.
 xfeed     feed_d    nbias     vss    vss  sg13_lv_nmos w=2u    l=0.5u           ; 1 unit
-xfeed_sw  pbias     pre_on    feed_d vss  sg13_lv_nmos w=2u    l=0.13u          ; drop negligible at 90 uA
-xpdiode   pbias     pbias     vdda   vdda sg13_lv_pmos w=8u    l=0.5u  ng=2     ; keeps the feed drain near 0.45 V
-xpmirror  tail_bias pbias     vdda   vdda sg13_lv_pmos w=40u   l=0.5u  ng=10    ; 5 units, charges the tail gate in the bias phase
+xfeed_sw  pbias     pre_on    feed_d vss  sg13_lv_nmos w=8u    l=0.13u  ng=2    ; 20 mV drop at 100 uA
+xpdiode   pbias     pbias     vdda   vdda sg13_lv_pmos w=48u   l=0.5u  ng=8     ; keeps the feed drain above 0.4 V at slow_hot
+xpmirror  tail_bias pbias     vdda   vdda sg13_lv_pmos w=240u  l=0.5u  ng=48    ; 5 units, charges the tail gate in the bias phase
 xpb_off   pbias     pre_on    vdda   vdda sg13_lv_pmos w=1u    l=0.13u          ; only has to hold pbias at vdda
-xrep_pair tail_bias vdda      rep_cs vss  sg13_lv_nmos w=2.25u l=0.13u          ; 1/44 of the pair
-xrep_sw   rep_cs    pre_on    rep_td vss  sg13_lv_nmos w=6.8u  l=0.13u ng=2     ; 1/44 of the tail switch
-xrep_tail rep_td    tail_bias vss    vss  sg13_lv_nmos w=6.55u l=0.18u ng=2     ; 1/44 of the tail
+xrep_pair tail_bias vdda      rep_cs vss  sg13_lv_nmos w=3.3u  l=0.13u          ; 1/30 of the pair
+xrep_sw   rep_cs    pre_on    rep_td vss  sg13_lv_nmos w=13.6u l=0.13u ng=4     ; 1/30 of the tail switch
+xrep_tail rep_td    tail_bias vss    vss  sg13_lv_nmos w=6.55u l=0.18u ng=2     ; 1/30 of the tail
 xtb_off   tail_bias pre_off   vss    vss  sg13_lv_nmos w=1u    l=0.13u          ; only has to hold tail_bias at vss
 
 * ----------------------------------------------------------------------------
