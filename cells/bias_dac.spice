@@ -70,11 +70,11 @@ xhold    nbias    out_p    vdda   vdda sg13_lv_pmos w=0.6u  l=0.5u          ; ab
 * VCO tail, 1.0 mA base and legs of 0.5 and 1.0 mA
 * ----------------------------------------------------------------------------
 xbase    base_d   nbias    vss    vss  sg13_lv_nmos w=22.6u l=0.5u  ng=12    ; 11.3 units, covers the mirror loss at low drain voltage
-xbase_sw vco_tail enable   base_d vss  sg13_lv_nmos w=24u   l=0.13u ng=8
+xbase_sw vco_tail enable   base_d vss  sg13_lv_nmos w=48u   l=0.13u ng=16    ; 25 mV drop, the tail node sits near 0.2 V at slow_hot
 xleg0    leg0_d   nbias    vss    vss  sg13_lv_nmos w=11.3u l=0.5u  ng=6     ; half of the base
-xleg0_sw vco_tail ibias0   leg0_d vss  sg13_lv_nmos w=12u   l=0.13u ng=4
+xleg0_sw vco_tail ibias0   leg0_d vss  sg13_lv_nmos w=24u   l=0.13u ng=8
 xleg1    leg1_d   nbias    vss    vss  sg13_lv_nmos w=22.6u l=0.5u  ng=12    ; equal to the base
-xleg1_sw vco_tail ibias1   leg1_d vss  sg13_lv_nmos w=24u   l=0.13u ng=8
+xleg1_sw vco_tail ibias1   leg1_d vss  sg13_lv_nmos w=48u   l=0.13u ng=16
 
 * ----------------------------------------------------------------------------
 * Estimated wire loads
