@@ -58,7 +58,7 @@ xout_rn   ant_n     vdda      vss    rppd w=20u l=3.58u                         
 
 * switched tail, 17 mA at tt
 xout_sw   out_cs    out_on    out_td vss  sg13_lv_nmos w=408u  l=0.13u ng=82    ; 60 mV drop, the tail is short of headroom at slow_hot
-xout_t    out_td    tail_bias vss    vss  sg13_lv_nmos w=196u  l=0.18u ng=49    ; 30 times the replica tail
+xout_t    out_td    tail_bias vss    vss  sg13_lv_nmos w=393u  l=0.18u ng=98    ; 30 times the replica tail, wide for a low saturation voltage
 
 * ----------------------------------------------------------------------------
 * Tail bias replica
@@ -68,14 +68,18 @@ xout_t    out_td    tail_bias vss    vss  sg13_lv_nmos w=196u  l=0.18u ng=49    
 * voltage of about 0.2 V. The tail gate is kept off nbias because its 0.6 pF
 * would slow nbias past its settling budget and carry the switching kick of
 * the tail into the VCO current.
-xfeed     feed_d    nbias     vss    vss  sg13_lv_nmos w=2u    l=0.5u           ; 1 unit
+*
+* The feed device is shorter than the unit. At the unit's gate voltage its
+* current falls about 10% at slow_cold and rises about 10% at slow_hot
+* against the unit, which offsets the pair's switching, better when cold.
+xfeed     feed_d    nbias     vss    vss  sg13_lv_nmos w=1.6u  l=0.25u          ; about one unit at tt
 xfeed_sw  pbias     pre_on    feed_d vss  sg13_lv_nmos w=8u    l=0.13u  ng=2    ; 20 mV drop at 100 uA
 xpdiode   pbias     pbias     vdda   vdda sg13_lv_pmos w=48u   l=0.5u  ng=8     ; keeps the feed drain above 0.4 V at slow_hot
 xpmirror  tail_bias pbias     vdda   vdda sg13_lv_pmos w=240u  l=0.5u  ng=48    ; 5 units, charges the tail gate in the bias phase
 xpb_off   pbias     pre_on    vdda   vdda sg13_lv_pmos w=1u    l=0.13u          ; only has to hold pbias at vdda
 xrep_pair tail_bias vdda      rep_cs vss  sg13_lv_nmos w=3.3u  l=0.13u          ; 1/30 of the pair
 xrep_sw   rep_cs    pre_on    rep_td vss  sg13_lv_nmos w=13.6u l=0.13u ng=4     ; 1/30 of the tail switch
-xrep_tail rep_td    tail_bias vss    vss  sg13_lv_nmos w=6.55u l=0.18u ng=2     ; 1/30 of the tail
+xrep_tail rep_td    tail_bias vss    vss  sg13_lv_nmos w=13.1u l=0.18u ng=4     ; 1/30 of the tail
 xtb_off   tail_bias pre_off   vss    vss  sg13_lv_nmos w=1u    l=0.13u          ; only has to hold tail_bias at vss
 
 * ----------------------------------------------------------------------------
