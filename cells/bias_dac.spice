@@ -24,7 +24,7 @@ xon_p    enable   enable_b vddd   vddd sg13_lv_pmos w=1.12u l=0.13u
 * does, so the current holds within a few percent over the corners. The
 * core stays on because its compensated loop needs about 10 ns to settle,
 * far more than the 4 ns that nbias is allowed.
-xref_r   ref_a    vss      vss         rppd         w=0.5u  l=78u           ; about 37 k, 13 uA at tt
+xref_r   ref_a    vss      vss         rppd         w=0.5u  l=78u           ; about 40 k, 13 uA at tt
 xref_m1  ref_b    ref_a    vss    vss  sg13_lv_nmos w=0.6u  l=1u            ; 11 uA/um, near the zero-TC point
 xref_p1  ref_a    ref_p    vdda   vdda sg13_lv_pmos w=1.5u  l=0.5u
 xref_p2  ref_b    ref_p    vdda   vdda sg13_lv_pmos w=0.75u l=0.5u          ; half of xref_p1, so xref_m1 wins at high current
