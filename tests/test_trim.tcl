@@ -11,7 +11,8 @@ source [file join $root tools trim.tcl]
 # ----------------------------------------------------------------------------
 # Made-up transistor point: a 3.0 nH tank, 0.345 pF at code 0 and 9 fF a
 # code, the carrier 0.3% lower for each bias step, swing 60 mV a bias step
-# above 100 mV. The simulator is replaced, so no ngspice runs here.
+# above 100 mV and the tank 250 mV a bias step above 300 mV. The simulator
+# is replaced, so no ngspice runs here.
 # ----------------------------------------------------------------------------
 
 proc made_up_point {cap bias} {
@@ -22,8 +23,11 @@ proc made_up_point {cap bias} {
     }
     set f [expr {1.0 / (2 * 3.14159265358979 * sqrt(3.0e-9 * $c)) / 1e9}]
     set f [expr {$f * (1 - 0.003 * $bias)}]
-    return [dict create pin_ghz $f tank_ghz $f swing_mv [expr {100 + 60 * $bias}]]
+    return [dict create pin_ghz $f tank_ghz $f swing_mv [expr {100 + 60 * $bias}] \
+        tank_mv [expr {$::tank_base_mv + 250 * $bias}]]
 }
+
+set tank_base_mv 300
 
 proc reset_trim {} {
     set trim::points [dict create]
@@ -78,6 +82,25 @@ test trim-1.2 {lowest bias code that reaches 220 mV is kept} -setup {
     dict get [trim::trim_target 4.0] bias
 } -result 2
 
+test trim-1.6 {a bias code that takes the tank over 800 mV is never chosen} -setup {
+    set bank_step_fF 9.0
+    set bank_kink 99
+    set tank_base_mv 320
+    reset_trim
+} -body {
+    trim::trim_target 4.0
+} -cleanup {
+    set tank_base_mv 300
+} -returnCodes error -match glob -result {*no code of*reaches 220*}
+
+test trim-1.7 {the tank amplitude stands in the trimmed row} -setup {
+    set bank_step_fF 9.0
+    set bank_kink 99
+    reset_trim
+} -body {
+    dict get [trim::trim_target 4.0] tank_mv
+} -result 800
+
 test trim-1.3 {non-monotonic bank: the nearer code of an adjacent bracket} -setup {
     # A 15 fF drop at code 32 makes code 32 higher than code 31.
     set bank_step_fF 9.0
@@ -114,7 +137,7 @@ test trim-1.5 {a dead bias code is skipped by its swing, not by an error} -setup
     proc made_up_point {cap bias} {
         set point [made_up_live $cap $bias]
         if {$bias == 0} {
-            set point [dict create pin_ghz {} tank_ghz {} swing_mv 5.0]
+            set point [dict create pin_ghz {} tank_ghz {} swing_mv 5.0 tank_mv 2.0]
         }
         return $point
     }

@@ -12,6 +12,7 @@ source [file join $root tools trim_search.tcl]
 namespace eval trim {
     variable targets_ghz {3.5 4.0 4.5}
     variable swing_goal_mv 220
+    variable tank_limit_mv 800
     variable middle_bias 2
     variable divide 16
     variable bank_slope [expr {1.73 / 63}]
@@ -122,9 +123,10 @@ proc trim::simulate {cap bias} {
     }
     set antenna [measure::difference $table v(ant_p) v(ant_n)]
     set swing [measure::peak_abs $times $antenna $settled [lindex $times end]]
+    set amplitude [measure::peak_abs $times $diff $settled [lindex $times end]]
 
     set point [dict create pin_ghz $pin_ghz tank_ghz $tank_ghz \
-        swing_mv [expr {$swing * 1e3}]]
+        swing_mv [expr {$swing * 1e3}] tank_mv [expr {$amplitude * 1e3}]]
     dict set points $key $point
     return $point
 }
@@ -137,8 +139,17 @@ proc trim::pin_ghz {bias cap} {
     }
     return $value
 }
+
+# Swing at a bias code, or 0 where that code takes the tank over its limit.
+# The PMOS shunt starts to conduct at the peaks above it, so such a code is
+# never chosen, whatever its swing.
 proc trim::swing_mv {cap bias} {
-    return [dict get [simulate $cap $bias] swing_mv]
+    variable tank_limit_mv
+    set point [simulate $cap $bias]
+    if {[dict get $point tank_mv] > $tank_limit_mv} {
+        return 0
+    }
+    return [dict get $point swing_mv]
 }
 
 # ----------------------------------------------------------------------------
@@ -237,12 +248,12 @@ proc trim::main {} {
 
     # trim table, as the tester would write it
     set channel [open [file join $folder trim_table.txt] w]
-    puts $channel [format "%-10s %-5s %-5s %-10s %-10s %-9s" \
-        target_ghz cap bias pin_ghz tank_ghz swing_mv]
+    puts $channel [format "%-10s %-5s %-5s %-10s %-10s %-9s %-9s" \
+        target_ghz cap bias pin_ghz tank_ghz swing_mv tank_mv]
     foreach row $table {
         dict with row {
-            puts $channel [format "%-10.3f %-5d %-5d %-10.4f %-10.4f %-9.1f" \
-                $target_ghz $cap $bias $pin_ghz $tank_ghz $swing_mv]
+            puts $channel [format "%-10.3f %-5d %-5d %-10.4f %-10.4f %-9.1f %-9.1f" \
+                $target_ghz $cap $bias $pin_ghz $tank_ghz $swing_mv $tank_mv]
         }
     }
     close $channel
@@ -257,6 +268,7 @@ proc trim::main {} {
             puts "bias_$label = $bias"
             puts "tank_ghz_$label = $tank_ghz"
             puts "div_out_ghz_$label = $pin_ghz"
+            puts "tank_mv_$label = $tank_mv"
             lappend errors [expr {abs($tank_ghz - $target_ghz) / $target_ghz * 100}]
             lappend swings $swing_mv
         }
