@@ -59,7 +59,7 @@ proc trim::deck_text {cap bias} {
         ".control" \
         "set num_threads=1" \
         "option reltol=1e-4" \
-        "tran 2p 19n 0 10p" \
+        "tran 2p 16.5n 0 10p" \
         "set wr_singlescale" \
         "set wr_vecnames" \
         "option numdgt=12" \
