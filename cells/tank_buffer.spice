@@ -13,35 +13,42 @@ xbias_p    in_p      bias_p    vss       rppd  w=0.5u l=10u
 xbias_n    in_n      bias_n    vss       rppd  w=0.5u l=10u
 
 * gate bias with built-in offset
-* bias_p sits about 60 mV under bias_n, so with the tank shunted the stage
-* rests as if tank_n led and both clocks rest low. A rising crossing is
-* seen once tank_p leads by about 75 mV at the tank.
-xdiv_top   vddd      bias_n    vss       rppd  w=0.5u l=16u
-xdiv_off   bias_n    bias_p    vss       rppd  w=0.5u l=3u
-xdiv_bot   bias_p    div_foot  vss       rppd  w=0.5u l=40u
+* bias_p sits about 60 mV over bias_n, so with the tank shunted the stage
+* rests as if tank_p led and both clocks rest low. The counted edge, the
+* falling crossing, is seen once tank_n leads by about 75 mV at the tank.
+xdiv_top   vddd      bias_p    vss       rppd  w=0.5u l=16u
+xdiv_off   bias_p    bias_n    vss       rppd  w=0.5u l=3u
+xdiv_bot   bias_n    div_foot  vss       rppd  w=0.5u l=40u
 xdiv_sw    div_foot  enable    vss       vss   sg13_lv_nmos  w=1u   l=0.13u
 xdec_p     bias_p    vss       cap_cmim  w=6u  l=6u
 xdec_n     bias_n    vss       cap_cmim  w=6u  l=6u
 
 * enable
+* nbias passes a full transmission gate. An NMOS alone is barely on with
+* nbias near 0.76 V at 1.08 V, and the tail then starts too slowly.
 xen_p      enable_b  enable    vddd      vddd  sg13_lv_pmos  w=1u   l=0.13u
 xen_n      enable_b  enable    vss       vss   sg13_lv_nmos  w=0.5u l=0.13u
 xgate_pass nbias     enable    tail_gate vss   sg13_lv_nmos  w=1u   l=0.13u
+xgate_pp   nbias     enable_b  tail_gate vddd  sg13_lv_pmos  w=1u   l=0.13u
 xgate_off  tail_gate enable_b  vss       vss   sg13_lv_nmos  w=0.5u l=0.13u
 
 * sense pair, mirror loaded
-* 1.5 mA of tail lets the mirror output slew rail to rail within a quarter
-* period at 5 GHz.
+* The mirror diode sits on the tank_p side, so sense falls when tank_n
+* leads. The 32 um mirror keeps its diode above the tail node at ss, 85 C.
 xtail      common    tail_gate vss       vss   sg13_lv_nmos  w=30u  l=0.5u  ng=6
-xpair_p    sense     in_p      common    vss   sg13_lv_nmos  w=10u  l=0.13u ng=2
-xpair_n    mirror    in_n      common    vss   sg13_lv_nmos  w=10u  l=0.13u ng=2
-xload_d    mirror    mirror    vddd      vddd  sg13_lv_pmos  w=16u  l=0.13u ng=4
-xload_o    sense     mirror    vddd      vddd  sg13_lv_pmos  w=16u  l=0.13u ng=4
+xpair_p    mirror    in_p      common    vss   sg13_lv_nmos  w=10u  l=0.13u ng=2
+xpair_n    sense     in_n      common    vss   sg13_lv_nmos  w=10u  l=0.13u ng=2
+xload_d    mirror    mirror    vddd      vddd  sg13_lv_pmos  w=32u  l=0.13u ng=8
+xload_o    sense     mirror    vddd      vddd  sg13_lv_pmos  w=32u  l=0.13u ng=8
 xrest      sense     enable    vddd      vddd  sg13_lv_pmos  w=1u   l=0.13u
 
 * clock inverters
-xstop_p    clk_stop  sense     vddd      vddd  sg13_lv_pmos  w=10u  l=0.13u ng=2
-xstop_n    clk_stop  sense     vss       vss   sg13_lv_nmos  w=5u   l=0.13u
-xpre_p     clk_pre   sense     vddd      vddd  sg13_lv_pmos  w=5u   l=0.13u
+* The PMOS is four times the NMOS, so the clocks rise while sense is still
+* above mid-rail. The built-in offset and the slow rise of sense leave the
+* counted phase short, and a balanced inverter cut it to a third of the
+* period at 5.5 GHz, too short for the prescaler.
+xstop_p    clk_stop  sense     vddd      vddd  sg13_lv_pmos  w=16u  l=0.13u ng=4
+xstop_n    clk_stop  sense     vss       vss   sg13_lv_nmos  w=4u   l=0.13u
+xpre_p     clk_pre   sense     vddd      vddd  sg13_lv_pmos  w=10u  l=0.13u ng=2
 xpre_n     clk_pre   sense     vss       vss   sg13_lv_nmos  w=2.5u l=0.13u
 .ends tank_buffer
