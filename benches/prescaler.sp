@@ -13,7 +13,8 @@ prescaler: tank buffer and prescaler at the band edge and below code 63
 * enable rises at t_enable and the tank is released 4 ns later, as in the
 * bias phase. The tank rings for exactly 32 periods from 0 V differential
 * with tank_p rising first, then rests at 0 V again, so every clock edge
-* after the last falling crossing is an extra one.
+* after the last falling crossing is an extra one. The slow corners alone
+* run at 1.08 V, so the supply picks their lower band-edge frequency.
 .param f_high   = {vddd < 1.14 ? 5.35e9 : 5.5e9}
 .param freq     = 5.5e9
 .param amp      = 0.3
@@ -21,7 +22,6 @@ prescaler: tank buffer and prescaler at the band edge and below code 63
 .param t_enable = 0.2n
 .param t_release = {t_enable + 4n}
 .param edge     = 30p
-.param enable0  = 0
 .csparam f_high    = {f_high}
 .csparam cycles    = {cycles}
 .csparam t_release = {t_release}
@@ -43,8 +43,8 @@ xdiode     nbias     nbias     0         0     sg13_lv_nmos  w=2u   l=0.5u
 * ----------------------------------------------------------------------------
 * Each side is a sine into 25 ohm. The second source cancels the first from
 * a whole number of periods on.
-vring_p    ring_p    0         dc {vdd} ac 0.5 0   sin({vdd} {amp/2} {freq} {t_release} 0 0)
-vring_n    ring_n    0         dc {vdd} ac 0.5 180 sin({vdd} {amp/2} {freq} {t_release} 0 180)
+vring_p    ring_p    0         dc {vdd} sin({vdd} {amp/2} {freq} {t_release} 0 0)
+vring_n    ring_n    0         dc {vdd} sin({vdd} {amp/2} {freq} {t_release} 0 180)
 vend_p     src_p     ring_p    sin(0 {amp/2} {freq} {t_release + cycles/freq} 0 180)
 vend_n     src_n     ring_n    sin(0 {amp/2} {freq} {t_release + cycles/freq} 0 0)
 rsource_p  src_p     tank_p    25
@@ -53,7 +53,7 @@ rsource_n  src_n     tank_n    25
 * ----------------------------------------------------------------------------
 * Controls
 * ----------------------------------------------------------------------------
-venable_i  enable_i  0         pwl(0 {enable0} {t_enable} {enable0} {t_enable + edge} {vddd})
+venable_i  enable_i  0         pwl(0 0 {t_enable} 0 {t_enable + edge} {vddd})
 vrun_i     run_i     0         pwl(0 0 {t_release} 0 {t_release + edge} {vddd})
 vhigh_i    high_i    0         {vddd}
 vlow_i     low_i     0         0
@@ -85,22 +85,6 @@ option reltol=1e-4 method=gear
 set noaskquit
 
 * ----------------------------------------------------------------------------
-* Tank load
-* ----------------------------------------------------------------------------
-* Differential drive with the buffer enabled, read at the tank nodes.
-alterparam enable0=$&vdd_logic
-reset
-ac lin 1 $&f_high $&f_high
-let omega = 2*pi*f_high
-let load_p = imag((v(src_p) - v(tank_p))/25/v(tank_p))/omega*1e15
-let load_n = imag((v(src_n) - v(tank_n))/25/v(tank_n))/omega*1e15
-let load_p = real(load_p)
-let load_n = real(load_n)
-echo "tank_load_p_ff = $&load_p"
-echo "tank_load_n_ff = $&load_n"
-alterparam enable0=0
-
-* ----------------------------------------------------------------------------
 * Bursts
 * ----------------------------------------------------------------------------
 * Crossings are found with vector operations, so a missing edge gives a
@@ -113,7 +97,7 @@ foreach f $&f_high 2.8e9
     alterparam freq=$f
     alterparam amp=$a
     reset
-    save tank_p tank_n clk_pre clk_stop ck2 ck2_b vclock#branch
+    save tank_p tank_n src_p src_n clk_pre clk_stop ck2 ck2_b vclock#branch
     let t_stop = t_release + (cycles + 2)/$f
     tran 5p $&t_stop
     let period = 1/$f
@@ -226,6 +210,15 @@ foreach f $&f_high 2.8e9
     let charge = (supply[0,n_all-2] + supply[1,n_all-1])/2*step
     let supply_ma = -1e3*mean(charge)/mean(step)
 
+    * tank load, from the current in phase with dv/dt over whole periods
+    let t_mid = (t0 + t1)/2
+    let span = (t1 - t0)*(t0 gt t_release + 4*period)*(t1 lt t_release + 28*period)
+    let quad = cos(2*pi*$f*(t_mid - t_release))*span
+    let i_p = (v(src_p) - v(tank_p))/25
+    let i_n = (v(src_n) - v(tank_n))/25
+    let load_p = mean((i_p[0,n_all-2] + i_p[1,n_all-1])*quad)/mean(span)/(pi*$f*$a)*1e15
+    let load_n = -mean((i_n[0,n_all-2] + i_n[1,n_all-1])*quad)/mean(span)/(pi*$f*$a)*1e15
+
     let stop_max_ps = stop_max*1e12
     let stop_min_ps = stop_min*1e12
     let ck2b_ps = ck2b_max*1e12
@@ -239,6 +232,8 @@ foreach f $&f_high 2.8e9
     echo "stop_delay_min_ps_$tag = $&stop_min_ps"
     echo "ck2_b_delay_ps_$tag = $&ck2b_ps"
     echo "supply_ma_$tag = $&supply_ma"
+    echo "tank_load_p_ff_$tag = $&load_p"
+    echo "tank_load_n_ff_$tag = $&load_n"
     set run_errors = "$&errors"
     setplot const
     let errors_total = errors_total + $run_errors

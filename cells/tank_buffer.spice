@@ -6,17 +6,19 @@
 
 * input coupling
 * 96 fF against about 15 fF of pair gate keeps 85% of the tank swing. Each
-* side adds about 13 fF to the tank, alike on both.
+* side adds about 15 fF to the tank at 5.5 GHz.
 xcouple_p  tank_p    in_p      cap_cmim  w=8u  l=8u
 xcouple_n  tank_n    in_n      cap_cmim  w=8u  l=8u
 xbias_p    in_p      bias_p    vss       rppd  w=0.5u l=10u
 xbias_n    in_n      bias_n    vss       rppd  w=0.5u l=10u
 
 * gate bias with built-in offset
-* bias_p sits about 60 mV over bias_n, so with the tank shunted the stage
+* bias_p sits about 65 mV over bias_n, so with the tank shunted the stage
 * rests as if tank_p led and both clocks rest low. The counted edge, the
 * falling crossing, is seen once tank_n leads by about 75 mV at the tank.
-xdiv_top   vddd      bias_p    vss       rppd  w=0.5u l=16u
+* The gates sit at 0.78 of vddd, which keeps the tail out of deep triode at
+* 1.08 V.
+xdiv_top   vddd      bias_p    vss       rppd  w=0.5u l=11u
 xdiv_off   bias_p    bias_n    vss       rppd  w=0.5u l=3u
 xdiv_bot   bias_n    div_foot  vss       rppd  w=0.5u l=40u
 xdiv_sw    div_foot  enable    vss       vss   sg13_lv_nmos  w=1u   l=0.13u
@@ -44,9 +46,9 @@ xrest      sense     enable    vddd      vddd  sg13_lv_pmos  w=1u   l=0.13u
 
 * clock inverters
 * The PMOS is four times the NMOS, so the clocks rise while sense is still
-* above mid-rail. The built-in offset and the slow rise of sense leave the
-* counted phase short, and a balanced inverter cut it to a third of the
-* period at 5.5 GHz, too short for the prescaler.
+* above mid-rail. With the built-in offset sense dips for only about a third
+* of the period at 5.5 GHz, and a balanced inverter made a clock pulse too
+* short for the prescaler.
 xstop_p    clk_stop  sense     vddd      vddd  sg13_lv_pmos  w=16u  l=0.13u ng=4
 xstop_n    clk_stop  sense     vss       vss   sg13_lv_nmos  w=4u   l=0.13u
 xpre_p     clk_pre   sense     vddd      vddd  sg13_lv_pmos  w=12u  l=0.13u ng=2
