@@ -10,7 +10,7 @@
 * clk is the tank buffer's 12u/3u inverter. Its high phase is about 40% of
 * the period with a small tank and 55% with a large one, so each phase must
 * finish its work in well under half a period at 5.5 GHz. The four clocked
-* gates total 12.4 um.
+* gates total 13.4 um.
 
 * stage 1, D = state
 xs1_p1   s1_mid    state     vddd   vddd  sg13_lv_pmos w=2.4u  l=0.13u  ; wide stack, stage 1 must rise within the low phase
@@ -19,13 +19,13 @@ xs1_n    stage1    state     vss    vss   sg13_lv_nmos w=0.6u  l=0.13u  ; only d
 
 * stage 2
 xs2_p    stage2    clk       vddd   vddd  sg13_lv_pmos w=2u    l=0.13u  ; precharge within a low phase of 45% at 1.0 V
-xs2_n1   stage2    stage1    s2_mid vss   sg13_lv_nmos w=4u    l=0.13u  ; stage 2 must fall early in a short high phase
-xs2_n2   s2_mid    clk       vss    vss   sg13_lv_nmos w=4u    l=0.13u  ; clock at the bottom avoids charge sharing onto stage 2
+xs2_n1   stage2    stage1    s2_mid vss   sg13_lv_nmos w=5u    l=0.13u  ; stage 2 must fall early in a short high phase
+xs2_n2   s2_mid    clk       vss    vss   sg13_lv_nmos w=5u    l=0.13u  ; clock at the bottom avoids charge sharing onto stage 2
 
 * stage 3
 xs3_p    state     stage2    vddd   vddd  sg13_lv_pmos w=4u    l=0.13u  ; state rise, two stages after the edge
 xs3_n1   state     clk       s3_mid vss   sg13_lv_nmos w=4u    l=0.13u  ; state fall, one stage after the edge
-xs3_n2   s3_mid    stage2    vss    vss   sg13_lv_nmos w=3u    l=0.13u  ; narrower, it fights xs3_p while stage 2 falls
+xs3_n2   s3_mid    stage2    vss    vss   sg13_lv_nmos w=2u    l=0.13u  ; narrower, it fights xs3_p while stage 2 falls
 
 * ----------------------------------------------------------------------------
 * Preset
