@@ -1,15 +1,13 @@
 * ----------------------------------------------------------------------------
-* stop_latch.spice   stop sampler, shunt latch and tail enables
+* stop_latch.spice   stop sampler, fire latch and shunt pull-down
 * ----------------------------------------------------------------------------
 
-.subckt stop_latch clk last ck2_b run bias_en free_run shunt_g tail_en
+.subckt stop_latch clk last ck2_b run bias_en free_run nbias shunt_g tail_en
 + drive_en done vddd vss
 
 * control inversions
 xrunb_p    run_b     run       vddd      vddd  sg13_lv_pmos  w=2u   l=0.13u
 xrunb_n    run_b     run       vss       vss   sg13_lv_nmos  w=1u   l=0.13u
-xbiasb_p   bias_b    bias_en   vddd      vddd  sg13_lv_pmos  w=1u   l=0.13u
-xbiasb_n   bias_b    bias_en   vss       vss   sg13_lv_nmos  w=0.5u l=0.13u
 xfreeb_p   free_b    free_run  vddd      vddd  sg13_lv_pmos  w=1u   l=0.13u
 xfreeb_n   free_b    free_run  vss       vss   sg13_lv_nmos  w=0.5u l=0.13u
 
@@ -17,33 +15,53 @@ xfreeb_n   free_b    free_run  vss       vss   sg13_lv_nmos  w=0.5u l=0.13u
 xclkb_p    clk_b     clk       vddd      vddd  sg13_lv_pmos  w=2u   l=0.13u
 xclkb_n    clk_b     clk       vss       vss   sg13_lv_nmos  w=1u   l=0.13u
 
-* sampling latch, armed = last & ck2_b & free_b
-* A clocked latch, transparent while clk is low, in place of a dynamic
-* stage. The stop stacks then see a level that is settled before the edge,
-* so no precharged node can pulse them on a cycle that must not stop.
-xs1_pa     s1_top    last      vddd      vddd  sg13_lv_pmos  w=2u   l=0.13u
-xs1_pb     s1_top    ck2_b     vddd      vddd  sg13_lv_pmos  w=2u   l=0.13u
-xs1_pc     s1_top    free_b    vddd      vddd  sg13_lv_pmos  w=2u   l=0.13u
-xs1_pclk   armed_b   clk       s1_top    vddd  sg13_lv_pmos  w=3u   l=0.13u
-xs1_nclk   armed_b   clk_b     s1_n1     vss   sg13_lv_nmos  w=4u   l=0.13u
-xs1_na     s1_n1     last      s1_n2     vss   sg13_lv_nmos  w=4u   l=0.13u
-xs1_nb     s1_n2     ck2_b     s1_n3     vss   sg13_lv_nmos  w=4u   l=0.13u
-xs1_nc     s1_n3     free_b    vss       vss   sg13_lv_nmos  w=4u   l=0.13u
-xarm_p     armed     armed_b   vddd      vddd  sg13_lv_pmos  w=12u  l=0.13u ng=2
-xarm_n     armed     armed_b   vss       vss   sg13_lv_nmos  w=6u   l=0.13u
+* sampling latch, armed = last & ck2_b
+* Transparent while clk is low, so the stop stack sees a level that is
+* settled before the counted edge. free_run acts in the clock stage below
+* rather than here, which keeps this stack at three devices.
+xs1_pa     armed_b   last      s1_top    vddd  sg13_lv_pmos  w=3u   l=0.13u
+xs1_pb     armed_b   ck2_b     s1_top    vddd  sg13_lv_pmos  w=3u   l=0.13u
+xs1_pclk   s1_top    clk       vddd      vddd  sg13_lv_pmos  w=4u   l=0.13u
+xs1_nclk   armed_b   clk_b     s1_n1     vss   sg13_lv_nmos  w=6u   l=0.13u
+xs1_na     s1_n1     last      s1_n2     vss   sg13_lv_nmos  w=6u   l=0.13u
+xs1_nb     s1_n2     ck2_b     vss       vss   sg13_lv_nmos  w=6u   l=0.13u
+xarm_p     armed     armed_b   vddd      vddd  sg13_lv_pmos  w=8u   l=0.13u
+xarm_n     armed     armed_b   vss       vss   sg13_lv_nmos  w=4u   l=0.13u
 
-* stop stacks, open drain
-* The shunt gate carries about 250 fF. 24 um stacks pull it through
-* vddd/2 in about 35 ps at tt.
-xshunt_n1  shunt_g   clk       shunt_mid vss   sg13_lv_nmos  w=24u  l=0.13u ng=4
-xshunt_n2  shunt_mid armed     vss       vss   sg13_lv_nmos  w=24u  l=0.13u ng=4
-xtail_n1   tail_hold clk       tail_mid  vss   sg13_lv_nmos  w=2u   l=0.13u
-xtail_n2   tail_mid  armed     vss       vss   sg13_lv_nmos  w=2u   l=0.13u
+* fire latch, set on the counted edge, cleared while run is low
+* It holds the pull-down after the clock pulse, and holds the stop until
+* run falls, so a late clock edge cannot release the tank.
+xset_clk   fire_b    clk_stack set_mid   vss   sg13_lv_nmos  w=3u   l=0.13u
+xset_arm   set_mid   armed     vss       vss   sg13_lv_nmos  w=3u   l=0.13u
+xclear     fire_b    run       vddd      vddd  sg13_lv_pmos  w=1u   l=0.13u
+xfire_p    fire      fire_b    vddd      vddd  sg13_lv_pmos  w=4u   l=0.13u
+xfire_n    fire      fire_b    vss       vss   sg13_lv_nmos  w=2u   l=0.13u
+xkeep_p    fire_b    fire      vddd      vddd  sg13_lv_pmos  w=0.5u l=0.26u
+xkeep_n    fire_b    fire      vss       vss   sg13_lv_nmos  w=0.5u l=0.13u
+
+* counted clock through a fixed-current stage
+* The first stage falls at a current mirrored from nbias into a small node,
+* so its delay grows with the supply. This offsets part of the faster logic
+* at the fast corners and holds the stop delay in one window at every
+* corner.
+xdl_p      clk_slow  clk       vddd      vddd  sg13_lv_pmos  w=2u   l=0.13u
+xdl_pf     clk_slow  free_b    vddd      vddd  sg13_lv_pmos  w=1u   l=0.13u
+xdl_n      clk_slow  clk       dl_free   vss   sg13_lv_nmos  w=6u   l=0.13u
+xdl_nf     dl_free   free_b    dl_src    vss   sg13_lv_nmos  w=12u  l=0.13u ng=2
+xdl_i      dl_src    nbias     vss       vss   sg13_lv_nmos  w=12u  l=0.5u ng=3
+xdlb_p     clk_stack clk_slow  vddd      vddd  sg13_lv_pmos  w=12u  l=0.13u ng=2
+xdlb_n     clk_stack clk_slow  vss       vss   sg13_lv_nmos  w=6u  l=0.13u
+
+* stop stack, open drain on the shunt gate
+* The shunt gate carries about 250 fF. The clocked stack pulls it through
+* 30% of vddd, and the fire path holds it there after the clock falls.
+xstop_clk  shunt_g   clk_stack stop_mid  vss   sg13_lv_nmos  w=40u   l=0.13u ng=8
+xstop_arm  stop_mid  armed     vss       vss   sg13_lv_nmos  w=40u   l=0.13u ng=8
+xstop_hold shunt_g   fire      vss       vss   sg13_lv_nmos  w=8u   l=0.13u ng=2
 
 * release pull-up
 * A one-shot of about 150 ps on run rising lifts the shunt gate, after
-* which only the keeper holds it. Nothing else can lift it again once the
-* stop has fired, so a late clock edge cannot release the tank.
+* which only the keeper holds it.
 xrel1_p    rel_d1    run       vddd      vddd  sg13_lv_pmos  w=0.5u l=0.13u
 xrel1_n    rel_d1    run       vss       vss   sg13_lv_nmos  w=0.3u l=0.13u
 xrel2_p    rel_d2    rel_d1    vddd      vddd  sg13_lv_pmos  w=0.5u l=0.13u
@@ -64,43 +82,34 @@ xrelease   shunt_g   release_b vddd      vddd  sg13_lv_pmos  w=32u  l=0.13u ng=4
 xhold_n    shunt_g   run_b     vss       vss   sg13_lv_nmos  w=4u   l=0.13u
 
 * shunt gate keeper
-* A partial pull on the 250 fF gate must regenerate within a clock pulse,
-* so the keeper is a fraction of the stop stack rather than a trickle.
+* The pull-up only has to hold against leakage, and is weak beside the
+* ramp current. The pull-down finishes the ramp once past the trip point.
 xsgk_inv_p sg_b      shunt_g   vddd      vddd  sg13_lv_pmos  w=2u   l=0.13u
 xsgk_inv_n sg_b      shunt_g   vss       vss   sg13_lv_nmos  w=1u   l=0.13u
-xsgk_p     shunt_g   sg_b      vddd      vddd  sg13_lv_pmos  w=2u   l=0.13u
+xsgk_p     shunt_g   sg_b      vddd      vddd  sg13_lv_pmos  w=0.5u l=0.26u
 xsgk_n     shunt_g   sg_b      vss       vss   sg13_lv_nmos  w=2u   l=0.13u
 
-* tail enable, set during the bias phase
-* The latch node tail_hold is kept small, so the stop stack flips it within
-* one clock pulse. A buffer then drives the tails and enables.
-xte_p1     te_mid    run       vddd      vddd  sg13_lv_pmos  w=2u   l=0.13u
-xte_p2     tail_hold bias_b    te_mid    vddd  sg13_lv_pmos  w=2u   l=0.13u
-xte_off    tail_hold bias_b    vss       vss   sg13_lv_nmos  w=1u   l=0.13u
-xtek_inv_p te_b      tail_hold vddd      vddd  sg13_lv_pmos  w=1u   l=0.13u
-xtek_inv_n te_b      tail_hold vss       vss   sg13_lv_nmos  w=0.5u l=0.13u
-xtek_p     tail_hold te_b      vddd      vddd  sg13_lv_pmos  w=0.5u l=0.5u
-xtek_n     tail_hold te_b      vss       vss   sg13_lv_nmos  w=0.5u l=0.5u
+* tail enable = bias_en & !fire
+xte_p1     te_b      bias_en   vddd      vddd  sg13_lv_pmos  w=1u   l=0.13u
+xte_p2     te_b      fire_b    vddd      vddd  sg13_lv_pmos  w=1u   l=0.13u
+xte_n1     te_b      bias_en   te_mid    vss   sg13_lv_nmos  w=1u   l=0.13u
+xte_n2     te_mid    fire_b    vss       vss   sg13_lv_nmos  w=1u   l=0.13u
 xteb_p     tail_en   te_b      vddd      vddd  sg13_lv_pmos  w=8u   l=0.13u
 xteb_n     tail_en   te_b      vss       vss   sg13_lv_nmos  w=4u   l=0.13u
 
-* done = run & !tail_en
-xdone_p1   done_mid  run_b     vddd      vddd  sg13_lv_pmos  w=2u   l=0.13u
-xdone_p2   done_raw  tail_hold done_mid  vddd  sg13_lv_pmos  w=2u   l=0.13u
-xdone_n1   done_raw  run_b     vss       vss   sg13_lv_nmos  w=0.5u l=0.13u
-xdone_n2   done_raw  tail_hold vss       vss   sg13_lv_nmos  w=0.5u l=0.13u
-xdoneb_p   done_b    done_raw  vddd      vddd  sg13_lv_pmos  w=1u   l=0.13u
-xdoneb_n   done_b    done_raw  vss       vss   sg13_lv_nmos  w=0.5u l=0.13u
-xdone_p    done      done_b    vddd      vddd  sg13_lv_pmos  w=4u   l=0.13u
-xdone_n    done      done_b    vss       vss   sg13_lv_nmos  w=2u   l=0.13u
+* done = run & fire
+xdone_p1   done_raw  run       vddd      vddd  sg13_lv_pmos  w=1u   l=0.13u
+xdone_p2   done_raw  fire      vddd      vddd  sg13_lv_pmos  w=1u   l=0.13u
+xdone_n1   done_raw  run       done_mid  vss   sg13_lv_nmos  w=1u   l=0.13u
+xdone_n2   done_mid  fire      vss       vss   sg13_lv_nmos  w=1u   l=0.13u
+xdone_p    done      done_raw  vddd      vddd  sg13_lv_pmos  w=4u   l=0.13u
+xdone_n    done      done_raw  vss       vss   sg13_lv_nmos  w=2u   l=0.13u
 
 * driver output enable = run & tail_en
-xdrv_p1    drv_mid   run_b     vddd      vddd  sg13_lv_pmos  w=2u   l=0.13u
-xdrv_p2    drv_raw   te_b      drv_mid   vddd  sg13_lv_pmos  w=2u   l=0.13u
-xdrv_n1    drv_raw   run_b     vss       vss   sg13_lv_nmos  w=0.5u l=0.13u
-xdrv_n2    drv_raw   te_b      vss       vss   sg13_lv_nmos  w=0.5u l=0.13u
-xdrvb_p    drv_b     drv_raw   vddd      vddd  sg13_lv_pmos  w=1u   l=0.13u
-xdrvb_n    drv_b     drv_raw   vss       vss   sg13_lv_nmos  w=0.5u l=0.13u
-xdrive_p   drive_en  drv_b     vddd      vddd  sg13_lv_pmos  w=4u   l=0.13u
-xdrive_n   drive_en  drv_b     vss       vss   sg13_lv_nmos  w=2u   l=0.13u
+xdrv_p1    drv_raw   run       vddd      vddd  sg13_lv_pmos  w=2u   l=0.13u
+xdrv_p2    drv_raw   tail_en   vddd      vddd  sg13_lv_pmos  w=2u   l=0.13u
+xdrv_n1    drv_raw   run       drv_mid   vss   sg13_lv_nmos  w=2u   l=0.13u
+xdrv_n2    drv_mid   tail_en   vss       vss   sg13_lv_nmos  w=2u   l=0.13u
+xdrive_p   drive_en  drv_raw   vddd      vddd  sg13_lv_pmos  w=4u   l=0.13u
+xdrive_n   drive_en  drv_raw   vss       vss   sg13_lv_nmos  w=2u   l=0.13u
 .ends stop_latch

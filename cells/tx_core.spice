@@ -15,7 +15,7 @@ xvco       tank_p tank_n vco_tail shunt_g tail_en vdda vddd vss  vco
 xbank      tank_p tank_n cap0 cap1 cap2 cap3 cap4 cap5 vddd vss  capacitor_bank
 xbuffer    tank_p tank_n nbias tail_en clk_stop clk_pre vddd vss  tank_buffer
 xprescaler clk_pre run ck2 ck2_b vddd vss  prescaler
-xstop      clk_stop last ck2_b run bias_en free_run shunt_g tail_en
+xstop      clk_stop last ck2_b run bias_en free_run nbias shunt_g tail_en
 +          drive_en done vddd vss  stop_latch
 
 * tank pad
