@@ -10,8 +10,8 @@ xpair_p    tank_p    tank_n    source    vss   sg13_lv_nmos  w=40u  l=0.13u ng=8
 xpair_n    tank_n    tank_p    source    vss   sg13_lv_nmos  w=40u  l=0.13u ng=8
 
 * tail enable
-* 24 um drops under 50 mV at 2.5 mA, so the DAC mirror keeps its headroom.
-xtail_en   source    tail_en   vco_tail  vss   sg13_lv_nmos  w=24u  l=0.13u ng=4
+* 48 um drops about 0.1 V at 2 mA at slow_hot, so the DAC keeps its headroom.
+xtail_en   source    tail_en   vco_tail  vss   sg13_lv_nmos  w=48u  l=0.13u ng=8
 
 * tank shunt
 * The shunt is a PMOS because the tank common mode sits at vdda. 180 um
