@@ -20,11 +20,12 @@ xtail_en   source    tail_en   vco_tail  vss   sg13_lv_nmos  w=48u  l=0.13u ng=8
 xshunt     tank_p    shunt_g   tank_n    vdda  sg13_lv_pmos  w=180u l=0.13u ng=37
 
 * kick pair
-* Only the tank_p device is driven. Its twin on tank_n is held off by an
-* equal driver, so both gates present the same impedance to the common-mode
-* step of the tank at release and no differential step appears.
-xkick_p    tank_p    kick      vss       vss   sg13_lv_nmos  w=30u  l=0.13u ng=6
-xkick_n    tank_n    kick_idle vss       vss   sg13_lv_nmos  w=30u  l=0.13u ng=6
+* Only the tank_n device is driven, so tank_n is pulled down and the first
+* excursion of tank_p - tank_n is positive. Its twin on tank_p is held off
+* by an equal driver, so both gates present the same impedance to the
+* common-mode step of the tank at release and no differential step appears.
+xkick_p    tank_p    kick_idle vss       vss   sg13_lv_nmos  w=30u  l=0.13u ng=6
+xkick_n    tank_n    kick      vss       vss   sg13_lv_nmos  w=30u  l=0.13u ng=6
 
 * kick one-shot
 * The pulse starts on the shunt gate itself, so the kick lands only once
