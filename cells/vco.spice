@@ -27,6 +27,15 @@ xshunt     tank_p    shunt_g   tank_n    vdda  sg13_lv_pmos  w=180u l=0.13u ng=3
 xkick_p    tank_p    kick_idle vss       vss   sg13_lv_nmos  w=30u  l=0.13u ng=6
 xkick_n    tank_n    kick      vss       vss   sg13_lv_nmos  w=30u  l=0.13u ng=6
 
+* kick edge balance
+* The kick gate's rise couples into tank_n through the overlap capacitance
+* of xkick_n and dipped the tank about 7 mV negative just before the kick,
+* which a 5 mV crossing detector then counts as a cycle. An equal MIM from
+* the kick gate to tank_p cancels it, and its twin on kick_idle keeps the
+* tank load equal.
+xbal_p     kick      tank_p    cap_cmim  w=2.6u l=2.6u
+xbal_n     kick_idle tank_n    cap_cmim  w=2.6u l=2.6u
+
 * kick one-shot
 * The pulse starts on the shunt gate itself, so the kick lands only once
 * the shunt is off. Its width is three inverter delays.
