@@ -48,7 +48,7 @@ xdl_p      clk_slow  clk       vddd      vddd  sg13_lv_pmos  w=2u   l=0.13u
 xdl_pf     clk_slow  free_b    vddd      vddd  sg13_lv_pmos  w=1u   l=0.13u
 xdl_n      clk_slow  clk       dl_free   vss   sg13_lv_nmos  w=6u   l=0.13u
 xdl_nf     dl_free   free_b    dl_src    vss   sg13_lv_nmos  w=12u  l=0.13u ng=2
-xdl_i      dl_src    nbias     vss       vss   sg13_lv_nmos  w=12u  l=0.5u ng=3
+xdl_i      dl_src    nbias     vss       vss   sg13_lv_nmos  w=16u  l=0.5u ng=4
 xdlb_p     clk_stack clk_slow  vddd      vddd  sg13_lv_pmos  w=12u  l=0.13u ng=2
 xdlb_n     clk_stack clk_slow  vss       vss   sg13_lv_nmos  w=6u  l=0.13u
 
