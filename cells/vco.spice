@@ -10,8 +10,8 @@ xpair_p    tank_p    tank_n    source    vss   sg13_lv_nmos  w=40u  l=0.13u ng=8
 xpair_n    tank_n    tank_p    source    vss   sg13_lv_nmos  w=40u  l=0.13u ng=8
 
 * tail enable
-* 24 um drops under 50 mV at 2.5 mA, so the DAC mirror keeps its headroom.
-xtail_en   source    tail_en   vco_tail  vss   sg13_lv_nmos  w=24u  l=0.13u ng=4
+* 48 um drops about 0.1 V at 2 mA at slow_hot, so the DAC keeps its headroom.
+xtail_en   source    tail_en   vco_tail  vss   sg13_lv_nmos  w=48u  l=0.13u ng=8
 
 * tank shunt
 * The shunt is a PMOS because the tank common mode sits at vdda. 180 um
@@ -20,11 +20,21 @@ xtail_en   source    tail_en   vco_tail  vss   sg13_lv_nmos  w=24u  l=0.13u ng=4
 xshunt     tank_p    shunt_g   tank_n    vdda  sg13_lv_pmos  w=180u l=0.13u ng=37
 
 * kick pair
-* Only the tank_p device is driven. Its twin on tank_n is held off by an
-* equal driver, so both gates present the same impedance to the common-mode
-* step of the tank at release and no differential step appears.
-xkick_p    tank_p    kick      vss       vss   sg13_lv_nmos  w=30u  l=0.13u ng=6
-xkick_n    tank_n    kick_idle vss       vss   sg13_lv_nmos  w=30u  l=0.13u ng=6
+* Only the tank_n device is driven, so tank_n is pulled down and the first
+* excursion of tank_p - tank_n is positive. Its twin on tank_p is held off
+* by an equal driver, so both gates present the same impedance to the
+* common-mode step of the tank at release and no differential step appears.
+xkick_p    tank_p    kick_idle vss       vss   sg13_lv_nmos  w=30u  l=0.13u ng=6
+xkick_n    tank_n    kick      vss       vss   sg13_lv_nmos  w=30u  l=0.13u ng=6
+
+* kick edge balance
+* The kick gate's rise couples into tank_n through the overlap capacitance
+* of xkick_n and dipped the tank about 7 mV negative just before the kick,
+* which a 5 mV crossing detector then counts as a cycle. An equal MIM from
+* the kick gate to tank_p cancels it, and its twin on kick_idle keeps the
+* tank load equal.
+xbal_p     kick      tank_p    cap_cmim  w=2.6u l=2.6u
+xbal_n     kick_idle tank_n    cap_cmim  w=2.6u l=2.6u
 
 * kick one-shot
 * The pulse starts on the shunt gate itself, so the kick lands only once
