@@ -8,7 +8,7 @@ YOSYS     ?= yosys
 CONFIGS   := $(wildcard signoff/*.toml)
 CONFIGS   := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all sequencer whole test unit signoff clean
+.PHONY: all sequencer whole test unit signoff crossings clean
 
 all: sequencer
 
@@ -47,6 +47,17 @@ signoff: all
 		$(SIGNOFF) run $$config || status=1; \
 	done; \
 	exit $$status
+
+# ----------------------------------------------------------------------------
+# Block benches at the corner crossings, outside CI
+# ----------------------------------------------------------------------------
+# The run's failures are part of the record, so its exit status is ignored
+# and the table is written from whatever values it left.
+
+crossings: all
+	-$(SIGNOFF) run signoff/crossings/crossings.toml
+	$(TCLSH) tools/crossings.tcl signoff/crossings/crossings.toml \
+		build/signoff/crossings/spec/values.csv doc/crossings.rst
 
 clean:
 	rm -rf build
