@@ -21,7 +21,7 @@ xstop      clk_stop last ck2_b run bias_en free_run nbias shunt_g tail_en
 * tank pad
 * Fixed tank capacitance is brought to its budget with a MIM across the
 * tank, so the code-0 frequency lands at its planned value.
-xpad       tank_p    tank_n    cap_cmim  w=8.6u l=8.6u
+xpad       tank_p    tank_n    cap_cmim  w=8.2u l=8.2u
 
 * estimated wire loads
 xwire_tp   tank_p    vss       cparasitic  c=15f
