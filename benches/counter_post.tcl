@@ -8,16 +8,35 @@ source [file join $root tools measure.tcl]
 set vddd $::env(SIGNOFF_VDDD)
 set half [expr {$vddd / 2.0}]
 
+# ----------------------------------------------------------------------------
+# Runs
+# ----------------------------------------------------------------------------
+
 # one file a run, counter_CODE_MHZ.txt
 set runs {}
+set codes [dict create]
 foreach path [glob -directory $::env(SIGNOFF_DIR) counter_*_*.txt] {
     if {![regexp {counter_([1-7])_([0-9]+)\.txt$} $path -> code mhz]} {
         error "counter_post: unexpected file $path"
     }
     lappend runs [list $mhz $code $path]
+    dict lappend codes $mhz $code
 }
 if {[llength $runs] != 21} {
     error "counter_post: [llength $runs] runs, expected 21"
+}
+
+# every code at each of three carriers
+set carriers [lsort -integer [dict keys $codes]]
+if {[llength $carriers] != 3} {
+    error "counter_post: runs at [llength $carriers] carriers\
+        ([join $carriers {, }] MHz), expected 3"
+}
+foreach mhz $carriers {
+    set found [lsort -integer [dict get $codes $mhz]]
+    if {$found ne {1 2 3 4 5 6 7}} {
+        error "counter_post: codes [join $found {, }] at $mhz MHz, expected 1 to 7"
+    }
 }
 set runs [lsort -integer -index 1 $runs]
 set runs [lsort -integer -index 0 $runs]
@@ -26,35 +45,8 @@ set runs [lsort -integer -index 0 $runs]
 # Helpers
 # ----------------------------------------------------------------------------
 
-# the last event at or before time, or {} if none
-proc last_before {events time} {
-    set result {}
-    foreach event $events {
-        if {$event > $time} {
-            break
-        }
-        set result $event
-    }
-    return $result
-}
-
-proc nearest {events time} {
-    set best {}
-    foreach event $events {
-        if {$best eq "" || abs($event - $time) < abs($best - $time)} {
-            set best $event
-        }
-    }
-    return $best
-}
-
 proc count_in {events t_from t_to} {
     return [llength [measure::between $events $t_from $t_to]]
-}
-
-proc max_in {times values t_from t_to} {
-    lassign [measure::slice $times $values $t_from $t_to] t_slice v_slice
-    return [tcl::mathfunc::max {*}$v_slice]
 }
 
 proc median {values} {
@@ -62,12 +54,17 @@ proc median {values} {
     return [lindex $sorted [expr {[llength $sorted] / 2}]]
 }
 
+proc picoseconds {seconds} {
+    return [format %.1f [expr {$seconds * 1e12}]]
+}
+
 # ----------------------------------------------------------------------------
 # Events of each run
 # ----------------------------------------------------------------------------
-# The counted tank crossing of a clock edge is found through the buffer
-# delay measured at 2.8 GHz, where it is shorter than half a period. This
-# holds whichever tank crossing the buffer counts.
+# The tank buffer's clock rises on each falling crossing of the tank, so
+# counted edge k of a burst is the k-th falling crossing after its release
+# and pairs with clock edge k. The buffer delay is taken at the lowest
+# carrier.
 
 set delays {}
 set data {}
@@ -75,84 +72,88 @@ foreach run $runs {
     lassign $run mhz code path
     set table [measure::read_table $path]
     set times [measure::column $table time]
-    set diff [measure::difference $table v(tank_p) v(tank_n)]
-    set rises [measure::edges $times $diff 0 rise]
-    set crossings [lsort -real [concat $rises [measure::edges $times $diff 0 fall]]]
-    set releases [measure::edges $times [measure::column $table v(run)] $half rise]
-    set ends [measure::edges $times [measure::column $table v(run)] $half fall]
+    set run_level [measure::column $table v(run)]
+    set releases [measure::edges $times $run_level $half rise]
+    set ends [measure::edges $times $run_level $half fall]
     if {[llength $releases] != 3 || [llength $ends] != 3} {
         error "counter_post: $path has [llength $releases] releases and [llength $ends] ends"
     }
-    set clocks [measure::edges $times [measure::column $table v(clk_stop)] $half rise]
-    set segment_rises [measure::between $rises [lindex $releases 0] [lindex $ends 0]]
-    set period [expr {([lindex $segment_rises end] - [lindex $segment_rises 0]) \
-        / ([llength $segment_rises] - 1)}]
 
-    if {$mhz == 2800} {
+    # counted edges, one list a segment
+    set inverted [lmap value [measure::difference $table v(tank_p) v(tank_n)] {
+        expr {-$value}
+    }]
+    set counted [measure::burst_crossings $times $inverted $releases [lindex $times end]]
+    set period [measure::mean_period [measure::between [lindex $counted 0] \
+        [lindex $releases 0] [lindex $ends 0]]]
+    set clocks [measure::edges $times [measure::column $table v(clk_stop)] $half rise]
+
+    # buffer delay
+    if {$mhz == [lindex $carriers 0]} {
         foreach k {1 2} {
-            set burst [measure::between $clocks [lindex $releases $k] [lindex $ends $k]]
-            foreach clock [lrange $burst 1 end] {
-                lappend delays [expr {$clock - [last_before $crossings $clock]}]
+            set window [list [lindex $releases $k] [lindex $ends $k]]
+            foreach clock [measure::between $clocks {*}$window] \
+                    edge [measure::between [lindex $counted $k] {*}$window] {
+                if {$clock ne "" && $edge ne ""} {
+                    lappend delays [expr {$clock - $edge}]
+                }
             }
         }
     }
-    dict set data $path [dict create mhz $mhz code $code table $table times $times \
-        rises $rises crossings $crossings releases $releases ends $ends \
-        clocks $clocks period $period]
+    dict set data $path [dict create table $table times $times releases $releases \
+        ends $ends counted $counted clocks $clocks period $period]
 }
-set buffer_delay [median $delays]
 
 # ----------------------------------------------------------------------------
 # Figures
 # ----------------------------------------------------------------------------
 
-set carriers [lsort -unique -integer [lmap run $runs {lindex $run 0}]]
 foreach mhz $carriers {
     foreach name {division last preset prescaler ck2_division ck2_last} {
         set errors($name,$mhz) 0
     }
-}
-foreach mhz $carriers {
-    set setup_worst($mhz) 1.0
-    set early_worst($mhz) 1.0
-    set ck2_worst($mhz) 0.0
-    set last_worst($mhz) 0.0
+    foreach name {setup early ck2 last} {
+        set timing($name,$mhz) {}
+    }
 }
 
 foreach run $runs {
     lassign $run mhz code path
     dict with data $path {}
     set count [expr {2 * ($code + 1)}]
+    set ck2_rises [measure::edges $times [measure::column $table v(ck2)] $half rise]
+    set last [measure::column $table v(last)]
+    set last_rises [measure::edges $times $last $half rise]
 
-    # free-run division against the tank's own crossings
+    # free-run division
+    # Each whole div_out period must be N tank periods to within half a
+    # period, and n_code + 1 periods of ck2 alone.
     set div [measure::edges $times [measure::column $table v(div_out)] $half rise]
     set div [measure::between $div [lindex $releases 0] [lindex $ends 0]]
-    # One division period, from the first to the second div_out edge, must be
-    # N periods of the tank to within half a period.
-    if {[llength $div] < 2
-        || abs([lindex $div 1] - [lindex $div 0] - $count * $period) > 0.5 * $period} {
-        incr errors(division,$mhz)
+    set division_bad [expr {[llength $div] < 2}]
+    set ck2_bad $division_bad
+    foreach t_from [lrange $div 0 end-1] t_to [lrange $div 1 end] {
+        if {abs($t_to - $t_from - $count * $period) > 0.5 * $period} {
+            set division_bad 1
+        }
+        if {[count_in $ck2_rises $t_from $t_to] != $code + 1} {
+            set ck2_bad 1
+        }
     }
-
-    # the same period against ck2 alone, n_code + 1 of its periods
-    set ck2_free [measure::edges $times [measure::column $table v(ck2)] $half rise]
-    if {[llength $div] < 2
-        || [count_in $ck2_free [lindex $div 0] [lindex $div 1]] != $code + 1} {
-        incr errors(ck2_division,$mhz)
-    }
+    incr errors(division,$mhz) $division_bad
+    incr errors(ck2_division,$mhz) $ck2_bad
 
     # last in the burst with a missed stop and in the one after it
-    set last [measure::column $table v(last)]
-    set ck2_rises [measure::edges $times [measure::column $table v(ck2)] $half rise]
-    set last_rises [measure::edges $times $last $half rise]
     foreach k {1 2} {
         set t_release [lindex $releases $k]
-        set burst [measure::between $clocks $t_release [lindex $ends $k]]
+        set t_end [lindex $ends $k]
+        set burst [measure::between $clocks $t_release $t_end]
+        set edges [lindex $counted $k]
 
         # last against ck2 alone: it must rise after the n_code-th rising
         # edge of ck2 and before the next one, whatever the prescaler did
-        set ck2_burst [measure::between $ck2_rises $t_release [lindex $ends $k]]
-        set last_burst [measure::between $last_rises $t_release [lindex $ends $k]]
+        set ck2_burst [measure::between $ck2_rises $t_release $t_end]
+        set last_burst [measure::between $last_rises $t_release $t_end]
         if {[llength $ck2_burst] <= $code || [llength $last_burst] == 0
             || [lindex $last_burst 0] < [lindex $ck2_burst $code-1]
             || [lindex $last_burst 0] > [lindex $ck2_burst $code]} {
@@ -164,39 +165,50 @@ foreach run $runs {
             incr errors(prescaler,$mhz)
             continue
         }
-        set t_clock [lindex $burst [expr {$count - 3}]]
-        set t_tank [nearest $crossings [expr {$t_clock - $buffer_delay}]]
-        set t_due [expr {$t_tank + 1.5 * $period}]
 
-        # prescaler: N/2 rises of ck2 up to edge N, counted to 1.9 periods
-        # past it, so a slow ck2 still counts and the next one does not
-        set ck2_count [count_in $ck2_rises $t_release \
-            [expr {[lindex $burst [expr {$count - 1}]] + 1.9 * $period}]]
-        if {$ck2_count != $count / 2} {
+        # prescaler: N/2 rises of ck2 up to clock edge N
+        # The window reaches 1.9 periods past the edge, so a slow ck2 still
+        # counts and the next one does not. It closes at the latest when run
+        # falls, since ck2 is then set high again without a clock.
+        set t_close [expr {min([lindex $burst $count-1] + 1.9 * $period, $t_end)}]
+        if {[count_in $ck2_rises $t_release $t_close] != $count / 2} {
             incr errors(prescaler,$mhz)
         }
 
-        if {[max_in $times $last $t_release $t_clock] >= $half} {
+        if {[llength $edges] < $count - 2} {
             incr errors(last,$mhz)
             continue
         }
-        set t_last [measure::between $last_rises $t_clock [lindex $ends $k]]
+        set t_clock [lindex $burst $count-3]
+        set t_due [expr {[lindex $edges $count-3] + 1.5 * $period}]
+
+        # first rise of last, at the release if it is high there already
+        if {[measure::value_at $times $last $t_release] >= $half} {
+            set t_last $t_release
+        } else {
+            set t_last [lindex $last_burst 0]
+        }
         if {$t_last eq ""} {
             incr errors(last,$mhz)
             continue
         }
-        set t_last [lindex $t_last 0]
-        set setup [expr {$t_due - $t_last}]
+
+        # early margin, from clock edge N-2
         set early [expr {$t_last - $t_clock}]
-        set t_ck2 [measure::between $ck2_rises $t_clock $t_last]
-        if {$t_ck2 ne ""} {
-            set ck2_delay [expr {[lindex $t_ck2 0] - $t_clock}]
-            set last_delay [expr {$t_last - [lindex $t_ck2 0]}]
-            set ck2_worst($mhz) [expr {max($ck2_worst($mhz), $ck2_delay)}]
-            set last_worst($mhz) [expr {max($last_worst($mhz), $last_delay)}]
+        lappend timing(early,$mhz) $early
+        if {$early <= 0} {
+            incr errors(last,$mhz)
+            continue
         }
-        set setup_worst($mhz) [expr {min($setup_worst($mhz), $setup)}]
-        set early_worst($mhz) [expr {min($early_worst($mhz), $early)}]
+
+        # setup margin, to 1.5 periods past counted edge N-2
+        set setup [expr {$t_due - $t_last}]
+        lappend timing(setup,$mhz) $setup
+        set t_ck2 [lindex [measure::between $ck2_rises $t_clock $t_last] 0]
+        if {$t_ck2 ne ""} {
+            lappend timing(ck2,$mhz) [expr {$t_ck2 - $t_clock}]
+            lappend timing(last,$mhz) [expr {$t_last - $t_ck2}]
+        }
         if {$setup < 0 || [measure::value_at $times $last $t_due] < $half} {
             incr errors(last,$mhz)
         }
@@ -217,6 +229,10 @@ foreach run $runs {
     }
 }
 
+# ----------------------------------------------------------------------------
+# Report
+# ----------------------------------------------------------------------------
+
 foreach name {division last preset prescaler ck2_division ck2_last} {
     set total 0
     foreach mhz $carriers {
@@ -225,20 +241,29 @@ foreach name {division last preset prescaler ck2_division ck2_last} {
     }
     puts "${name}_errors = $total"
 }
+
 # margins of last and the delays behind them, worst per carrier
-set setup_all 1.0
-set early_all 1.0
-# A carrier at which no burst raised last prints no margin of its own.
-foreach mhz $carriers {
-    if {$setup_worst($mhz) < 1.0} {
-        puts "setup_margin_ps_${mhz}mhz = [format %.1f [expr {$setup_worst($mhz) * 1e12}]]"
-        puts "early_margin_ps_${mhz}mhz = [format %.1f [expr {$early_worst($mhz) * 1e12}]]"
-        puts "clock_to_ck2_ps_${mhz}mhz = [format %.1f [expr {$ck2_worst($mhz) * 1e12}]]"
-        puts "ck2_to_last_ps_${mhz}mhz = [format %.1f [expr {$last_worst($mhz) * 1e12}]]"
-    }
-    set setup_all [expr {min($setup_all, $setup_worst($mhz))}]
-    set early_all [expr {min($early_all, $early_worst($mhz))}]
+# A figure that no burst measured is left out.
+set timing_figures {
+    setup_margin_ps  setup  min
+    early_margin_ps  early  min
+    clock_to_ck2_ps  ck2    max
+    ck2_to_last_ps   last   max
 }
-puts "setup_margin_ps = [format %.1f [expr {$setup_all * 1e12}]]"
-puts "early_margin_ps = [format %.1f [expr {$early_all * 1e12}]]"
-puts "buffer_delay_ps = [format %.1f [expr {$buffer_delay * 1e12}]]"
+foreach mhz $carriers {
+    foreach {figure name worst} $timing_figures {
+        if {[llength $timing($name,$mhz)] > 0} {
+            set value [::tcl::mathfunc::$worst {*}$timing($name,$mhz)]
+            puts "${figure}_${mhz}mhz = [picoseconds $value]"
+        }
+    }
+}
+foreach {figure name worst} [lrange $timing_figures 0 5] {
+    set values [concat {*}[lmap mhz $carriers {set timing($name,$mhz)}]]
+    if {[llength $values] > 0} {
+        puts "$figure = [picoseconds [::tcl::mathfunc::$worst {*}$values]]"
+    }
+}
+if {[llength $delays] > 0} {
+    puts "buffer_delay_ps = [picoseconds [median $delays]]"
+}

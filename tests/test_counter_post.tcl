@@ -9,10 +9,6 @@ set here [file dirname [file normalize [info script]]]
 set root [file dirname $here]
 set pi [expr {acos(-1)}]
 
-# Faults of counter_post.tcl that are shown here but not yet fixed carry
-# the constraint knownMiss, which is off unless all.tcl is given
-# -constraints knownMiss.
-
 # ----------------------------------------------------------------------------
 # Vector files
 # ----------------------------------------------------------------------------
@@ -460,7 +456,10 @@ test counter_post-1.3 {a free-run division by N-2 in one run} -setup {
 # Last rises 20 ps before clock edge N-2 in one run, and in another it
 # pulses high just before that edge, as a ripple through a count of one
 # would. In a third it rises 30 ps after the edge, behind a fast ck2, which
-# is early but legal.
+# is early but legal. The pulse rises 35 ps before the edge, which makes it
+# the worst early margin of all: an early rise belongs in the margin, as in
+# counter_post-3.1, so the overall figure is -35 ps and not the 30 ps of
+# the legal run.
 test counter_post-1.4 {last high before counted edge N-2} -setup {
     set directory [counter_folder counter_last_early {
         4,2800 {burst1 {early -20e-12}}
@@ -471,7 +470,7 @@ test counter_post-1.4 {last high before counted edge N-2} -setup {
     check [run_post counter $directory] [concat \
         [error_counts {last,2800 1 ck2_last,2800 1 last,3500 1 ck2_last,3500 1}] {
             early_margin_ps_5500mhz 30 0.5  clock_to_ck2_ps_5500mhz 100 0.5
-            early_margin_ps 30 0.5
+            early_margin_ps -35 0.5
         }]
 } -cleanup {
     removeDirectory counter_last_early
@@ -625,14 +624,12 @@ test counter_post-2.5 {a run without the wrap flag is refused} -setup {
 } -result ok
 
 # ----------------------------------------------------------------------------
-# Known misses
+# Margins, reference edges and coverage
 # ----------------------------------------------------------------------------
 
-# A burst whose last rises before clock edge N-2 is counted but left out of
-# the early margin, which then reads 170 ps.
-test counter_post-3.1 {an early last gives a negative early margin} -constraints {
-    knownMiss
-} -setup {
+# A burst whose last rises before clock edge N-2 is an error, and its rise
+# still sets the early margin.
+test counter_post-3.1 {an early last gives a negative early margin} -setup {
     set directory [counter_folder counter_early_margin {4,2800 {burst1 {early -20e-12}}}]
 } -body {
     check [run_post counter $directory] {
@@ -642,11 +639,9 @@ test counter_post-3.1 {an early last gives a negative early margin} -constraints
     removeDirectory counter_early_margin
 } -result ok
 
-# With no last in any burst the margins keep their start value of 1 s and
-# print as 1e12 ps.
-test counter_post-3.2 {no margin is printed when last never rises} -constraints {
-    knownMiss
-} -setup {
+# With no last in any burst no margin is measured, so none may print, and
+# surely not as a starting value of 1 s (1e12 ps).
+test counter_post-3.2 {no margin is printed when last never rises} -setup {
     set directory [counter_folder counter_no_last \
         [every_run {burst1 {missing 1} burst2 {missing 1}}]]
 } -body {
@@ -659,12 +654,9 @@ test counter_post-3.2 {no margin is printed when last never rises} -constraints 
 } -result {42 {0 0}}
 
 # A buffer delay of 200 ps is longer than half a 2.8 GHz period, so the
-# crossing before each clock edge is the rising one after the counted
-# edge. The deadline moves half a period later at 3.5 GHz and a whole one
-# at 5.5 GHz, where every last is 97 ps late and passes.
-test counter_post-3.3 {a buffer delay beyond half a period at 2.8 GHz} -constraints {
-    knownMiss
-} -setup {
+# tank crossing nearest a clock edge less the delay is not always the
+# counted one. At 5.5 GHz every last is 97 ps late against counted edge N-2.
+test counter_post-3.3 {a buffer delay beyond half a period at 2.8 GHz} -setup {
     set directory [counter_folder counter_slow_buffer \
         [every_run {delay 200e-12 reload 400e-12}]]
 } -body {
@@ -676,11 +668,9 @@ test counter_post-3.3 {a buffer delay beyond half a period at 2.8 GHz} -constrai
 } -result ok
 
 # The buffer is 60 ps slower at 5.5 GHz than at 2.8 GHz, more than a
-# quarter period there, so the rising crossing after counted edge N-2 is
-# the nearest one and a last 20 ps late passes.
-test counter_post-3.4 {a buffer delay that grows with the carrier} -constraints {
-    knownMiss
-} -setup {
+# quarter period there, so a delay taken at 2.8 GHz points nearer the
+# rising crossing after counted edge N-2. A last 20 ps late must fail.
+test counter_post-3.4 {a buffer delay that grows with the carrier} -setup {
     set changes [every_run {delay 100e-12} 5500]
     dict set changes 4,5500 {delay 100e-12 burst1 {setup -20e-12}}
     set directory [counter_folder counter_buffer_spread $changes]
@@ -692,11 +682,9 @@ test counter_post-3.4 {a buffer delay that grows with the carrier} -constraints 
     removeDirectory counter_buffer_spread
 } -result ok
 
-# At N=4 the free-run segment holds three div_out edges. Only the first
-# division is compared with N.
-test counter_post-3.5 {a wrong second free-run division} -constraints {
-    knownMiss
-} -setup {
+# At N=4 the free-run segment holds three div_out edges, and the second
+# division, by 6, is wrong.
+test counter_post-3.5 {a wrong second free-run division} -setup {
     set directory [counter_folder counter_second_division {1,3500 {divide {4 4 6}}}]
 } -body {
     check [run_post counter $directory] {division_errors_3500mhz 1 0  division_errors 1 0}
@@ -704,11 +692,9 @@ test counter_post-3.5 {a wrong second free-run division} -constraints {
     removeDirectory counter_second_division
 } -result ok
 
-# Only the number of files is checked, so a missing run is hidden by a file
-# of another carrier, which then reports figures of its own.
-test counter_post-3.6 {a missing run beside a stray carrier is refused} -constraints {
-    knownMiss
-} -setup {
+# A missing run must not be hidden by a file of a fourth carrier, which
+# keeps the number of files at 21.
+test counter_post-3.6 {a missing run beside a stray carrier is refused} -setup {
     set directory [counter_folder counter_stray]
     file rename [file join $directory counter_4_5500.txt] \
         [file join $directory counter_4_5350.txt]
@@ -718,13 +704,10 @@ test counter_post-3.6 {a missing run beside a stray carrier is refused} -constra
     removeDirectory counter_stray
 } -result ok
 
-# The last burst is N + 1 periods long, and the prescaler window of 1.9
-# periods past clock edge N ends 0.4 periods plus the buffer delay after
-# the tank stops. Ck2 returning high 100 ps after run falls is then counted
-# as one rise too many.
-test counter_post-3.7 {ck2 back high after run falls is no prescaler error} -constraints {
-    knownMiss
-} -setup {
+# The last burst is N + 1 periods long, so 1.9 periods past clock edge N
+# lies 0.4 periods plus the buffer delay after the tank stops. Ck2 returning
+# high 100 ps after run falls is no count of the prescaler.
+test counter_post-3.7 {ck2 back high after run falls is no prescaler error} -setup {
     set directory [counter_folder counter_ck2_reload {3,2800 {reload 100e-12}}]
 } -body {
     check [run_post counter $directory] [error_counts]
@@ -732,11 +715,9 @@ test counter_post-3.7 {ck2 back high after run falls is no prescaler error} -con
     removeDirectory counter_ck2_reload
 } -result ok
 
-# No clock at 2.8 GHz leaves the buffer delay empty and stops the script in
-# expr. It should print the error counts or name the missing clock.
-test counter_post-3.8 {no clock edge at 2.8 GHz} -constraints {
-    knownMiss
-} -setup {
+# No clock at 2.8 GHz leaves no buffer delay to measure. The script must
+# print the error counts or name the missing clock, and not stop in expr.
+test counter_post-3.8 {no clock edge at 2.8 GHz} -setup {
     set directory [counter_folder counter_no_clock [every_run {dead 1} 2800]]
 } -body {
     set run [run_post counter $directory]
