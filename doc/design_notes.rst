@@ -42,6 +42,45 @@ one-shot is now a NAND of the shunt gate and three delayed inverters, driving
 the 30 um kick device through its own inverter. The first lobe is about
 0.5 V.
 
+1.4 Kick in the wrong direction
+------------------------------
+
+When the counted edge moved to the falling crossing, the one-shot still drove
+the kick device on tank_p, so the first excursion of tank_p - tank_n was
+negative. At the slow corners the first lobe of the burst bench was then
++8 mV before a -0.38 V swing, and the buffer's first clock fell on the kick
+itself. The one-shot now drives the tank_n device, and the first lobe is
++0.32 V at slow_hot and +0.60 V at tt (burst bench, schematic).
+
+1.5 Dip before the kick
+-----------------------
+
+With the kick on tank_n, the kick gate's rise coupled into tank_n through
+the device's overlap capacitance and took the tank 7 mV negative about
+20 ps before the kick. The 5 mV crossing detector then counted the kick as a
+cycle, and every burst read N + 1 at tt and fast_cold. A MIM of about 10 fF
+from the kick gate to tank_p now cancels the step (its twin on the idle gate
+keeps the load equal), and the dip is under 2.5 mV at tt.
+
+1.6 Code 0 pulled down by new loads
+-----------------------------------
+
+The falling-crossing buffer, the kick-balance MIMs and the bank's pull-ups
+added about 10 fF of fixed tank capacitance, and the code-0 carrier fell from
+4.94 to 4.86 GHz at tt (range bench). The tank pad MIM was trimmed from
+111 fF to 101 fF.
+
+1.7 Bank plates slow to rise after a change to code 0
+-----------------------------------------------------
+
+A burst one 5 ns clock after a change from code 63 to 0 ran 0.94% off its
+settled carrier at tt (burst bench). The inverter that drives the plates' bias
+resistors was a minimum device, and the two 5 kohm resistors held its output
+at 0.34 V, so the MSB plates rose with a time constant of several ns and the
+off switch's junctions pulled the carrier. The inverter is now scaled with the
+bit, and a pull-up on each plate is pulsed for about 0.6 ns after the code
+falls. The shift is now 0.02% at tt.
+
 2. Tank buffer
 ==============
 
@@ -72,6 +111,22 @@ also overrode the prescaler's preset. The bias resistors are now 5 kohm.
 A 30 mV offset did not hold the rest state against the stage's gain spread,
 so the offset divider now gives about 60 mV at the gates, about 75 mV at the
 tank. Every tank cycle after the kick is several times larger than this.
+
+2.4 Falling-crossing polarity and speed at the slow corners (open)
+-----------------------------------------------------------------
+
+The buffer now clocks on the falling crossing, with its mirror diode on the
+tank_p side and the offset flipped, and its gates sit at 0.78 of vddd for
+headroom at 1.08 V. At tt and fast_cold it clocks the prescaler to 5.5 GHz
+from 0.6 V of tank swing. At the slow corners the sense node cannot fall below
+about 0.3 V (tail node plus a drain drop), the clock inverters get at most
+0.75 V of drive, and the clocks swing only 0.5 to 1.1 V at 5.35 GHz. In the
+burst bench at slow_hot the buffer misses the second and third counted edges
+at code 0 (4.86 GHz). A 400 uA mirror pair, a pseudo-differential pair,
+resistor loads, a symmetric OTA, a two-stage AC-coupled stage and inverter
+tapers of three and four stages were tried on the prescaler bench and
+dropped. A self-biased inverter front end was not tried because its devices
+are barely on at 1.08 V in the slow corner.
 
 3. Stop
 =======
@@ -116,6 +171,41 @@ the mid-band codes stop on edge N. The fix is the fallback of the plan, a
 trim bit that moves the stop to the preceding falling crossing at the
 highest codes, or a faster divider path for ``ck2_b``. It stands in the
 pending list.
+
+3.5 Stop delay spread over the corners
+--------------------------------------
+
+With the counted edge on the falling crossing, the stop must reach the shunt
+gate at 30% of vddd inside 0.3 T63 + 10% to 1.2 T0 - 10% of each corner's
+band, about 106 to 221 ps, so its spread from fast_cold to slow_hot must stay
+under about 2 to 1. A direct clocked stack on the 250 fF shunt gate took 45,
+64 and 110 ps from the clock at fast_cold, tt and slow_hot (2.4 to 1). Three
+current-limited ramps on the shunt gate were tried. With the switches above a
+fixed current source, the source fell into triode below about 0.4 V of shunt
+gate at 1.08 V, and the slow corner stayed 1.8 to 2 times the fast one. The
+stop latch now takes the counted clock through a first stage whose pull-down
+is a mirror of nbias into a small node, so that delay grows with the supply,
+and a 40 um stack then pulls the shunt gate directly. In the burst bench the
+delay is 153 ps at code 0 and 175 to 180 ps at code 63 at fast_cold, and 156
+and 213 to 221 ps at tt (schematic).
+
+3.6 Fire latch ahead of its own stack
+-------------------------------------
+
+A static fire latch holds the stop until run falls. Set from the undelayed
+clock, it reached the shunt gate through its hold device before the delayed
+stack did, so the stop delay followed the fast path. The latch is now set from
+the delayed clock.
+
+3.7 Arming after the counted edge at code 0 (open)
+--------------------------------------------------
+
+At tt and code 0 the armed level rises about 30 ps after the latch's clock
+edge of counted edge N, because last comes about 20 ps after 1.5 T past
+counted edge N-2 (the prescaler takes about 180 ps from its clock to ck2).
+The stop still fires on edge N, because the stack's clock is delayed by the
+fixed-current stage, but the margin is negative. The qualifier margin is
+printed by the burst bench; at fast_cold it is 26 ps at code 0.
 
 4. Counter
 ==========
@@ -171,6 +261,31 @@ with the VCO tail 31% low from the resistor-into-diode bias, which is close
 to the tank buffer's offset. A bias that holds the tail current over the
 corners is the first fix to try.
 
+4.6 Counter rebuilt on TSPC bits
+--------------------------------
+
+The division by 18 of note 4.4 came from the reload gate, which opened on the
+next ck2 edge while the zero flag was still high for one flip-flop delay and
+preloaded the count again just after a count edge. The counter now has TSPC
+bits whose count is forced while loading, a first stage that reloads
+synchronously on counted edge N in free-run (toggling for an odd n_code, held
+for an even one), a latched wrap flag that holds the upper bits from edge N-1
+to N+1, and a master-slave register for last whose slave pull-down takes ck2
+itself. Every state node is forced statically while run is low, so a burst
+after a missed stop starts from its preset. The counter bench divides by
+exactly N at every n_code at tt and fast_cold. A TSPC last register dipped to
+0.6 V when the count was not one, which would have armed the stop latch, and
+was replaced by the master-slave register.
+
+4.7 last late at the slow corners (open)
+----------------------------------------
+
+At the slow corners the prescaler takes about 300 ps from its clock to ck2 and
+the counter 116 ps from ck2 to last, so last misses 1.5 T after counted edge
+N-2 even at 2.8 GHz (counter bench, by 5 to 9 ps) and by hundreds of ps at
+5.35 GHz. At slow_hot in the burst bench last never rises in the code-63
+bursts of N = 16 and 8.
+
 5. Driver and bias
 ==================
 
@@ -217,6 +332,33 @@ slow corners and the fast corner's output pair enters triode. A reference
 whose current does not follow the supply and process is needed; biasing the
 output gates 8% under vdda helped fast_cold and hurt slow_hot, and was not
 kept.
+
+5.7 A reference that holds over the corners
+-------------------------------------------
+
+A beta multiplier gave 0.61, 0.85 and 1.12 times its typical current at
+slow_cold, slow_hot and fast_cold and settled in 6 to 13 ns, and was dropped.
+The reference now holds the gate voltage of one NMOS, biased near its
+zero-temperature-coefficient density, across an rppd resistor, so its current
+follows Vgs/R. Its unit current is within -6.4% and +4.6% of typical over the
+four corners (bias bench). Switched with bias_en, the compensated loop settled
+in 9 to 12 ns, so the core of about 70 uA stays on and a separate 200 uA
+mirror, switched by bias_en, drives nbias through its own diode. nbias settles
+to 2% within 1.6 to 3.5 ns. Earlier versions oscillated (phase margin -87
+degrees without compensation), latched at high current until the comparison
+PMOS was halved, and fired the start-up at the operating point until it sensed
+a copy of the core current.
+
+5.8 Driver swing at slow_hot (open)
+-----------------------------------
+
+With the tail tracking the flat reference, the antenna swing is within -9.1%
+and +9.2% of tt over the corners, but only 217 mV at slow_hot for a 0.5 V
+tank at 4.5 GHz against the 240 mV that the driver is designed for. The output
+pair, with its gates at vdda and its drains about 0.5 V lower, reaches triode
+at the peaks, and a larger tail does not help (20.6 mA gave 215 mV). At
+4.5 GHz the 4 mA pre-driver gives the pair only about 0.35 V of gate drive.
+Biasing the pair's gates below vdda is the next step.
 
 6. Sequencer
 ============
@@ -274,3 +416,20 @@ and averages over the four periods from the second to the sixth release.
 
 Straight lines between half-cycle peaks put t80 1.4% late for a 0.3 ns
 envelope. A parabola through the next peak removed most of it.
+
+7.6 Run time of the whole circuit
+---------------------------------
+
+Nearly all of the whole-circuit run time is device evaluation (230 s of 250 s
+in a whole_corners run at tt, 4.6 Newton iterations a time point). KLU and a
+1 ns step limit between bursts cut that run from 6.9 to 4.2 minutes with the
+same pulse counts. A trtol of 15 was tried and gave wrong pulses, and was not
+kept.
+
+7.7 A detector armed between release and kick
+---------------------------------------------
+
+The crossing detector armed on the first sample of each burst when that sample
+lay below -2.5 mV, so a residual from the previous stop turned the kick's
+first rise into a counted cycle. It now starts disarmed at every release, and
+a tcltest case starts a burst from a -3 mV residual.
