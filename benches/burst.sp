@@ -7,12 +7,12 @@ burst: cycle count, stop delay, ring-down and bank settling at N = 16, 8, 4 and 
 .include $ROOT/cells/tank_inductor.spice
 
 * ----------------------------------------------------------------------------
-* Schedule: seven 15 ns slots, bias at +1 ns, release at +6 ns, off at +13 ns
+* Schedule: seven 12 ns slots, bias at +0.5 ns, release at +5.5 ns, off at +11.5 ns
 * ----------------------------------------------------------------------------
-.param slot = 15n
-.param tb = 1n
-.param tr = 6n
-.param toff = 13n
+.param slot = 12n
+.param tb = 0.5n
+.param tr = 5.5n
+.param toff = 11.5n
 .param edge = 50p
 
 vdda       vdda      0         {vdd}
@@ -53,7 +53,7 @@ cdiv       div_out   0         1p
 .control
 set num_threads=1
 option reltol=1e-4
-tran 2p 105n 0 20p
+tran 2p 84n 0 20p
 set wr_singlescale
 set wr_vecnames
 option numdgt=12

@@ -1,4 +1,4 @@
-phase: start phase of five N = 16 bursts at 4.0 GHz
+phase: start phase of five N = 4 bursts at 4.0 GHz
 * ----------------------------------------------------------------------------
 * phase.sp   pulse-to-pulse start phase
 * ----------------------------------------------------------------------------
@@ -6,17 +6,19 @@ phase: start phase of five N = 16 bursts at 4.0 GHz
 .include $ROOT/cells/lucid_burst.spice
 .include $ROOT/cells/tank_inductor.spice
 
-.param slot = 15n
+.param slot = 10n
 .param edge = 50p
 
 vdda       vdda      0         {vdd}
 vddd       vddd      0         {vddd}
 
-* five slots at cap code 19, N = 16
-vbias_i    bias_i    0         pulse(0 {vddd} 1n {edge} {edge} 12n {slot})
-vrun_i     run_i     0         pulse(0 {vddd} 6n {edge} {edge} 7n {slot})
+* five slots at cap code 19, N = 4. Only the first crossing after each
+* release is measured, so short bursts serve.
+vbias_i    bias_i    0         pulse(0 {vddd} 1n {edge} {edge} 7n {slot})
+vrun_i     run_i     0         pulse(0 {vddd} 6n {edge} {edge} 2n {slot})
 vfree_i    free_i    0         0
-vn_i       n_i       0         {vddd}
+vn_on_i    n_on_i    0         {vddd}
+vn_off_i   n_off_i   0         0
 vc_on_i    c_on_i    0         {vddd}
 vc_off_i   c_off_i   0         0
 vib0_i     ib0_i     0         0
@@ -25,14 +27,15 @@ vib1_i     ib1_i     0         {vddd}
 xd_bias    bias_i    bias_en   vddd 0  bench_drive
 xd_run     run_i     run       vddd 0  bench_drive
 xd_free    free_i    free_run  vddd 0  bench_drive
-xd_n       n_i       n_code    vddd 0  bench_drive
+xd_n_on    n_on_i    n_on      vddd 0  bench_drive
+xd_n_off   n_off_i   n_off     vddd 0  bench_drive
 xd_c_on    c_on_i    c_on      vddd 0  bench_drive
 xd_c_off   c_off_i   c_off     vddd 0  bench_drive
 xd_ib0     ib0_i     ib0       vddd 0  bench_drive
 xd_ib1     ib1_i     ib1       vddd 0  bench_drive
 
 xdut       bias_en run free_run c_on c_on c_off c_off c_on c_off ib0 ib1
-+          n_code n_code n_code ant_p ant_n done div_out vdda vddd 0  lucid_burst
++          n_on n_off n_off ant_p ant_n done div_out vdda vddd 0  lucid_burst
 xant       ant_p ant_n 0  bench_antenna
 cdiv       div_out   0         1p
 
@@ -40,7 +43,7 @@ cdiv       div_out   0         1p
 .control
 set num_threads=1
 option reltol=1e-4
-tran 2p 75n 0 20p
+tran 2p 50n 0 20p
 set wr_singlescale
 set wr_vecnames
 option numdgt=12

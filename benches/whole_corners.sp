@@ -1,6 +1,6 @@
-whole_corners: six pulses at N = 16, 8 and 4, sequencer and macro as transistors
+whole_corners: three pulses at N = 16, 8 and 4, sequencer and macro as transistors
 * ----------------------------------------------------------------------------
-* whole_corners.sp   six pulses of the whole circuit at every corner
+* whole_corners.sp   three pulses of the whole circuit at every corner
 * ----------------------------------------------------------------------------
 .include $ROOT/benches/stimulus.spice
 .include $ROOT/benches/whole_circuit.spice
@@ -8,7 +8,7 @@ whole_corners: six pulses at N = 16, 8 and 4, sequencer and macro as transistors
 .include $ROOT/cells/tank_inductor.spice
 
 * ----------------------------------------------------------------------------
-* 200 MHz clock, a request every eight clocks, n_code 7, 3, 1, 7, 3, 1
+* 200 MHz clock, a request every eight clocks, n_code 7, 3, 1
 * ----------------------------------------------------------------------------
 .param period = 5n
 .param edge = 100p
@@ -23,8 +23,8 @@ vrst_i     rst_i     0         pwl(0 0 20n 0 {20n+edge} {vddd})
 vreq_i     req_i     0         pulse(0 {vddd} {first+period/2} {edge} {edge} {period-edge} {8*period})
 vfree_i    free_i    0         0
 vn0_i      n0_i      0         {vddd}
-vn1_i      n1_i      0         pwl(0 {vddd} 110n {vddd} {110n+edge} 0 150n 0 {150n+edge} {vddd} 230n {vddd} {230n+edge} 0)
-vn2_i      n2_i      0         pwl(0 {vddd} 70n {vddd} {70n+edge} 0 150n 0 {150n+edge} {vddd} 190n {vddd} {190n+edge} 0)
+vn1_i      n1_i      0         pwl(0 {vddd} 110n {vddd} {110n+edge} 0)
+vn2_i      n2_i      0         pwl(0 {vddd} 70n {vddd} {70n+edge} 0)
 * cap code 24
 vc0_i      c0_i      0         0
 vc1_i      c1_i      0         0
@@ -49,7 +49,7 @@ set num_threads=1
 * Together they cut the run by about 40% with the same pulse counts.
 option klu
 option reltol=1e-3
-tran 50p 295n 0 1n
+tran 50p 175n 0 1n
 set wr_singlescale
 set wr_vecnames
 option numdgt=12

@@ -91,7 +91,7 @@ test trim-1.6 {a bias code that takes the tank over 800 mV is never chosen} -set
     trim::trim_target 4.0
 } -cleanup {
     set tank_base_mv 300
-} -returnCodes error -match glob -result {*no code of*reaches 220*}
+} -returnCodes error -match glob -result {*no bias code reaches 220 mV*}
 
 test trim-1.7 {the tank amplitude stands in the trimmed row} -setup {
     set bank_step_fF 9.0
@@ -100,6 +100,19 @@ test trim-1.7 {the tank amplitude stands in the trimmed row} -setup {
 } -body {
     dict get [trim::trim_target 4.0] tank_mv
 } -result 800
+
+test trim-1.8 {the bias walk from the middle code runs fewer points than a scan from 0} -setup {
+    set bank_step_fF 9.0
+    set bank_kink 99
+    reset_trim
+    set made_up_runs 0
+} -body {
+    set row [trim::trim_target 4.0]
+    set walked $made_up_runs
+    set scan [trim_search::lowest_passing [list trim::swing_mv [dict get $row cap]] \
+        {0 1 2 3} 220]
+    list [dict get $row bias] $scan [expr {$made_up_runs > $walked}]
+} -result {2 2 1}
 
 test trim-1.3 {non-monotonic bank: the nearer code of an adjacent bracket} -setup {
     # A 15 fF drop at code 32 makes code 32 higher than code 31.
@@ -165,6 +178,6 @@ test trim-2.2 {no bias code reaching the swing goal fails} -setup {
     trim::trim_target 4.0
 } -cleanup {
     set trim::swing_goal_mv 220
-} -returnCodes error -match glob -result {*no code of*reaches 500*}
+} -returnCodes error -match glob -result {*no bias code reaches 500 mV*}
 
 cleanupTests

@@ -34,8 +34,8 @@ proc trim::deck_text {cap bias} {
         ".include $root/cells/tank_inductor.spice" \
         "vdda vdda 0 \{vdd\}" \
         "vddd vddd 0 \{vddd\}" \
-        "vbias_i bias_i 0 pwl(0 0 0.5n 0 0.55n \{vddd\})" \
-        "vrun_i run_i 0 pwl(0 0 4.5n 0 4.55n \{vddd\})" \
+        "vbias_i bias_i 0 pwl(0 0 0.2n 0 0.25n \{vddd\})" \
+        "vrun_i run_i 0 pwl(0 0 1.2n 0 1.25n \{vddd\})" \
         "vfree_i free_i 0 \{vddd\}" \
         "vn_i n_i 0 \{vddd\}"]
     foreach bit {0 1 2 3 4 5} {
@@ -59,7 +59,7 @@ proc trim::deck_text {cap bias} {
         ".control" \
         "set num_threads=1" \
         "option reltol=1e-4" \
-        "tran 2p 16.5n 0 10p" \
+        "tran 2p 13.5n 0 10p" \
         "set wr_singlescale" \
         "set wr_vecnames" \
         "option numdgt=12" \
@@ -98,7 +98,10 @@ proc trim::simulate {cap bias} {
     if {$release eq ""} {
         error "run never rose at cap $cap bias $bias"
     }
-    set settled [expr {$release + 2e-9}]
+    # The tank is released 1 ns after bias_en, before the bias has settled,
+    # and measured from 4 ns after bias_en on, which the bias budget allows.
+    # That leaves 32 periods at 3.5 GHz before the run ends.
+    set settled [expr {$release + 3e-9}]
 
     # A bias code too low to keep the tank swinging leaves the tank and
     # div_out flat. The swing is still a figure, and the frequencies are
@@ -191,6 +194,31 @@ proc trim::guess {bias target} {
     return [expr {max(0, min(63, round($code)))}]
 }
 
+# Lowest bias code whose swing reaches the goal, walked from the middle
+# code, whose run the capacitor search has already made. A swing that grows
+# with the code gives the same answer as a scan from code 0 with one or two
+# runs fewer.
+proc trim::pick_bias {cap} {
+    variable middle_bias
+    variable swing_goal_mv
+    set measure [list trim::swing_mv $cap]
+    set code $middle_bias
+    if {[trim_search::measure $measure $code] >= $swing_goal_mv} {
+        while {$code > 0
+                && [trim_search::measure $measure [expr {$code - 1}]] >= $swing_goal_mv} {
+            incr code -1
+        }
+        return $code
+    }
+    while {$code < 3} {
+        incr code
+        if {[trim_search::measure $measure $code] >= $swing_goal_mv} {
+            return $code
+        }
+    }
+    error "no bias code reaches $swing_goal_mv mV at cap $cap"
+}
+
 proc trim::trim_target {target} {
     variable middle_bias
     variable swing_goal_mv
@@ -199,8 +227,7 @@ proc trim::trim_target {target} {
     set cap [search_code $middle_bias $target [guess $middle_bias $target]]
 
     # lowest bias code that reaches the swing goal
-    set bias [trim_search::lowest_passing [list trim::swing_mv $cap] \
-        {0 1 2 3} $swing_goal_mv]
+    set bias [pick_bias $cap]
 
     # capacitor code again at that bias code, nearer of the final bracket
     if {$bias != $middle_bias} {
