@@ -11,15 +11,16 @@ lucid-burst design review record
 ========
 
 The plan was reviewed before design work started by reviewers who had only
-the requirements and the plan. Each finding below came with a failing case
-worked by hand. The table records the fix as it was built in the first cut of
-the transistor design and the bench or test that covers it. Where the built
-fix differs from the plan, the difference is stated.
+the requirements and the plan, and the changed stop scheme (the counted edge
+moved to the falling crossing) was reviewed the same way. A second reading of
+the plan added four cases. Each finding came with a failing case worked by
+hand. The tables record the fix as it is built now and the bench, row or test
+that covers it. Where a fix is not met yet, the pending list holds the row.
 
-2. Findings
-===========
+2. Findings on the plan
+=======================
 
-The findings are listed in the order of the review, with their severity.
+The findings of the first review are listed in its order, with their severity.
 
 .. list-table::
    :header-rows: 1
@@ -34,40 +35,33 @@ The findings are listed in the order of the review, with their severity.
      - high
      - Arming the stop from edge N-1 leaves about 0.7 T for seven stages and
        gives N+1 cycles at cap 0.
-     - The counter raises ``last`` on the ck2 edge at carrier edge N-2. The
-       stop sampler takes ``last`` and ``ck2_b`` while its clock is low, so
-       only the prescaler's own delay lies in the last period.
-     - ``cycles`` row at N = 4, 8, 16 and cap 0, 63 (burst bench), which
-       prints ``last_setup_ps``.
+     - The counter registers ``last`` on the ck2 edge of counted edge N-2.
+       The stop latch samples ``last`` and ``ck2_b`` while its clock is low.
+     - ``cycles`` row (burst bench), which prints ``last_setup_ps`` for every
+       burst.
    * - DR-2
      - high
-     - A long stop path (sense, inverters, flip-flop, taper) takes 320 ps at
-       tt against a 202 ps period.
-     - The sampler's open-drain stack on the shunt gate is clocked by the
-       counted edge itself, one inverter after the sense stage. Tail enables
-       and ``done`` hang on a separate small stack. A clocked latch replaced
-       the planned TSPC stages (section 3 of the design notes). The stop
-       lands about 170 ps after crossing N at tt, inside 3T/4 at 3 GHz and
-       mid-band, but the arming level is late at 4.96 GHz (section 3.4 of
-       the design notes); that case is open.
-     - ``stop_latency_ps`` printed by the burst bench beside
-       ``cycle_errors``; ``cycles`` and ``whole_corners`` rows.
+     - A long stop path takes 320 ps at tt against a 202 ps period.
+     - The stop is counted on the falling crossing, so the path has about
+       1.2 T at code 0 (DR-13). The clocked stack pulls the shunt gate
+       directly, and tails and ``done`` hang on a separate fire latch. No
+       trim bit stands in for the stop window.
+     - ``stop_early`` and ``stop_late`` rows and the stop delay of every
+       burst (burst bench).
    * - DR-3
      - high
-     - A 12 mA tail into 50 ohm loads and a 50 ohm antenna cannot reach
-       200 mV.
-     - AC-coupled pre-driver, output pair gates biased at vdda, rppd loads of
-       50 ohm and a 22.7 mA tail at tt. The pre-driver needed 3.5 mA rather
-       than 1 mA to switch the larger pair at 5 GHz.
-     - ``swing`` row (trim bench) at every corner; the ceiling formula is in
-       the driver section of the datasheet.
+     - A 12 mA tail into 50 ohm loads and the antenna cannot reach 200 mV.
+     - AC-coupled pre-driver, output pair gates at vdda, rppd loads of
+       50 ohm and a 17.8 mA tail from the flat reference.
+     - ``swing`` row (trim bench) and the project's ``driver_swing`` row
+       (driver bench).
    * - DR-4
      - high
      - The fixed tank capacitance with the driver on the tank reaches
        0.25 pF and code 0 falls to 4.64 GHz at slow_hot.
-     - Only the AC-coupled pre-driver loads the tank (24 fF differential).
-       The bank's off capacitance came out at 0.062 pF, so the fixed part is
-       brought to its budget with a MIM pad in tx_core.
+     - Only the pre-driver loads the tank (24 fF differential). The fixed part
+       is brought to its budget with a MIM pad in tx_core, trimmed when the
+       buffer and kick-balance loads grew.
      - ``range_high`` and ``range_low`` rows (range bench).
    * - DR-5
      - medium
@@ -76,19 +70,17 @@ The findings are listed in the order of the review, with their severity.
      - The trim searches at the middle bias code, takes the lowest bias code
        that reaches 220 mV, searches again and keeps the nearer code of the
        final bracket.
-     - ``trim_accuracy`` row; tcltest cases of the search on a made-up
-       non-monotonic bank table.
+     - ``trim_accuracy`` row; tcltest cases on a made-up non-monotonic bank.
    * - DR-6
      - medium
      - A counter fault that divides by N+2 passes a trim that reads only
        ``div_out``.
-     - The range and trim benches take the carrier from the tank's crossings
-       and print ``div_out`` beside it. The production procedure keeps
-       reading ``div_out``.
-     - range and trim benches. At fast_cold the counter itself divided by
-       18 in free-run and ``trim_accuracy`` caught it through the tank
-       figure (design notes 4.4). The planted counter fault is not built yet
-       and stands in the pending list.
+     - The range and trim benches take the carrier from the tank's crossings,
+       and the range bench compares ``div_out`` with it. The counter's reload
+       was rebuilt (design notes 4.6).
+     - ``divide_exact`` row at every corner, and the planted fault
+       ``counter_reload`` (a hold gate on the wrong code polarity), which it
+       catches with a 14.3% error at tt.
    * - DR-7
      - medium
      - A peak-relative gate hides a small first lobe and passes a ring after
@@ -100,28 +92,23 @@ The findings are listed in the order of the review, with their severity.
      - medium
      - A 40 ohm shunt rings at code 63, and an edge-triggered stop releases
        the tank on a late edge.
-     - A 180 um shunt (about 11 ohm at tt). The shunt gate is a static latch
-       that only a one-shot at release lifts, so no clock edge can release
-       the tank once the stop has fired.
+     - A 180 um shunt, and a static fire latch that only run falling clears.
      - ``cycles`` row at cap 63; ``whole_corners`` row.
    * - DR-9
      - medium
      - The TSPC loop reaches 4.3 to 5.0 GHz at the slow corners against the
        5.1 GHz that code 0 needs.
-     - The prescaler was resized on its own bench with the real tank buffer
-       and counter, and divides up to 5.5 GHz at tt and fast_cold but only up
-       to about 4.0 to 4.3 GHz at slow_cold and slow_hot. The counter's first
-       stage is a TSPC toggle and ``last`` is a registered count of one. The
-       slow-corner case is open in the pending list.
-     - prescaler bench (``benches/prescaler_block.sp``) at slow_cold and
-       slow_hot, recorded in section 4.3 of the design notes; ``cycles`` and
-       ``range_high`` rows at cap 0.
+     - The prescaler and the buffer's clock drivers were resized together.
+       They divide at 5.5 GHz at tt and fast_cold from 0.6 V of tank swing,
+       but not at 5.35 GHz at the slow corners (design notes 2.4).
+     - The project's ``prescaler_speed`` row (prescaler bench) at every
+       corner; it stands in the pending list.
    * - DR-10
      - low
      - With a four-clock timeout, ``done`` at 200 MHz arrives on the timeout
        clock.
      - The sequencer times out six clocks after ``run``.
-     - sequencer smoke bench (``timeout_clocks``). The logic bench is not
+     - Sequencer smoke bench (``timeout_clocks``). The logic bench is not
        built yet.
    * - DR-11
      - low
@@ -133,6 +120,105 @@ The findings are listed in the order of the review, with their severity.
      - low
      - Start-up within 0.8 ns at code 63 needs a kick of 0.23 of the final
        amplitude.
-     - The kick one-shot starts on the shunt gate and drives a 30 um device
-       for about 150 ps.
-     - ``startup`` row at code 63.
+     - The kick drives the tank_n device for about 150 ps, and the first
+       lobe is 0.32 V at slow_hot and 0.60 V at tt at code 0.
+     - ``startup`` row at both end codes.
+
+3. Findings on the changed stop scheme
+======================================
+
+The findings of the review of the falling-crossing stop follow.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 30 34 22
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix as built
+     - Test or run
+   * - DR-13
+     - high
+     - One stop delay must fit every corner's window, and the first cut's
+       path spread 1.7 to 1 from fast_cold to tt alone.
+     - The stop latch takes the counted clock through a first stage whose
+       pull-down is a fixed current, so that part of the delay grows with
+       the supply, and a 40 um stack then pulls the shunt gate directly. The
+       delay is 153 to 180 ps at fast_cold and 156 to 221 ps at tt (burst
+       bench, schematic).
+     - ``stop_early`` and ``stop_late`` rows at every corner and their
+       mismatch rows; the burst bench prints the delay of every burst in ps
+       and in periods.
+   * - DR-14
+     - high
+     - The arming path is at least five gates, longer than 0.8 T at code 0 at
+       the slow corners.
+     - The latch takes ``ck2_b`` one inverter after the prescaler's state and
+       has a stack of three devices. At tt and code 0 the armed level still
+       comes about 30 ps after its clock edge, because ``last`` is late
+       (design notes 3.7).
+     - The burst bench prints the qualifier margin and the setup margin of
+       ``last`` for every burst.
+   * - DR-15
+     - medium
+     - With one code scaling the VCO tail and the driver, the trim raises the
+       tank to about 1.0 V peak differential and the PMOS shunt conducts.
+     - The bias code sets the VCO tail only, and the driver's tail follows a
+       reference that holds over the corners. The trim never picks a bias
+       code that takes the tank over 800 mV, and its table prints the tank
+       amplitude.
+     - ``swing`` row; tcltest cases of the trim (a code over 800 mV is never
+       chosen).
+   * - DR-16
+     - medium
+     - A detector that starts armed below -2.5 mV counts the kick's positive
+       excursion.
+     - The detector starts disarmed at every release. The kick gate's
+       coupling, which dipped the tank 7 mV negative just before the kick, is
+       balanced by a MIM (design notes 1.5).
+     - tcltest case of a burst released from a -3 mV residual; ``cycles``
+       row.
+
+4. Cases from the second reading
+================================
+
+The cases below came from a second reading of the plan and were checked by
+simulation where a block allowed it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 34 30
+
+   * - Case
+     - Failing case
+     - Outcome
+     - Test or run
+   * - C-1
+     - A stop that meets a budget to the gate at 50% can still give N+1
+       cycles, and the planned fallback bit has no port and no way to be set.
+     - Held. The stop delay is now budgeted to the shunt gate at 30% of
+       vddd, where the shunt conducts, inside the window of each corner. The
+       fallback bit is dropped.
+     - ``stop_early`` and ``stop_late`` rows.
+   * - C-2
+     - The sequencer's missing-done timeout ends free-run mode, so a finished
+       part cannot be trimmed.
+     - Held. While ``test_free`` is high, requests are ignored, the timeout
+       is suspended and nothing raises ``error``; the run ends when
+       ``test_free`` falls.
+     - Sequencer smoke bench (test-mode checks).
+   * - C-3
+     - The bank has no settling budget after a code change one clock before
+       release.
+     - Held. The plate bias inverter was too weak and the first burst after
+       a change to code 0 ran 0.94% off at tt. A pulsed pull-up and a scaled
+       inverter bring it to 0.02%.
+     - ``bank_settle`` row (bursts 4 and 7 of the burst bench) at every
+       corner.
+   * - C-4
+     - The start-up row takes a still-growing burst as the final amplitude
+       and passes above 1 ns.
+     - Held. t80 now takes its final amplitude from a free-running record of
+       22 ns at the same corner and codes.
+     - ``startup`` row; tcltest cases of the start-up script.
