@@ -59,7 +59,7 @@ proc trim::deck_text {cap bias} {
         ".control" \
         "set num_threads=1" \
         "option reltol=1e-4" \
-        "tran 2p 13.5n 0 10p" \
+        "tran 2p 14.5n 0 10p" \
         "set wr_singlescale" \
         "set wr_vecnames" \
         "option numdgt=12" \
@@ -100,7 +100,7 @@ proc trim::simulate {cap bias} {
     }
     # The tank is released 1 ns after bias_en, before the bias has settled,
     # and measured from 4 ns after bias_en on, which the bias budget allows.
-    # That leaves 32 periods at 3.5 GHz before the run ends.
+    # That leaves 36 periods at 3.5 GHz before the run ends.
     set settled [expr {$release + 3e-9}]
 
     # A bias code too low to keep the tank swinging leaves the tank and
@@ -233,8 +233,11 @@ proc trim::trim_target {target} {
     if {$bias != $middle_bias} {
         set cap [search_code $bias $target $cap]
     }
-    return [dict merge [dict create target_ghz $target cap $cap bias $bias] \
-        [simulate $cap $bias]]
+    set point [simulate $cap $bias]
+    if {[dict get $point tank_ghz] eq ""} {
+        error "no tank carrier measured at cap $cap bias $bias"
+    }
+    return [dict merge [dict create target_ghz $target cap $cap bias $bias] $point]
 }
 
 # ----------------------------------------------------------------------------
