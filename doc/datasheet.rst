@@ -1,6 +1,6 @@
 ..
    ---------------------------------------------------------------------------
-   datasheet.rst   lucid-burst macro datasheet, first cut
+   datasheet.rst   lucid-burst macro datasheet
    ---------------------------------------------------------------------------
 
 =====================
@@ -13,11 +13,12 @@ lucid-burst datasheet
 lucid-burst sends carrier bursts of exactly N cycles (N = 4 to 16, even) at
 a trimmed carrier between 3.25 and 4.75 GHz into a 50 ohm differential
 antenna. An NMOS cross-coupled LC VCO with a 6-bit switched MIM bank is its
-own time base. A TSPC prescaler and a set/reset ripple counter count carrier
-cycles, and a stop sampler shunts the tank on the N-th rising crossing, so
-the main lobe is 2f0/N without a frequency reference. The macro runs from
-1.2 V analog and digital supplies on IHP SG13G2 sg13_lv devices, and a
-sequencer on sg13g2_stdcell times each pulse from an external clock.
+own time base. A tank buffer clocks on every falling differential crossing,
+a TSPC prescaler and a set/reset ripple counter count those crossings, and a
+stop latch shunts the tank on the N-th of them, so the main lobe is 2f0/N
+without a frequency reference. The macro runs from 1.2 V analog and digital
+supplies on IHP SG13G2 sg13_lv devices, and a sequencer on sg13g2_stdcell
+times each pulse from an external clock.
 
 2. Ports
 ========
@@ -35,7 +36,8 @@ run              input      release the tank; the burst runs to the terminal
 free_run         input      test mode: no stop, the counter divides
                             continuously
 cap[5:0]         input      capacitor code, 0 is the highest frequency
-ibias[1:0]       input      VCO tail current code (1.0, 1.5, 2.0, 2.5 mA)
+ibias[1:0]       input      VCO tail current code (1.1, 1.65, 2.2, 2.7 mA at
+                            tt, bias bench, schematic)
 n_code[2:0]      input      N = 2 (n_code + 1), legal values 1 to 7
 done             output     terminal count reached, cleared when run falls
 div_out          output     test pin, carrier / N in free-run mode, 1 pF load
@@ -44,31 +46,53 @@ div_out          output     test pin, carrier / N in free-run mode, 1 pF load
 3. Operation
 ============
 
-One clock before release the sequencer raises bias_en. The bias DAC, the
-tank buffer and the driver's pre-driver settle while a 180 um PMOS holds
-the tank at zero differential voltage. When run rises, a one-shot lifts the
-shunt gate, and a second one-shot started by the shunt gate itself pulls
-tank_p down through a 30 um kick device, so every burst starts with the
-same negative lobe. The first rising differential crossing follows about
-0.25 ns after release at 4 GHz.
+One clock before release the sequencer raises bias_en. A Vgs/R reference,
+whose core of about 70 uA stays on, drives the nbias line through a switched
+mirror, and nbias settles to 2% within 4 ns. The VCO tail, the tank buffer
+and the driver's pre-driver settle while a 180 um PMOS holds the tank at
+zero differential voltage. When run rises, a one-shot lifts the shunt gate,
+and a second one-shot started by the shunt gate pulls tank_n down through a
+30 um kick device, so every burst starts with the same positive lobe. A MIM
+from the kick gate to tank_p cancels the gate's coupling into tank_n.
 
-The tank buffer, a mirror-loaded pair with a built-in offset of about
-75 mV at the tank, clocks the prescaler and the stop sampler. The counter
-is preloaded with n_code while run is low, counts prescaler cycles down and
-raises last on the ck2 edge at carrier edge N-2, as a count of one
-registered a ck2 period after it is decoded. The stop sampler takes last and
-the inverted prescaler output while its clock is low and, on the counted
-edge N, pulls the shunt gate low through an open-drain stack. A keeper
-holds the shunt gate until run falls, so no later edge can release the
-tank. A separate stack drops the VCO tail, the buffer and the pre-driver and
-raises done. The sequencer synchronises done and powers the macro down.
+The tank buffer, a mirror-loaded pair with a built-in offset of about 75 mV
+at the tank, raises its clocks at each falling differential crossing (the
+counted edge). The prescaler's state is preset high while run is low, so
+ck2 rises on counted edges 2, 4 and so on. The counter is preloaded with
+n_code, counts ck2 down and registers a count of one into last on the ck2
+edge of counted edge N-2. The stop latch samples last and ck2_b while its
+clock is low. On counted edge N the clock passes a first stage whose
+pull-down is a fixed current mirrored from nbias, so its delay grows with
+the supply, and then opens a 40 um stack on the shunt gate. The shunt
+conducts between the N-th rising crossing and the trough after it. A fire
+latch holds the stop until run falls, drops the VCO tail, the buffer and the
+pre-driver, and raises done. The sequencer synchronises done and powers the
+macro down.
 
-The driver's output pair switches a tail of 22.7 mA (tt) into 50 ohm rppd
-loads in parallel with the antenna, so its fully switched swing is
-I_tail (R_L || 25 ohm), about 380 mV, and the tank amplitude sets how close
-to it the pair switches.
+The driver's output pair switches a tail of about 17.8 mA at tt, taken from
+the same reference, into 50 ohm rppd loads in parallel with the antenna.
+The fully switched swing is I_tail (R_L || 25 ohm), and the tank amplitude
+sets how close to it the pair switches.
 
-4. Figures
+The bank's plates are pulled to the inverted code through rppd. When a bit
+turns on, its plates are discharged by switches, and when it turns off, a
+pull-up is pulsed for about 0.6 ns, so a burst one 5 ns clock after a code
+change is on frequency.
+
+4. Trim
+=======
+
+The production procedure holds the tank free-running at N = 16 and reads
+div_out. For each target (3.5, 4.0 and 4.5 GHz) it searches the capacitor
+code at the middle bias code, starting from a guess made from the code-32
+frequency, keeps the nearer code of the final bracket, walks the bias code
+from the middle to the lowest one whose antenna swing reaches 220 mV without
+taking the tank over 800 mV peak differential, and searches again if the bias
+code changed. The trim table holds, for each target, the capacitor and bias
+codes, the carrier read at div_out and from the tank, the antenna swing and
+the tank amplitude.
+
+5. Figures
 ==========
 
 The figures below come from ngspice 45 runs of the project's benches on the
@@ -179,7 +203,7 @@ The figures are from the first sign-off run of the schematic.
      - --
      - phase
 
-5. Limitations
+6. Limitations
 ==============
 
 The first cut is signed off at no corner. The open rows and parts stand in
