@@ -14,19 +14,9 @@ set pi [expr {acos(-1)}]
 # Signal helpers
 # ----------------------------------------------------------------------------
 
-# Irregular time grid from start to stop, as ngspice's own step is.
-proc grid {start stop step} {
-    set times {}
-    set t $start
-    set k 0
-    while {$t < $stop - 0.3 * $step} {
-        lappend times $t
-        set t [expr {$t + $step * (0.6 + 0.8 * fmod($k * 0.6180339887, 1.0))}]
-        incr k
-    }
-    lappend times $stop
-    return $times
-}
+# Irregular time grid, as ngspice's own step is.
+source [file join $here post_helpers.tcl]
+interp alias {} grid {} time_grid
 
 proc sample {times body} {
     set lambda [list t $body]
