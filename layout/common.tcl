@@ -90,12 +90,15 @@ proc finish {} {
 
 # Places a kit device with its origin at x y and returns its pins as a dict.
 # MOS pins: s0 .. sN for the diffusion columns from the left, g and gb for
-# the gate bars above and below. Every pin is a point on Metal2.
-proc mos {type w nf x y} {
+# the gate bars above and below. Every pin is a point on Metal2. A cover
+# below 100 shortens the Metal2 columns of a multi-finger device about its
+# middle, which takes coupling off the tank, and contacts below 100 do the
+# same for the Metal1 columns.
+proc mos {type w nf x y {cover 100} {contacts 100}} {
     global instance_count
     set params [list w $w l 0.13 nf $nf guard 0 topc 1 botc 1]
     if {$nf > 1} {
-        lappend params conn_gates 1
+        lappend params conn_gates 1 viasrc $cover viadrn $cover diffcov $contacts
     } else {
         lappend params viasrc 0 viadrn 0
     }

@@ -51,8 +51,8 @@ proc gate_stub {x y_bar y_end} {
 proc dummy {unit y} {
     set x [lindex [dict get $unit s1] 0]
     rect metal2 [expr {$x - 0.61}] [expr {$y - 0.15}] [expr {$x + 0.61}] [expr {$y + 0.15}]
-    rect metal2 [expr {$x - 0.61}] [expr {$y + 2.2}] [expr {$x + 0.61}] [expr {$y + 2.865}]
-    rect metal2 [expr {$x - 0.61}] [expr {$y - 2.865}] [expr {$x + 0.61}] [expr {$y - 2.2}]
+    rect metal2 [expr {$x - 0.61}] [expr {$y + 1.0}] [expr {$x + 0.61}] [expr {$y + 2.865}]
+    rect metal2 [expr {$x - 0.61}] [expr {$y - 2.865}] [expr {$x + 0.61}] [expr {$y - 1.0}]
 }
 
 set order {D A B B A B A A B D}
@@ -60,7 +60,7 @@ set a_units {}
 set b_units {}
 for {set k 0} {$k < 10} {incr k} {
     set x [expr {($k - 4.5) * 1.8}]
-    set unit [mos sg13_lv_nmos 5 2 $x 0]
+    set unit [mos sg13_lv_nmos 5 2 $x 0 60]
     switch [lindex $order $k] {
         A {
             via v2 $x 1.2
@@ -107,7 +107,7 @@ set a_units {}
 set b_units {}
 for {set k 0} {$k < 8} {incr k} {
     set x [expr {($k - 3.5) * 1.8}]
-    set unit [mos sg13_lv_nmos 5 2 $x $kick_y]
+    set unit [mos sg13_lv_nmos 5 2 $x $kick_y 60]
     switch [lindex $order $k] {
         A {
             via v2 $x [expr {$kick_y + 1.2}]
@@ -151,17 +151,17 @@ via v3 $kick_x [expr {$kick_y - 3.3}]
 # 37 fingers, so the columns alternate tank_p, tank_n from the left and the
 # device is its own mirror image.
 set shunt_y 16.0
-set shunt [mos sg13_lv_pmos 4.865 37 0 $shunt_y]
+set shunt [mos sg13_lv_pmos 4.865 37 0 $shunt_y 30 40]
 for {set i 0} {$i <= 37} {incr i} {
     set x [lindex [dict get $shunt s$i] 0]
     if {$i % 2 == 0} {
-        via v2 $x [expr {$shunt_y + 1.2}]
+        via v2 $x [expr {$shunt_y + 0.45}]
     } else {
-        via v2 $x [expr {$shunt_y - 1.2}]
+        via v2 $x [expr {$shunt_y - 0.45}]
     }
 }
-hwire metal3 [expr {$shunt_y + 1.2}] -$trunk_x 9.435
-hwire metal3 [expr {$shunt_y - 1.2}] -9.435 $trunk_x
+hwire metal3 [expr {$shunt_y + 0.45}] -$trunk_x 9.435
+hwire metal3 [expr {$shunt_y - 0.45}] -9.435 $trunk_x
 set gate_y [lindex [dict get $shunt g] 1]
 foreach x {-8.1 -6 -3 0 3 6 8.1} {
     via v2 $x $gate_y
@@ -186,10 +186,10 @@ foreach side {-1 1} {
     set x [expr {$trunk_x * $side}]
     rect metal4 [expr {$x - 1.0}] -3.8 [expr {$x + 1.0}] 17.7
 }
-foreach y {1.2 3.3 8.8 17.2} {
+foreach y {1.2 3.3 8.8 16.45} {
     via v3 -$trunk_x $y 4 1
 }
-foreach y {-1.2 -3.3 6.4 14.8} {
+foreach y {-1.2 -3.3 6.4 15.55} {
     via v3 $trunk_x $y 4 1
 }
 
