@@ -68,10 +68,14 @@ proc via {kind x y {nx 1} {ny 1}} {
         [expr {$x + $w / 2.0}] [expr {$y + $h / 2.0}]]
 }
 
-# stacked vias from one metal up to another
-proc stack {x y from to {nx 1} {ny 1}} {
+# stacked vias from one metal up to another, with the inner metals
+# widened to their minimum area
+proc stack {x y from to} {
     for {set level $from} {$level < $to} {incr level} {
-        via v$level $x $y $nx $ny
+        via v$level $x $y
+        if {$level > $from} {
+            rect metal$level [expr {$x - 0.15}] [expr {$y - 0.3}] [expr {$x + 0.15}] [expr {$y + 0.3}]
+        }
     }
 }
 
@@ -126,8 +130,8 @@ proc mos {type w nf x y {cover 100} {contacts 100}} {
         dict set pins gb [list $x [expr {$bottom - 0.6}]]
         set left [expr {$x - $pitch / 2.0}]
         set right [expr {$x + $pitch / 2.0}]
-        rect metal1 [expr {$left - 0.75}] [expr {$y - 0.1}] $left [expr {$y + 0.1}]
-        rect metal1 $right [expr {$y - 0.1}] [expr {$right + 0.75}] [expr {$y + 0.1}]
+        rect metal1 [expr {$left - 0.75}] [expr {$y - 0.08}] $left [expr {$y + 0.08}]
+        rect metal1 $right [expr {$y - 0.08}] [expr {$right + 0.75}] [expr {$y + 0.08}]
         foreach name {s0 s1} column [list [expr {$left - 0.6}] [expr {$right + 0.6}]] {
             rect metal2 [expr {$column - 0.15}] [expr {$y - 0.25}] [expr {$column + 0.15}] [expr {$y + 0.25}]
             via v1 $column $y
