@@ -5,10 +5,14 @@
 SIGNOFF   ?= signoff
 TCLSH     ?= tclsh
 YOSYS     ?= yosys
+MAGIC     ?= magic
+PYTHON    ?= $(PYTHON_EXE)
+MAGICRC   := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+LAYOUTS   := vco capacitor_bank
 CONFIGS   := $(wildcard signoff/*.toml)
 CONFIGS   := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all sequencer whole test unit signoff clean
+.PHONY: all sequencer layout plots whole test unit signoff clean
 
 all: sequencer
 
@@ -24,6 +28,26 @@ build/sequencer/sequencer_syn.v: rtl/sequencer.sv flow/synth.tcl
 
 build/sequencer/sequencer.spice: build/sequencer/sequencer_syn.v tools/netlist_to_spice.tcl
 	$(TCLSH) tools/netlist_to_spice.tcl $< $@
+
+# ----------------------------------------------------------------------------
+# Layout: Magic Tcl to GDS, one cell at a time
+# ----------------------------------------------------------------------------
+
+layout: $(LAYOUTS:%=build/gds/%.gds)
+
+build/gds/%.gds: layout/%.tcl layout/common.tcl layout/extblock.py
+	rm -rf build/mag/$*
+	mkdir -p build/mag/$* build/gds
+	cd build/mag/$* && GDS_OUT=../../gds/$*.gds $(MAGIC) -dnull -noconsole \
+		-rcfile $(MAGICRC) ../../../layout/$*.tcl > magic.log 2>&1
+	test -s $@
+	$(PYTHON) layout/extblock.py $@
+
+plots: $(LAYOUTS:%=build/plots/%.png)
+
+build/plots/%.png: build/gds/%.gds layout/plot.py
+	mkdir -p build/plots
+	$(PYTHON) layout/plot.py $< $@ 600
 
 # ----------------------------------------------------------------------------
 # Main job: the whole circuit at typical

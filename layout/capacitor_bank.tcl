@@ -10,11 +10,13 @@ edit
 
 # The tank axis is x = 0. Each bit is a row: MIM, bias resistor and node
 # line of tank_p on the left, their mirror images of tank_n on the right,
-# the switch on the axis and the bit's logic below it. The MIM tops go
-# out to TopMetal1 trunks, their bottom plates in to the node lines.
+# the switch on the axis and the bit's logic below it. The MIMs are centred
+# on one line each side, so a TopMetal1 spine joins their tops and runs
+# over the MIMs for most of its length. Their bottom plates go in to the
+# node lines.
 
-set mim_inner 12.8
-set trunk_x   37.0
+set mim_x     23.9
+set spine     0.9
 set node_x    7.1
 set code_x    -4.6
 set rail_x    12.2
@@ -62,7 +64,7 @@ proc extent {w} {expr {$w / 2.0 + 0.97}}
 
 # Draws bit number index from base upwards and returns the top of its row.
 proc bit {index side wf fingers wpull base} {
-    global columns mim_inner trunk_x node_x code_x rail_x node_vias
+    global columns mim_x node_x code_x rail_x node_vias
     set node_vias [dict create -1 {} 1 {}]
 
     set wn [expr {max($wpull / 2.0, 1.0)}]
@@ -216,15 +218,15 @@ proc bit {index side wf fingers wpull base} {
     rect metal1 9.77 [expr {$r_y + 5.2}] 10.03 [expr {$link_y + 0.08}]
     rect metal1 9.77 [expr {$link_y - 0.08}] 11.53 [expr {$link_y + 0.08}]
 
-    # tank MIMs, bottom plate in to the node line, top out to the trunk
+    # tank MIMs, bottom plate in to the node line
     foreach sign {-1 1} {
-        set x [expr {($mim_inner + $plate) * $sign}]
+        set x [expr {$mim_x * $sign}]
         mim $side $x $s_y
-        rect metal5 [expr {($mim_inner + 0.3) * $sign}] [expr {$s_y - 0.3}] \
+        rect metal5 [expr {($mim_x - $plate + 0.3) * $sign}] [expr {$s_y - 0.3}] \
             [expr {($node_x - 0.3) * $sign}] [expr {$s_y + 0.3}]
         via v4 [expr {$node_x * $sign}] $s_y
-        rect metal6 $x [expr {$s_y - 1.0}] [expr {$trunk_x * $sign}] [expr {$s_y + 1.0}]
     }
+    lappend ::mim_rows $s_y
     set node_top [expr {max($s_y + 0.6, $r_y + 5.28)}]
     foreach sign {-1 1} {
         vwire metal4 [expr {$node_x * $sign}] [expr {$n_y + 0.6}] $node_top 0.6
@@ -253,6 +255,7 @@ proc bit {index side wf fingers wpull base} {
 # ----------------------------------------------------------------------------
 
 set base 0.0
+set mim_rows {}
 foreach index {0 1 2 3 4 5} \
         side    {3.68 5.21 7.37 10.41 14.73 20.83} \
         wf      {4    2.665 5.335 4.57 4.925 5.12} \
@@ -270,15 +273,18 @@ stack $rail_x [expr {$base + 0.15}] 1 4
 # Trunks and supplies
 # ----------------------------------------------------------------------------
 
+set first [lindex $mim_rows 0]
+set last  [lindex $mim_rows end]
 foreach sign {-1 1} {
-    rect metal6 [expr {$trunk_x * $sign}] 0 [expr {($trunk_x + 3.0) * $sign}] $base
+    set x [expr {$mim_x * $sign}]
+    rect metal6 [expr {$x - $spine}] $first [expr {$x + $spine}] $last
 }
 vwire metal4 $rail_x 0 [expr {$base + 0.15}] 0.6
 vwire metal4 -$rail_x 0 $base 0.6
 
 finish
-pin tank_p metal6 -38.5 [expr {$base / 2.0}]
-pin tank_n metal6 38.5 [expr {$base / 2.0}]
+pin tank_p metal6 -$mim_x $first
+pin tank_n metal6 $mim_x $first
 pin vddd   metal4 -$rail_x [expr {$base / 2.0}]
 pin vss    metal4 $rail_x [expr {$base / 2.0}]
 
