@@ -94,15 +94,17 @@ proc finish {} {
 
 # Places a kit device with its origin at x y and returns its pins as a dict.
 # MOS pins: s0 .. sN for the diffusion columns from the left, g and gb for
-# the gate bars above and below. Every pin is a point on Metal2. A cover
-# below 100 shortens the Metal2 columns of a multi-finger device about its
-# middle, which takes coupling off the tank, and contacts below 100 do the
-# same for the Metal1 columns.
-proc mos {type w nf x y {cover 100} {contacts 100}} {
-    global instance_count
-    set params [list w $w l 0.13 nf $nf guard 0 topc 1 botc 1]
+# the gate bars above and below. Every pin is a point on Metal2. Options:
+# l, the gate length; cover below 100, which shortens the Metal2 columns of
+# a multi-finger device about its middle and takes coupling off the tank;
+# contacts below 100, which does the same for the Metal1 columns.
+proc mos {type w nf x y args} {
+    set options [dict merge {l 0.13 cover 100 contacts 100} $args]
+    set length [dict get $options l]
+    set params [list w $w l $length nf $nf guard 0 topc 1 botc 1]
     if {$nf > 1} {
-        lappend params conn_gates 1 viasrc $cover viadrn $cover diffcov $contacts
+        lappend params conn_gates 1 viasrc [dict get $options cover] \
+            viadrn [dict get $options cover] diffcov [dict get $options contacts]
     } else {
         lappend params viasrc 0 viadrn 0
     }
@@ -110,7 +112,7 @@ proc mos {type w nf x y {cover 100} {contacts 100}} {
     place $cell $x $y
 
     set pins [dict create]
-    set pitch 0.51
+    set pitch [expr {$length + 0.38}]
     set gate_y [expr {$w / 2.0 + 0.22}]
     for {set i 0} {$i <= $nf} {incr i} {
         set column [expr {$x + ($i - $nf / 2.0) * $pitch}]

@@ -60,7 +60,7 @@ set a_units {}
 set b_units {}
 for {set k 0} {$k < 10} {incr k} {
     set x [expr {($k - 4.5) * 1.8}]
-    set unit [mos sg13_lv_nmos 5 2 $x 0 60]
+    set unit [mos sg13_lv_nmos 5 2 $x 0 cover 60]
     switch [lindex $order $k] {
         A {
             via v2 $x 1.2
@@ -107,7 +107,7 @@ set a_units {}
 set b_units {}
 for {set k 0} {$k < 8} {incr k} {
     set x [expr {($k - 3.5) * 1.8}]
-    set unit [mos sg13_lv_nmos 5 2 $x $kick_y 60]
+    set unit [mos sg13_lv_nmos 5 2 $x $kick_y cover 60]
     switch [lindex $order $k] {
         A {
             via v2 $x [expr {$kick_y + 1.2}]
@@ -151,7 +151,7 @@ via v3 $kick_x [expr {$kick_y - 3.3}]
 # 37 fingers, so the columns alternate tank_p, tank_n from the left and the
 # device is its own mirror image.
 set shunt_y 16.0
-set shunt [mos sg13_lv_pmos 4.865 37 0 $shunt_y 30 40]
+set shunt [mos sg13_lv_pmos 4.865 37 0 $shunt_y cover 30 contacts 40]
 for {set i 0} {$i <= 37} {incr i} {
     set x [lindex [dict get $shunt s$i] 0]
     if {$i % 2 == 0} {
