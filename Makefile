@@ -8,7 +8,7 @@ YOSYS     ?= yosys
 MAGIC     ?= magic
 PYTHON    ?= $(PYTHON_EXE)
 MAGICRC   := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
-LAYOUTS   := vco capacitor_bank tank_buffer prescaler
+LAYOUTS   := vco capacitor_bank tank_buffer prescaler stop_latch
 CONFIGS   := $(wildcard signoff/*.toml)
 CONFIGS   := $(filter-out %.limits.toml,$(CONFIGS))
 
