@@ -8,7 +8,8 @@ YOSYS     ?= yosys
 MAGIC     ?= magic
 PYTHON    ?= $(PYTHON_EXE)
 MAGICRC   := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
-LAYOUTS   := vco capacitor_bank tank_buffer prescaler stop_latch
+BLOCKS    := vco capacitor_bank tank_buffer prescaler stop_latch
+LAYOUTS   := $(BLOCKS) tx_core
 CONFIGS   := $(wildcard signoff/*.toml)
 CONFIGS   := $(filter-out %.limits.toml,$(CONFIGS))
 
@@ -33,7 +34,7 @@ build/sequencer/sequencer.spice: build/sequencer/sequencer_syn.v tools/netlist_t
 # Layout: Magic Tcl to GDS, one cell at a time
 # ----------------------------------------------------------------------------
 
-layout: $(LAYOUTS:%=build/gds/%.gds)
+layout: $(LAYOUTS:%=build/gds/%.gds) build/schematic/tx_core.spice
 
 build/gds/%.gds: layout/%.tcl layout/common.tcl layout/extblock.py
 	rm -rf build/mag/$*
@@ -42,6 +43,14 @@ build/gds/%.gds: layout/%.tcl layout/common.tcl layout/extblock.py
 		-rcfile $(MAGICRC) ../../../layout/$*.tcl > magic.log 2>&1
 	test -s $@
 	$(PYTHON) layout/extblock.py $@
+
+build/gds/tx_core.gds: $(BLOCKS:%=build/gds/%.gds)
+
+# The drawn core has real wires, so its estimated wire loads are left out
+# of the schematic that it is compared with.
+build/schematic/tx_core.spice: cells/tx_core.spice
+	mkdir -p build/schematic
+	sed -e '/^xwire_/d' -e 's#^\.include #.include ../../cells/#' $< > $@
 
 plots: $(LAYOUTS:%=build/plots/%.png)
 

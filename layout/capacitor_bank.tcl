@@ -288,6 +288,6 @@ pin tank_n metal6 $mim_x $first
 pin vddd   metal4 -$rail_x [expr {$base / 2.0}]
 pin vss    metal4 $rail_x [expr {$base / 2.0}]
 
-save $top
+writeall force
 gds write $::env(GDS_OUT)
 quit -noprompt

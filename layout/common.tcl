@@ -42,7 +42,7 @@ array set via_kind {
     v2 {metal2 metal3 via2 0.20 0.30 0.30}
     v3 {metal3 metal4 via3 0.20 0.30 0.30}
     v4 {metal4 metal5 via4 0.20 0.30 0.30}
-    v5 {metal5 metal6 via5 0.62 0.82 1.30}
+    v5 {metal5 metal6 via5 0.62 0.82 1.64}
 }
 
 # one cut with its pads, or an array of nx by ny cuts at the cut pitch

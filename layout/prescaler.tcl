@@ -108,6 +108,6 @@ pin ck2_b metal3 [expr {[column 5] + 1.2}] $track_of(ck2_b)
 pin vddd  metal3 -8.5 $p_y
 pin vss   metal3 -8.5 $n_y
 
-save $top
+writeall force
 gds write $::env(GDS_OUT)
 quit -noprompt

@@ -203,6 +203,6 @@ pin done     metal3 42.85 [dict get $tracks_b done]
 pin vddd     metal4 $vddd_x 20.0
 pin vss      metal4 $vss_x 10.0
 
-save $top
+writeall force
 gds write $::env(GDS_OUT)
 quit -noprompt

@@ -312,6 +312,6 @@ pin clk_pre  metal3 5.5 $t_second
 pin vddd     metal4 $vddd_x 0
 pin vss      metal4 $vss_x -20.0
 
-save $top
+writeall force
 gds write $::env(GDS_OUT)
 quit -noprompt

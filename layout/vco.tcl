@@ -336,6 +336,6 @@ pin vdda     metal3 0 19.85
 pin vddd     metal3 0 $p_y
 pin vss      metal3 0 $n_y
 
-save $top
+writeall force
 gds write $::env(GDS_OUT)
 quit -noprompt
