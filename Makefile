@@ -56,7 +56,7 @@ plots: $(LAYOUTS:%=build/plots/%.png)
 
 build/plots/%.png: build/gds/%.gds layout/plot.py
 	mkdir -p build/plots
-	$(PYTHON) layout/plot.py $< $@ 600
+	$(PYTHON) layout/plot.py $< $@ 800
 
 # ----------------------------------------------------------------------------
 # Main job: the whole circuit at typical

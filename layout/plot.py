@@ -8,7 +8,7 @@ import sys
 import klayout.lay as lay
 
 gds, png = sys.argv[1], sys.argv[2]
-width = int(sys.argv[3]) if len(sys.argv) > 3 else 800
+longest = int(sys.argv[3]) if len(sys.argv) > 3 else 800
 
 # kit colours, with implants, blocks and markers hidden for legibility
 hidden = {(14, 0), (7, 0), (28, 0), (44, 0), (111, 0), (189, 4), (31, 0), (52, 0), (128, 0)}
@@ -23,8 +23,10 @@ for layer in view.each_layer():
 view.set_config("background-color", "#ffffff")
 view.set_config("grid-visible", "false")
 view.set_config("text-visible", "false")
-view.zoom_fit()
-
-box = view.box()
-height = max(200, int(width * box.height() / box.width()))
+box = view.active_cellview().cell.dbbox().enlarged(1.0, 1.0)
+scale = longest / max(box.width(), box.height())
+width = max(100, int(box.width() * scale))
+height = max(100, int(box.height() * scale))
+view.resize(width, height)
+view.zoom_box(box)
 view.save_image(png, width, height)
