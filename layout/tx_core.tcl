@@ -16,13 +16,14 @@ load $top
 edit
 
 # The blocks are stacked on the tank axis x = 0: the bank at the bottom,
-# the pad MIM, the VCO, then the tank buffer turned upside down so its
-# coupling MIMs face the VCO, and the stop latch and prescaler on top.
+# the pad MIM, the VCO with its one-shot to the left, then the tank buffer
+# turned upside down so its coupling MIMs face the VCO, and the stop latch
+# and prescaler on top.
 # The VCO's Metal4 trunks are the tank, and the bank and the buffer reach
 # them on TopMetal1.
 
-set bank_y   -198.5
-set pad_y    -41.0
+set bank_y   -175.2
+set pad_y    -19.0
 set buffer_y 45.5
 set stop_x   -28.0
 set stop_y   90.0
@@ -45,7 +46,7 @@ block prescaler 0 $pre_y
 # Tank
 # ----------------------------------------------------------------------------
 
-set bank_strap -46.5
+set bank_strap [expr {$bank_y + 152.0}]
 set buffer_strap [expr {$buffer_y - 18.7}]
 foreach sign {-1 1} {
     set x [expr {$trunk_x * $sign}]
@@ -139,8 +140,8 @@ up -26.85 96.42
 
 # vddd spine left of the axis, vss spine right of it
 set supply_x 14.5
-set vddd_taps [list {-19.5 -7.7} {63.0 -6.6} {134.24 -9.0} {99.84 -14.5}]
-set vss_taps  [list {-29.5 9.9} {72.6 7.0} {126.0 9.0} {90.0 14.5}]
+set vddd_taps [list {8.0 -15.0} {63.0 -6.6} {134.24 -9.0} {99.84 -14.5}]
+set vss_taps  [list {7.6 9.9} {72.6 7.0} {126.0 9.0} {90.0 14.5}]
 foreach sign {-1 1} taps [list $vddd_taps $vss_taps] {
     set x [expr {$supply_x * $sign}]
     foreach tap $taps {
@@ -148,11 +149,12 @@ foreach sign {-1 1} taps [list $vddd_taps $vss_taps] {
         hwire metal3 $y $x $end
         via v3 $x $y
     }
-    hwire metal3 -48.6 [expr {12.2 * $sign}] $x
-    via v3 [expr {12.2 * $sign}] -48.6
-    via v3 $x -48.6
+    set bank_tap [expr {$bank_y + 149.9}]
+    hwire metal3 $bank_tap [expr {12.2 * $sign}] $x
+    via v3 [expr {12.2 * $sign}] $bank_tap
+    via v3 $x $bank_tap
     set top_y [expr {$sign < 0 ? 134.24 : 126.0}]
-    vwire metal4 $x -48.6 $top_y 0.6
+    vwire metal4 $x $bank_tap $top_y 0.6
 }
 
 # ----------------------------------------------------------------------------

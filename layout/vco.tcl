@@ -16,6 +16,11 @@ set vss_x     9.9
 set kick_x    9.0
 set shunt_x   -8.1
 
+# The one-shot is its own cell, placed left of the tank_p trunk so the
+# trunks end just under the tail and the bank can sit close below.
+set shot_x    -22.5
+set shot_y    27.5
+
 # ----------------------------------------------------------------------------
 # Tail switch
 # ----------------------------------------------------------------------------
@@ -133,16 +138,16 @@ for {set k 0} {$k < 8} {incr k} {
 }
 hwire metal3 [expr {$kick_y + 1.2}] -$trunk_x [lindex $a_units end]
 hwire metal3 [expr {$kick_y - 1.2}] [lindex $b_units 0] $trunk_x
-hwire metal3 [expr {$kick_y + 3.3}] -$kick_x [lindex $a_units end]
-hwire metal3 [expr {$kick_y - 3.3}] [lindex $b_units 0] $kick_x
+hwire metal3 [expr {$kick_y + 3.3}] [expr {$shot_x - $kick_x}] [lindex $a_units end]
+hwire metal3 [expr {$kick_y - 3.3}] [expr {$shot_x + $kick_x}] [lindex $b_units end]
 hwire metal3 $kick_y -$vss_x $vss_x
 foreach side {-1 1} {
     via v3 [expr {$vss_x * $side}] $kick_y
     ptap [expr {7.6 * $side - 0.15}] [expr {$kick_y - 2.5}] [expr {7.6 * $side + 0.15}] [expr {$kick_y + 2.5}]
     rect metal1 [expr {7.6 * $side}] [expr {$kick_y - 0.15}] [expr {6.8 * $side}] [expr {$kick_y + 0.15}]
 }
-via v3 -$kick_x [expr {$kick_y + 3.3}]
-via v3 $kick_x [expr {$kick_y - 3.3}]
+via v3 [expr {$shot_x - $kick_x}] [expr {$kick_y + 3.3}]
+via v3 [expr {$shot_x + $kick_x}] [expr {$kick_y - 3.3}]
 
 # ----------------------------------------------------------------------------
 # Tank shunt
@@ -166,8 +171,8 @@ set gate_y [lindex [dict get $shunt g] 1]
 foreach x {-8.1 -6 -3 0 3 6 8.1} {
     via v2 $x $gate_y
 }
-hwire metal3 $gate_y -9.0 9.0
-via v3 $shunt_x $gate_y
+hwire metal3 $gate_y [expr {$shot_x + $shunt_x}] 9.0
+via v3 [expr {$shot_x + $shunt_x}] $gate_y
 
 rect nwell -10.4 12.9 10.4 20.6
 ntap -9.5 19.7 9.5 20.0
@@ -196,6 +201,12 @@ foreach y {-1.2 -3.3 6.4 15.55} {
 # ----------------------------------------------------------------------------
 # Kick one-shot and drivers
 # ----------------------------------------------------------------------------
+
+finish
+set core $top
+set top vco_oneshot
+load $top
+edit
 
 set p_y -19.5
 set n_y -29.5
@@ -242,9 +253,6 @@ via v2 {*}[dict get $kick_n s0]
 via v2 {*}[dict get $idle_n s1]
 hwire metal3 $p_y -7.71 7.71
 hwire metal3 $n_y -$vss_x $vss_x
-foreach side {-1 1} {
-    via v3 [expr {$vss_x * $side}] $n_y
-}
 
 # idle driver gates tied to vddd through the outer column
 rect metal2 7.61 [py 2.7] 7.81 [py 3.365]
@@ -260,7 +268,7 @@ drop [at $p_pins 3 gb] $track
 drop [at $n_pins 3 g] $track
 hwire metal3 $track $shunt_x 2.3
 via v3 $shunt_x $track
-vwire metal4 $shunt_x $track $gate_y 0.6
+set shunt_track $track
 
 # delay1 and delay2
 set track [py -4.4]
@@ -306,7 +314,6 @@ foreach side {-1 1} pins [list $kick_n $idle_n] column {s1 s0} {
     drop [dict get $pins $column] [ny 1.4]
     hwire metal3 [ny 1.4] [lindex [dict get $pins $column] 0] [expr {$kick_x * $side}]
     via v3 [expr {$kick_x * $side}] [ny 1.4]
-    vwire metal4 [expr {$kick_x * $side}] [ny 1.4] [expr {$kick_y + 3.3 * $side * -1}] 0.6
 }
 
 # wells and taps
@@ -317,10 +324,31 @@ via v1 -5.455 [py 4.15]
 ptap -7.5 [ny -3.9] 7.5 [ny -3.6]
 vwire metal2 -5.455 [ny 0] [ny -3.75] 0.2
 via v1 -5.455 [ny -3.75]
+finish
 
-foreach side {-1 1} {
-    vwire metal4 [expr {$vss_x * $side}] $n_y $kick_y 0.6
-}
+# ----------------------------------------------------------------------------
+# One-shot placed and joined to the core
+# ----------------------------------------------------------------------------
+
+set top $core
+load $top
+edit
+box values $shot_x $shot_y $shot_x $shot_y
+getcell vco_oneshot child 0 0
+
+# kick up the one-shot's left side, kick_idle on its right side
+vwire metal4 [expr {$shot_x - $kick_x}] [expr {[ny 1.4] + $shot_y}] [expr {$kick_y + 3.3}] 0.6
+vwire metal4 [expr {$shot_x + $kick_x}] [expr {[ny 1.4] + $shot_y}] [expr {[py 1.5] + $shot_y}] 0.6
+vwire metal4 [expr {$shot_x + $shunt_x}] [expr {$shunt_track + $shot_y}] $gate_y 0.6
+
+# vss rail across the tank_p trunk to the core
+set shot_vss [expr {$n_y + $shot_y}]
+hwire metal3 $shot_vss [expr {$shot_x + $vss_x}] -$vss_x
+via v3 -$vss_x $shot_vss
+vwire metal4 -$vss_x $shot_vss $kick_y 0.6
+vwire metal4 $vss_x 0 $kick_y 0.6
+set shot_vddd [expr {$p_y + $shot_y}]
+rect metal3 [expr {$shot_x - 0.1}] [expr {$shot_vddd - 0.1}] [expr {$shot_x + 0.1}] [expr {$shot_vddd + 0.1}]
 
 # ----------------------------------------------------------------------------
 # Ports
@@ -333,8 +361,8 @@ pin vco_tail metal3 0 -10.0
 pin shunt_g  metal3 0 $gate_y
 pin tail_en  metal3 0 -11.72
 pin vdda     metal3 0 19.85
-pin vddd     metal3 0 $p_y
-pin vss      metal3 0 $n_y
+pin vddd     metal3 $shot_x $shot_vddd
+pin vss      metal3 0 $kick_y
 
 writeall force
 gds write $::env(GDS_OUT)
