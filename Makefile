@@ -13,7 +13,7 @@ LAYOUTS   := $(BLOCKS) tx_core
 CONFIGS   := $(wildcard signoff/*.toml)
 CONFIGS   := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all sequencer layout plots whole test unit signoff clean
+.PHONY: all sequencer layout plots whole test unit signoff crossings clean
 
 all: sequencer
 
@@ -80,6 +80,17 @@ signoff: all
 		$(SIGNOFF) run $$config || status=1; \
 	done; \
 	exit $$status
+
+# ----------------------------------------------------------------------------
+# Block benches at the corner crossings, outside CI
+# ----------------------------------------------------------------------------
+# The run's failures are part of the record, so its exit status is ignored
+# and the table is written from whatever values it left.
+
+crossings: all
+	-$(SIGNOFF) run signoff/crossings/crossings.toml
+	$(TCLSH) tools/crossings.tcl signoff/crossings/crossings.toml \
+		build/signoff/crossings/spec/values.csv doc/crossings.rst
 
 clean:
 	rm -rf build

@@ -12,6 +12,7 @@ source [file join $root tools trim_search.tcl]
 namespace eval trim {
     variable targets_ghz {3.5 4.0 4.5}
     variable swing_goal_mv 220
+    variable tank_limit_mv 800
     variable middle_bias 2
     variable divide 16
     variable bank_slope [expr {1.73 / 63}]
@@ -33,8 +34,8 @@ proc trim::deck_text {cap bias} {
         ".include $root/cells/tank_inductor.spice" \
         "vdda vdda 0 \{vdd\}" \
         "vddd vddd 0 \{vddd\}" \
-        "vbias_i bias_i 0 pwl(0 0 0.5n 0 0.55n \{vddd\})" \
-        "vrun_i run_i 0 pwl(0 0 4.5n 0 4.55n \{vddd\})" \
+        "vbias_i bias_i 0 pwl(0 0 0.2n 0 0.25n \{vddd\})" \
+        "vrun_i run_i 0 pwl(0 0 1.2n 0 1.25n \{vddd\})" \
         "vfree_i free_i 0 \{vddd\}" \
         "vn_i n_i 0 \{vddd\}"]
     foreach bit {0 1 2 3 4 5} {
@@ -58,7 +59,7 @@ proc trim::deck_text {cap bias} {
         ".control" \
         "set num_threads=1" \
         "option reltol=1e-4" \
-        "tran 2p 19n 0 10p" \
+        "tran 2p 13.5n 0 10p" \
         "set wr_singlescale" \
         "set wr_vecnames" \
         "option numdgt=12" \
@@ -97,7 +98,10 @@ proc trim::simulate {cap bias} {
     if {$release eq ""} {
         error "run never rose at cap $cap bias $bias"
     }
-    set settled [expr {$release + 2e-9}]
+    # The tank is released 1 ns after bias_en, before the bias has settled,
+    # and measured from 4 ns after bias_en on, which the bias budget allows.
+    # That leaves 32 periods at 3.5 GHz before the run ends.
+    set settled [expr {$release + 3e-9}]
 
     # A bias code too low to keep the tank swinging leaves the tank and
     # div_out flat. The swing is still a figure, and the frequencies are
@@ -122,9 +126,10 @@ proc trim::simulate {cap bias} {
     }
     set antenna [measure::difference $table v(ant_p) v(ant_n)]
     set swing [measure::peak_abs $times $antenna $settled [lindex $times end]]
+    set amplitude [measure::peak_abs $times $diff $settled [lindex $times end]]
 
     set point [dict create pin_ghz $pin_ghz tank_ghz $tank_ghz \
-        swing_mv [expr {$swing * 1e3}]]
+        swing_mv [expr {$swing * 1e3}] tank_mv [expr {$amplitude * 1e3}]]
     dict set points $key $point
     return $point
 }
@@ -137,8 +142,17 @@ proc trim::pin_ghz {bias cap} {
     }
     return $value
 }
+
+# Swing at a bias code, or 0 where that code takes the tank over its limit.
+# The PMOS shunt starts to conduct at the peaks above it, so such a code is
+# never chosen, whatever its swing.
 proc trim::swing_mv {cap bias} {
-    return [dict get [simulate $cap $bias] swing_mv]
+    variable tank_limit_mv
+    set point [simulate $cap $bias]
+    if {[dict get $point tank_mv] > $tank_limit_mv} {
+        return 0
+    }
+    return [dict get $point swing_mv]
 }
 
 # ----------------------------------------------------------------------------
@@ -180,6 +194,31 @@ proc trim::guess {bias target} {
     return [expr {max(0, min(63, round($code)))}]
 }
 
+# Lowest bias code whose swing reaches the goal, walked from the middle
+# code, whose run the capacitor search has already made. A swing that grows
+# with the code gives the same answer as a scan from code 0 with one or two
+# runs fewer.
+proc trim::pick_bias {cap} {
+    variable middle_bias
+    variable swing_goal_mv
+    set measure [list trim::swing_mv $cap]
+    set code $middle_bias
+    if {[trim_search::measure $measure $code] >= $swing_goal_mv} {
+        while {$code > 0
+                && [trim_search::measure $measure [expr {$code - 1}]] >= $swing_goal_mv} {
+            incr code -1
+        }
+        return $code
+    }
+    while {$code < 3} {
+        incr code
+        if {[trim_search::measure $measure $code] >= $swing_goal_mv} {
+            return $code
+        }
+    }
+    error "no bias code reaches $swing_goal_mv mV at cap $cap"
+}
+
 proc trim::trim_target {target} {
     variable middle_bias
     variable swing_goal_mv
@@ -188,8 +227,7 @@ proc trim::trim_target {target} {
     set cap [search_code $middle_bias $target [guess $middle_bias $target]]
 
     # lowest bias code that reaches the swing goal
-    set bias [trim_search::lowest_passing [list trim::swing_mv $cap] \
-        {0 1 2 3} $swing_goal_mv]
+    set bias [pick_bias $cap]
 
     # capacitor code again at that bias code, nearer of the final bracket
     if {$bias != $middle_bias} {
@@ -237,12 +275,12 @@ proc trim::main {} {
 
     # trim table, as the tester would write it
     set channel [open [file join $folder trim_table.txt] w]
-    puts $channel [format "%-10s %-5s %-5s %-10s %-10s %-9s" \
-        target_ghz cap bias pin_ghz tank_ghz swing_mv]
+    puts $channel [format "%-10s %-5s %-5s %-10s %-10s %-9s %-9s" \
+        target_ghz cap bias pin_ghz tank_ghz swing_mv tank_mv]
     foreach row $table {
         dict with row {
-            puts $channel [format "%-10.3f %-5d %-5d %-10.4f %-10.4f %-9.1f" \
-                $target_ghz $cap $bias $pin_ghz $tank_ghz $swing_mv]
+            puts $channel [format "%-10.3f %-5d %-5d %-10.4f %-10.4f %-9.1f %-9.1f" \
+                $target_ghz $cap $bias $pin_ghz $tank_ghz $swing_mv $tank_mv]
         }
     }
     close $channel
@@ -257,6 +295,7 @@ proc trim::main {} {
             puts "bias_$label = $bias"
             puts "tank_ghz_$label = $tank_ghz"
             puts "div_out_ghz_$label = $pin_ghz"
+            puts "tank_mv_$label = $tank_mv"
             lappend errors [expr {abs($tank_ghz - $target_ghz) / $target_ghz * 100}]
             lappend swings $swing_mv
         }
