@@ -25,15 +25,15 @@ set shot_y    27.5
 # Tail switch
 # ----------------------------------------------------------------------------
 
-set tail [mos sg13_lv_nmos 6 4 0 -8.5]
-foreach column {s1 s3} {
+set tail [mos sg13_lv_nmos 6 8 0 -8.5]
+foreach column {s1 s3 s5 s7} {
     via v2 [lindex [dict get $tail $column] 0] -7.0
 }
-foreach column {s0 s2 s4} {
+foreach column {s0 s2 s4 s6 s8} {
     via v2 [lindex [dict get $tail $column] 0] -10.0
 }
-hwire metal3 -7.0 -0.51 0.51
-hwire metal3 -10.0 -1.02 1.02
+hwire metal3 -7.0 -1.53 1.53
+hwire metal3 -10.0 -2.04 2.04
 via v2 0 -11.72
 hwire metal3 -11.72 -1.0 1.0
 via v3 0 -7.0
@@ -105,7 +105,7 @@ foreach side {-1 1} {
 # Kick pair
 # ----------------------------------------------------------------------------
 
-# Interdigitated A B A B A B, A being xkick_p on tank_p.
+# Interdigitated A B A B A B, A being xkick_n on tank_n.
 set kick_y 7.6
 set order {D A B A B A B D}
 set a_units {}
@@ -136,8 +136,8 @@ for {set k 0} {$k < 8} {incr k} {
         via v2 [expr {$x + 0.51}] $kick_y
     }
 }
-hwire metal3 [expr {$kick_y + 1.2}] -$trunk_x [lindex $a_units end]
-hwire metal3 [expr {$kick_y - 1.2}] [lindex $b_units 0] $trunk_x
+hwire metal3 [expr {$kick_y + 1.2}] [lindex $a_units 0] $trunk_x
+hwire metal3 [expr {$kick_y - 1.2}] -$trunk_x [lindex $b_units end]
 hwire metal3 [expr {$kick_y + 3.3}] [expr {$shot_x - $kick_x}] [lindex $a_units end]
 hwire metal3 [expr {$kick_y - 3.3}] [expr {$shot_x + $kick_x}] [lindex $b_units end]
 hwire metal3 $kick_y -$vss_x $vss_x
@@ -191,10 +191,10 @@ foreach side {-1 1} {
     set x [expr {$trunk_x * $side}]
     rect metal4 [expr {$x - 1.0}] -3.8 [expr {$x + 1.0}] 17.7
 }
-foreach y {1.2 3.3 8.8 16.45} {
+foreach y {1.2 3.3 6.4 16.45} {
     via v3 -$trunk_x $y 4 1
 }
-foreach y {-1.2 -3.3 6.4 15.55} {
+foreach y {-1.2 -3.3 8.8 15.55} {
     via v3 $trunk_x $y 4 1
 }
 
@@ -349,6 +349,30 @@ vwire metal4 -$vss_x $shot_vss $kick_y 0.6
 vwire metal4 $vss_x 0 $kick_y 0.6
 set shot_vddd [expr {$p_y + $shot_y}]
 rect metal3 [expr {$shot_x - 0.1}] [expr {$shot_vddd - 0.1}] [expr {$shot_x + 0.1}] [expr {$shot_vddd + 0.1}]
+
+# ----------------------------------------------------------------------------
+# Kick balance MIMs
+# ----------------------------------------------------------------------------
+
+# Mirrored inside the trunks, bottom plates on the tank. The top plates
+# reach kick and kick_idle on TopMetal1, the kick_idle strap above the
+# tank_p MIM.
+set balance_x 8.4
+set balance_y 3.0
+set idle_y    7.0
+foreach side {-1 1} {
+    set x [expr {$balance_x * $side}]
+    mim 2.6 $x $balance_y
+    rect metal5 [expr {$x + 1.0 * $side}] [expr {$balance_y - 0.41}] [expr {$trunk_x * $side + 0.41 * $side}] [expr {$balance_y + 0.41}]
+    via v4 [expr {$trunk_x * $side}] $balance_y
+}
+rect metal6 [expr {$shot_x - $kick_x}] [expr {$balance_y - 0.82}] -$balance_x [expr {$balance_y + 0.82}]
+via v5 [expr {$shot_x - $kick_x}] $balance_y
+via v4 [expr {$shot_x - $kick_x}] $balance_y
+rect metal6 [expr {$balance_x - 0.82}] $balance_y [expr {$balance_x + 0.82}] [expr {$idle_y + 0.82}]
+rect metal6 [expr {$shot_x + $kick_x}] [expr {$idle_y - 0.82}] [expr {$balance_x + 0.82}] [expr {$idle_y + 0.82}]
+via v5 [expr {$shot_x + $kick_x}] $idle_y
+via v4 [expr {$shot_x + $kick_x}] $idle_y
 
 # ----------------------------------------------------------------------------
 # Ports
