@@ -8,7 +8,9 @@ set top tank_buffer
 load $top
 edit
 
-# The tank axis is x = 0, with tank_p to its left. The coupling MIMs sit on
+# The tank axis is x = 0, with tank_n to its left and the mirror diode on
+# the tank_p side. The core places the cell turned by 180 degrees, which
+# brings tank_p to the left of the axis there. The coupling MIMs sit on
 # top, the sense pair, its tail and its mirror load on the axis below them,
 # the bias resistors and divider at the sides, and the logic at the bottom.
 
@@ -46,7 +48,7 @@ proc bias_resistor {length x} {
 # Sense pair
 # ----------------------------------------------------------------------------
 
-# Single fingers in the order A B B A, A being xpair_p on sense.
+# Single fingers in the order A B B A, A being xpair_n on sense.
 foreach x {-3.6 -1.2 1.2 3.6} unit {A B B A} {
     set pins [mos sg13_lv_nmos 5 1 $x 0]
     if {$x < 0} {
@@ -105,8 +107,8 @@ via v3 $gate_x $gate_y
 # ----------------------------------------------------------------------------
 
 set load_y 10.0
-set load_o [mos sg13_lv_pmos 4 4 -2.2 $load_y]
-set load_d [mos sg13_lv_pmos 4 4 2.2 $load_y]
+set load_o [mos sg13_lv_pmos 8 4 -2.2 $load_y]
+set load_d [mos sg13_lv_pmos 8 4 2.2 $load_y]
 foreach pins [list $load_o $load_d] {
     for {set i 0} {$i <= 4} {incr i} {
         set x [lindex [dict get $pins s$i] 0]
@@ -132,10 +134,10 @@ drop [dict get $rest gb] 8.0
 hwire metal3 8.0 $enable_x -5.5
 via v3 $enable_x 8.0
 
-rect nwell -7.2 7.2 4.2 13.6
-ntap -6.8 12.9 3.8 13.2
-vwire metal2 -6.355 $load_y 13.05 0.2
-via v1 -6.355 13.05
+rect nwell -7.2 5.0 4.2 15.8
+ntap -6.8 14.95 3.8 15.25
+vwire metal2 -6.355 $load_y 15.1 0.2
+via v1 -6.355 15.1
 
 # ----------------------------------------------------------------------------
 # Coupling MIMs
@@ -185,8 +187,8 @@ vwire metal3 -7.5 $r_bottom $off_top 0.3
 hwire metal3 $off_top -7.5 8.9
 
 # div_top, two segments from vddd to bias_n
-set div_top [bias_resistor 8 10.3]
-bias_resistor 8 11.7
+set div_top [bias_resistor 5.5 10.3]
+bias_resistor 5.5 11.7
 rterm 10.3 $r_bottom
 rterm 11.7 $r_bottom
 rect metal1 10.07 [expr {$div_top - 0.08}] 11.93 [expr {$div_top + 0.08}]
@@ -221,13 +223,17 @@ set t_gate   -31.0
 set t_foot   -31.6
 
 # columns: PMOS and NMOS device, width, s0 net, s1 net, gate net
+# xstop_p is four fingers and xpre_p three, 4 um each.
 set columns {
-    {-5.75 {1 vddd enable_b enable}  {0.5 vss enable_b enable}}
-    {-3.45 {}                        {0.5 vss tail_gate enable_b}}
-    {-1.15 {}                        {1 tail_gate nbias enable}}
-    {1.15  {5 vddd clk_stop sense}   {5 vss clk_stop sense}}
-    {3.45  {5 vddd clk_stop sense}   {2.5 vss clk_pre sense}}
-    {5.75  {5 vddd clk_pre sense}    {1 div_foot vss enable}}
+    {-5.75 {1 vddd enable_b enable}      {0.5 vss enable_b enable}}
+    {-3.45 {4 vddd clk_stop sense}       {0.5 vss tail_gate enable_b}}
+    {-1.15 {1 tail_gate nbias enable_b}  {1 tail_gate nbias enable}}
+    {1.15  {4 vddd clk_stop sense}       {4 vss clk_stop sense}}
+    {3.45  {4 vddd clk_stop sense}       {3 vss clk_pre sense}}
+    {5.75  {4 vddd clk_stop sense}       {1 div_foot vss enable}}
+    {8.05  {4 vddd clk_pre sense}        {}}
+    {10.35 {4 vddd clk_pre sense}        {}}
+    {12.65 {4 vddd clk_pre sense}        {}}
 }
 array set track_of [list enable $t_enable enable_b $t_second clk_pre $t_second \
     sense $t_sense clk_stop $t_stop tail_gate $t_gate nbias $t_gate div_foot $t_foot]
@@ -247,6 +253,9 @@ foreach column $columns {
             }
         }
     }
+    if {$n_device eq ""} {
+        continue
+    }
     lassign $n_device w s0 s1 gate
     set pins [mos sg13_lv_nmos $w 1 $x $n_y]
     drop [dict get $pins g] $track_of($gate)
@@ -260,10 +269,10 @@ foreach column $columns {
     }
 }
 
-hwire metal3 $t_stop 2.005 4.305
-hwire metal3 $t_sense $sense_x 5.75
-hwire metal3 $t_second -4.895 -3.45
-hwire metal3 $t_second 4.305 6.605
+hwire metal3 $t_stop -2.595 6.605
+hwire metal3 $t_sense -3.45 12.65
+hwire metal3 $t_second -4.895 -1.15
+hwire metal3 $t_second 4.305 13.505
 hwire metal3 $t_enable $enable_x 5.75
 hwire metal3 $t_gate -2.595 -2.005
 hwire metal3 $t_gate -0.9 -0.295
@@ -290,8 +299,8 @@ foreach sign {-1 1} {
 }
 
 # wells and taps
-rect nwell -6.9 -21.3 6.9 -13.0
-ntap -6.5 -13.9 6.5 -13.6
+rect nwell -6.9 -21.3 14.0 -13.0
+ntap -6.5 -13.9 13.6 -13.6
 vwire metal2 0.295 $p_y -13.75 0.2
 via v1 0.295 -13.75
 ptap -6.6 -32.3 6.6 -32.0
@@ -303,8 +312,8 @@ stack $vss_x -32.15 1 4
 # ----------------------------------------------------------------------------
 
 finish
-pin tank_p   metal6 -5.3 $couple_y
-pin tank_n   metal6 5.3 $couple_y
+pin tank_n   metal6 -5.3 $couple_y
+pin tank_p   metal6 5.3 $couple_y
 pin nbias    metal3 -0.6 $t_gate
 pin enable   metal3 0 $t_enable
 pin clk_stop metal3 3.0 $t_stop
