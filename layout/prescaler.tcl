@@ -26,10 +26,10 @@ array set track_of {
 # columns: PMOS width, s0, s1, gate, then the NMOS below
 set columns {
     {2.4 vddd   s1_mid    state    0.6 vss    stage1  state}
-    {2.4 s1_mid stage1    clk      1.6 vss    s2_mid  clk}
-    {1.2 vddd   stage2    clk      1.6 s2_mid stage2  stage1}
-    {2.4 vddd   state     stage2   1.2 vss    s3_mid  stage2}
-    {0.5 vddd   state     run      1.6 s3_mid state   clk}
+    {2.4 s1_mid stage1    clk      5   vss    s2_mid  clk}
+    {2   vddd   stage2    clk      5   s2_mid stage2  stage1}
+    {4   vddd   state     stage2   2   vss    s3_mid  stage2}
+    {0.5 vddd   state     run      4   s3_mid state   clk}
     {2.4 vddd   ck2_b     state    1.2 vss    ck2_b   state}
     {1.2 vddd   ck2_mid   state    0.6 vss    ck2_mid state}
     {4   vddd   ck2       ck2_mid  2   vss    ck2     ck2_mid}
@@ -92,9 +92,9 @@ ntap -9.0 11.66 9.0 11.96
 set vddd_x [expr {[column 0] - 0.855}]
 vwire metal2 $vddd_x $p_y 11.81 0.2
 via v1 $vddd_x 11.81
-ptap -9.0 -2.9 9.0 -2.6
-vwire metal2 $vddd_x $n_y -2.75 0.2
-via v1 $vddd_x -2.75
+ptap -9.0 -4.1 9.0 -3.8
+vwire metal2 $vddd_x $n_y -3.95 0.2
+via v1 $vddd_x -3.95
 
 # ----------------------------------------------------------------------------
 # Ports
