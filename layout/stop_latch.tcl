@@ -1,5 +1,5 @@
 # ----------------------------------------------------------------------------
-# stop_latch.tcl   stop sampler, shunt stacks, release and enables
+# stop_latch.tcl   stop sampler, fire latch, stop stack and enables
 # ----------------------------------------------------------------------------
 
 source [file join [file dirname [info script]] common.tcl]
@@ -9,10 +9,11 @@ load $top
 edit
 
 # Two blocks, each a PMOS row over a channel over an NMOS row, with a
-# column per device pair. Block A holds the sampler, the stop stacks, the
-# release devices and the keeper, block B the release one-shot, the tail
-# enable latch and the done and drive gates. Devices drawn as several
-# single fingers are the multi-finger ones of the schematic.
+# column per device pair. Block A holds the sampler, the stop stack, the
+# release pull-up and the keeper, block B the input inversions, the
+# fixed-current clock stage, the fire latch, the release one-shot and the
+# enable, done and drive gates. Devices drawn as several single fingers are
+# the multi-finger ones of the schematic.
 
 proc drop {point track} {
     lassign $point x y
@@ -21,89 +22,119 @@ proc drop {point track} {
 }
 
 # ----------------------------------------------------------------------------
-# Columns: name, PMOS {w s0 s1 gate}, NMOS {w s0 s1 gate}
+# Columns: name, PMOS {w s0 s1 gate ?l?}, NMOS {w s0 s1 gate ?l?}
 # ----------------------------------------------------------------------------
 
 set block_a {
-    {clkb   {2 vddd clk_b clk}            {1 vss clk_b clk}}
-    {freeb  {1 vddd free_b free_run}      {0.5 vss free_b free_run}}
-    {s1c    {2 vddd s1_top free_b}        {4 vss s1_n3 free_b}}
-    {s1b    {2 s1_top vddd ck2_b}         {4 s1_n3 s1_n2 ck2_b}}
-    {s1a    {2 vddd s1_top last}          {4 s1_n2 s1_n1 last}}
-    {s1clk  {3 s1_top armed_b clk}        {4 s1_n1 armed_b clk_b}}
-    {arm1   {4 vddd armed armed_b}        {3 vss armed armed_b}}
-    {arm2   {4 armed vddd armed_b}        {3 armed vss armed_b}}
-    {arm3   {4 vddd armed armed_b}        {2 vss tail_mid armed}}
-    {tail1  {}                            {2 tail_mid tail_hold clk}}
-    {sh0a   {4 vddd shunt_g release_b}    {4 vss shunt_mid armed}}
-    {sh0b   {4 shunt_g vddd release_b}    {4 shunt_mid shunt_g clk}}
-    {sh1a   {4 vddd shunt_g release_b}    {4 shunt_g shunt_mid clk}}
-    {sh1b   {4 shunt_g vddd release_b}    {4 shunt_mid vss armed}}
-    {sh2a   {4 vddd shunt_g release_b}    {4 vss shunt_mid armed}}
-    {sh2b   {4 shunt_g vddd release_b}    {4 shunt_mid shunt_g clk}}
-    {sh3a   {4 vddd shunt_g release_b}    {4 shunt_g shunt_mid clk}}
-    {sh3b   {4 shunt_g vddd release_b}    {4 shunt_mid vss armed}}
-    {sh4a   {}                            {4 vss shunt_mid armed}}
-    {sh4b   {}                            {4 shunt_mid shunt_g clk}}
-    {sh5a   {}                            {4 shunt_g shunt_mid clk}}
-    {sh5b   {}                            {4 shunt_mid vss armed}}
-    {sgk    {2 vddd shunt_g sg_b}         {2 vss shunt_g sg_b}}
-    {sgkinv {2 vddd sg_b shunt_g}         {1 vss sg_b shunt_g}}
-    {hold   {}                            {4 shunt_g vss run_b}}
+    {arm1    {4 vddd armed armed_b}         {4 vss armed armed_b}}
+    {arm2    {4 armed vddd armed_b}         {}}
+    {s1clk   {4 vddd s1_top clk}            {6 armed_b s1_n1 clk_b}}
+    {s1a     {3 s1_top armed_b last}        {6 s1_n1 s1_n2 last}}
+    {s1b     {3 armed_b s1_top ck2_b}       {6 s1_n2 vss ck2_b}}
+    {rel0a   {4 vddd shunt_g release_b}     {4 vss stop_mid armed}}
+    {rel0b   {4 shunt_g vddd release_b}     {4 stop_mid shunt_g clk_stack}}
+    {rel1a   {4 vddd shunt_g release_b}     {4 shunt_g stop_mid clk_stack}}
+    {rel1b   {4 shunt_g vddd release_b}     {4 stop_mid vss armed}}
+    {rel2a   {4 vddd shunt_g release_b}     {4 vss stop_mid armed}}
+    {rel2b   {4 shunt_g vddd release_b}     {4 stop_mid shunt_g clk_stack}}
+    {rel3a   {4 vddd shunt_g release_b}     {4 shunt_g stop_mid clk_stack}}
+    {rel3b   {4 shunt_g vddd release_b}     {4 stop_mid vss armed}}
+    {st4a    {}                             {4 vss stop_mid armed}}
+    {st4b    {}                             {4 stop_mid shunt_g clk_stack}}
+    {st5a    {}                             {4 shunt_g stop_mid clk_stack}}
+    {st5b    {}                             {4 stop_mid vss armed}}
+    {st6a    {}                             {4 vss stop_mid armed}}
+    {st6b    {}                             {4 stop_mid shunt_g clk_stack}}
+    {st7a    {}                             {4 shunt_g stop_mid clk_stack}}
+    {st7b    {}                             {4 stop_mid vss armed}}
+    {st8a    {}                             {4 vss stop_mid armed}}
+    {st8b    {}                             {4 stop_mid shunt_g clk_stack}}
+    {st9a    {}                             {4 shunt_g stop_mid clk_stack}}
+    {st9b    {}                             {4 stop_mid vss armed}}
+    {hold    {}                             {4 vss shunt_g run_b}}
+    {fire1   {}                             {4 shunt_g vss fire}}
+    {fire2   {}                             {4 vss shunt_g fire}}
+    {sgk     {0.5 vddd shunt_g sg_b 0.26}   {2 vss shunt_g sg_b}}
+    {sgkinv  {2 vddd sg_b shunt_g}          {1 vss sg_b shunt_g}}
 }
 
 set block_b {
-    {runb   {2 vddd run_b run}            {1 vss run_b run}}
-    {biasb  {1 vddd bias_b bias_en}       {0.5 vss bias_b bias_en}}
-    {rel1   {0.5 vddd rel_d1 run}         {0.3 vss rel_d1 run}}
-    {rel2   {0.5 vddd rel_d2 rel_d1}      {0.3 vss rel_d2 rel_d1}}
-    {rel3   {0.5 vddd rel_d3 rel_d2}      {0.3 vss rel_d3 rel_d2}}
-    {rel4   {0.5 vddd rel_d4 rel_d3}      {0.3 vss rel_d4 rel_d3}}
-    {rel5   {0.5 vddd rel_d5 rel_d4}      {0.3 vss rel_d5 rel_d4}}
-    {reln1  {2 vddd release_b run}        {4 release_b rel_mid run}}
-    {reln2  {2 release_b vddd rel_d5}     {4 rel_mid vss rel_d5}}
-    {te1    {2 vddd te_mid run}           {}}
-    {te2    {2 te_mid tail_hold bias_b}   {1 vss tail_hold bias_b}}
-    {tekinv {1 vddd te_b tail_hold}       {0.5 vss te_b tail_hold}}
-    {tek    {0.5 vddd tail_hold te_b}     {0.5 vss tail_hold te_b}}
-    {teb1   {4 vddd tail_en te_b}         {4 vss tail_en te_b}}
-    {teb2   {4 tail_en vddd te_b}         {}}
-    {done1  {2 vddd done_mid run_b}       {0.5 vss done_raw run_b}}
-    {done2  {2 done_mid done_raw tail_hold} {0.5 done_raw vss tail_hold}}
-    {doneb  {1 vddd done_b done_raw}      {0.5 vss done_b done_raw}}
-    {done   {4 vddd done done_b}          {2 vss done done_b}}
-    {drv1   {2 vddd drv_mid run_b}        {0.5 vss drv_raw run_b}}
-    {drv2   {2 drv_mid drv_raw te_b}      {0.5 drv_raw vss te_b}}
-    {drvb   {1 vddd drv_b drv_raw}        {0.5 vss drv_b drv_raw}}
-    {drive  {4 vddd drive_en drv_b}       {2 vss drive_en drv_b}}
+    {runb    {2 vddd run_b run}             {1 vss run_b run}}
+    {freeb   {1 vddd free_b free_run}       {0.5 vss free_b free_run}}
+    {clkb    {2 vddd clk_b clk}             {1 vss clk_b clk}}
+    {dl      {2 vddd clk_slow clk}          {6 clk_slow dl_free clk}}
+    {dlf1    {1 vddd clk_slow free_b}       {6 dl_free dl_src free_b}}
+    {dlf2    {}                             {6 dl_src dl_free free_b}}
+    {dli1    {}                             {4 dl_src vss nbias 0.5}}
+    {dli2    {}                             {4 vss dl_src nbias 0.5}}
+    {dli3    {}                             {4 dl_src vss nbias 0.5}}
+    {dli4    {}                             {4 vss dl_src nbias 0.5}}
+    {dlb1    {4 vddd clk_stack clk_slow}    {6 vss clk_stack clk_slow}}
+    {dlb2    {4 clk_stack vddd clk_slow}    {}}
+    {dlb3    {4 vddd clk_stack clk_slow}    {}}
+    {clear   {1 vddd fire_b run}            {3 fire_b set_mid clk_stack}}
+    {setarm  {}                             {3 set_mid vss armed}}
+    {fire    {4 vddd fire fire_b}           {2 vss fire fire_b}}
+    {keep    {0.5 vddd fire_b fire 0.26}    {0.5 vss fire_b fire}}
+    {rel1    {0.5 vddd rel_d1 run}          {0.3 vss rel_d1 run}}
+    {rel2    {0.5 vddd rel_d2 rel_d1}       {0.3 vss rel_d2 rel_d1}}
+    {rel3    {0.5 vddd rel_d3 rel_d2}       {0.3 vss rel_d3 rel_d2}}
+    {rel4    {0.5 vddd rel_d4 rel_d3}       {0.3 vss rel_d4 rel_d3}}
+    {rel5    {0.5 vddd rel_d5 rel_d4}       {0.3 vss rel_d5 rel_d4}}
+    {reln1   {2 vddd release_b run}         {4 release_b rel_mid run}}
+    {reln2   {2 release_b vddd rel_d5}      {4 rel_mid vss rel_d5}}
+    {te1     {1 vddd te_b bias_en}          {1 te_b te_mid bias_en}}
+    {te2     {1 te_b vddd fire_b}           {1 te_mid vss fire_b}}
+    {teb1    {4 vddd tail_en te_b}          {4 vss tail_en te_b}}
+    {teb2    {4 tail_en vddd te_b}          {}}
+    {done1   {1 vddd done_raw run}          {1 done_raw done_mid run}}
+    {done2   {1 done_raw vddd fire}         {1 done_mid vss fire}}
+    {done    {4 vddd done done_raw}         {2 vss done done_raw}}
+    {drv1    {2 vddd drv_raw run}           {2 drv_raw drv_mid run}}
+    {drv2    {2 drv_raw vddd tail_en}       {2 drv_mid vss tail_en}}
+    {drive   {4 vddd drive_en drv_raw}      {2 vss drive_en drv_raw}}
 }
 
 # Channel tracks from the PMOS row down. A PMOS pin and an NMOS pin in one
-# column on different nets always take a higher and a lower track.
+# column on different nets always take a higher and a lower track, and
+# nets on one track never overlap. The wide NMOS gates take the higher
+# tracks, so their drops clear the gate pads.
 set levels_a {
-    free_run 0 free_b 0 s1_top 0 armed_b 0 tail_hold 0 release_b 0 sg_b 0 run_b 0
-    s1_n3 1 ck2_b 1 s1_n2 1 last 1 s1_n1 1 shunt_g 1
-    clk 2
-    clk_b 3 armed 3
-    tail_mid 4 shunt_mid 4
+    armed_b 0 ck2_b 0 release_b 0 fire 0 sg_b 0
+    run_b 1
+    clk 2 s1_top 2 shunt_g 2
+    last 3 clk_b 3 s1_n2 3 stop_mid 3
+    armed 4
+    s1_n1 5 clk_stack 5
 }
 set levels_b {
-    run 0 tail_hold 0 done_b 0 done 0 drv_mid 0 drv_b 0 drive_en 0
-    run_b 1
-    bias_en 2 bias_b 2 te_b 2
-    rel_d1 3 rel_d2 3 rel_d3 3 rel_d4 3 rel_d5 3 te_mid 3 tail_en 3 done_mid 3 drv_raw 3
-    release_b 4 done_raw 4
-    rel_mid 5
+    run 0 drive_en 0
+    run_b 1 free_run 1 free_b 1 nbias 1 release_b 1 te_b 1 done_raw 1 done 1
+    clk 2 armed 2 fire 2 drv_raw 2
+    clk_b 3 fire_b 3 tail_en 3
+    clk_slow 4 rel_d1 4 rel_d2 4 rel_d3 4 rel_d4 4 rel_d5 4 bias_en 4 set_mid 4 te_mid 4 done_mid 4 drv_mid 4
+    dl_free 5 clk_stack 5 rel_mid 5
+    dl_src 6
 }
 
 # nets joined between the blocks on Metal4
-set links {run_b 56.5 release_b 22.4 tail_hold 21.555}
+set links {clk 4.6 clk_b 5.8 armed 29.9 clk_stack 32.13 run_b 0.855 release_b 27.6 fire 59.8}
 set vddd_x -2.0
-set vss_x  58.0
+set vss_x  80.5
 
 # ----------------------------------------------------------------------------
 # One block
 # ----------------------------------------------------------------------------
+
+# Columns are 2.3 um apart, more beside a long gate so the pins keep their
+# Metal2 spacing.
+proc column_length {column} {
+    set length 0.13
+    foreach device [lrange $column 1 2] {
+        if {[llength $device] > 4} {set length [expr {max($length, [lindex $device 4])}]}
+    }
+    return $length
+}
 
 proc block {columns levels p_y n_y} {
     global links vddd_x vss_x
@@ -120,17 +151,19 @@ proc block {columns levels p_y n_y} {
     set x 0.0
     set previous ""
     foreach column $columns {
-        lassign $column name p_device n_device
-        set length [expr {$name eq "tek" ? 0.5 : 0.13}]
+        set name [lindex $column 0]
+        set length [column_length $column]
         if {$previous ne ""} {
-            set x [expr {$x + ($name eq "tek" || $previous eq "tek" ? 2.6 : 2.3)}]
+            set extra [expr {$length > 0.13 || $previous > 0.13 ? 0.15 : 0.0}]
+            set x [expr {$x + 2.3 + ($length - 0.13) / 2.0 + ($previous - 0.13) / 2.0 + $extra}]
         }
-        set previous $name
-        foreach type {sg13_lv_pmos sg13_lv_nmos} device [list $p_device $n_device] \
+        set previous $length
+        foreach type {sg13_lv_pmos sg13_lv_nmos} device [lrange $column 1 2] \
                 y [list $p_y $n_y] supply {vddd vss} gate_pin {gb g} {
             if {$device eq ""} continue
-            lassign $device w s0 s1 gate
-            set pins [mos $type $w 1 $x $y l $length]
+            lassign $device w s0 s1 gate l
+            if {$l eq ""} {set l 0.13}
+            set pins [mos $type $w 1 $x $y l $l]
             foreach name [list s0 s1 $gate_pin] net [list $s0 $s1 $gate] {
                 set point [dict get $pins $name]
                 if {$net eq $supply} {
@@ -144,6 +177,7 @@ proc block {columns levels p_y n_y} {
     }
 
     # tracks, at least 0.6 um long for the Metal3 area
+    set ends [dict create]
     dict for {net xs} $span {
         set low [tcl::mathfunc::min {*}$xs]
         set high [tcl::mathfunc::max {*}$xs]
@@ -151,6 +185,7 @@ proc block {columns levels p_y n_y} {
         set low [expr {min($low - 0.15, $middle - 0.3)}]
         set high [expr {max($high + 0.15, $middle + 0.3)}]
         hwire metal3 [dict get $track_y $net] $low $high
+        dict set ends $net [list [expr {$low + 0.15}] [dict get $track_y $net]]
     }
     dict for {net link_x} $links {
         if {[dict exists $levels $net]} {via v3 $link_x [dict get $track_y $net]}
@@ -166,40 +201,40 @@ proc block {columns levels p_y n_y} {
     ntap -1.3 [expr {$p_y + 3.42}] $right [expr {$p_y + 3.72}]
     vwire metal2 -0.855 $p_y [expr {$p_y + 3.57}] 0.2
     via v1 -0.855 [expr {$p_y + 3.57}]
-    ptap -1.3 [expr {$n_y - 3.72}] $right [expr {$n_y - 3.42}]
-    vwire metal2 -0.855 $n_y [expr {$n_y - 3.57}] 0.2
-    via v1 -0.855 [expr {$n_y - 3.57}]
-    return $track_y
+    ptap -1.3 [expr {$n_y - 4.32}] $right [expr {$n_y - 4.02}]
+    vwire metal2 -0.855 $n_y [expr {$n_y - 4.17}] 0.2
+    via v1 -0.855 [expr {$n_y - 4.17}]
+    return $ends
 }
 
 # ----------------------------------------------------------------------------
 # Blocks and links
 # ----------------------------------------------------------------------------
 
-set tracks_b [block $block_b $levels_b 9.84 0.0]
-set tracks_a [block $block_a $levels_a 27.46 18.22]
+set p_a 28.8
+set n_a 19.2
+set p_b 10.0
+set n_b 0.0
+set ends_b [block $block_b $levels_b $p_b $n_b]
+set ends_a [block $block_a $levels_a $p_a $n_a]
 
 dict for {net x} $links {
-    vwire metal4 $x [dict get $tracks_b $net] [dict get $tracks_a $net] 0.3
+    vwire metal4 $x [lindex [dict get $ends_b $net] 1] [lindex [dict get $ends_a $net] 1] 0.3
 }
-vwire metal4 $vddd_x 9.84 27.46 0.6
-vwire metal4 $vss_x 0.0 18.22 0.6
+vwire metal4 $vddd_x $p_b $p_a 0.6
+vwire metal4 $vss_x $n_b $n_a 0.6
 
 # ----------------------------------------------------------------------------
 # Ports
 # ----------------------------------------------------------------------------
 
 finish
-pin clk      metal3 0.0   [dict get $tracks_a clk]
-pin last     metal3 9.2   [dict get $tracks_a last]
-pin ck2_b    metal3 6.9   [dict get $tracks_a ck2_b]
-pin free_run metal3 2.3   [dict get $tracks_a free_run]
-pin shunt_g  metal3 30.0  [dict get $tracks_a shunt_g]
-pin run      metal3 0.0   [dict get $tracks_b run]
-pin bias_en  metal3 2.3   [dict get $tracks_b bias_en]
-pin tail_en  metal3 31.6  [dict get $tracks_b tail_en]
-pin drive_en metal3 52.05 [dict get $tracks_b drive_en]
-pin done     metal3 42.85 [dict get $tracks_b done]
+foreach net {last ck2_b shunt_g} {
+    pin $net metal3 {*}[dict get $ends_a $net]
+}
+foreach net {clk run bias_en free_run nbias tail_en drive_en done} {
+    pin $net metal3 {*}[dict get $ends_b $net]
+}
 pin vddd     metal4 $vddd_x 20.0
 pin vss      metal4 $vss_x 10.0
 
