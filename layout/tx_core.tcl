@@ -16,14 +16,13 @@ load $top
 edit
 
 # The blocks are stacked on the tank axis x = 0: the bank at the bottom,
-# the pad MIM, the VCO with its one-shot to the left, then the tank buffer
+# the VCO with its one-shot to the left, then the tank buffer
 # turned by 180 degrees so its coupling MIMs face the VCO, and the stop latch
 # and prescaler on top.
 # The VCO's Metal4 trunks are the tank, and the bank and the buffer reach
 # them on TopMetal1.
 
 set bank_y   -175.2
-set pad_y    -19.0
 set buffer_y 45.5
 set stop_x   -28.0
 set stop_y   90.0
@@ -61,14 +60,6 @@ foreach sign {-1 1} {
     rect metal6 $spine [expr {$bank_strap - 1.0}] $end [expr {$bank_strap + 1.0}]
     rect metal6 [expr {5.3 * $sign}] [expr {$buffer_strap - 1.0}] $end [expr {$buffer_strap + 1.0}]
 }
-
-# pad MIM, top plate on tank_p and bottom plate on tank_n
-mim 8.2 0 $pad_y
-rect metal6 0 [expr {$pad_y - 1.0}] [expr {-$trunk_x - 0.82}] [expr {$pad_y + 1.0}]
-via v5 -$trunk_x $pad_y
-via v4 -$trunk_x $pad_y
-rect metal5 4.0 [expr {$pad_y - 0.3}] $trunk_x [expr {$pad_y + 0.3}]
-via v4 $trunk_x $pad_y
 
 # ----------------------------------------------------------------------------
 # Signals between blocks
