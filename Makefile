@@ -5,10 +5,15 @@
 SIGNOFF   ?= signoff
 TCLSH     ?= tclsh
 YOSYS     ?= yosys
+MAGIC     ?= magic
+PYTHON    ?= $(PYTHON_EXE)
+MAGICRC   := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+BLOCKS    := vco capacitor_bank tank_buffer prescaler stop_latch
+LAYOUTS   := $(BLOCKS) tx_core
 CONFIGS   := $(wildcard signoff/*.toml)
 CONFIGS   := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all sequencer whole test unit signoff crossings clean
+.PHONY: all sequencer layout plots whole test unit signoff crossings clean
 
 all: sequencer
 
@@ -24,6 +29,34 @@ build/sequencer/sequencer_syn.v: rtl/sequencer.sv flow/synth.tcl
 
 build/sequencer/sequencer.spice: build/sequencer/sequencer_syn.v tools/netlist_to_spice.tcl
 	$(TCLSH) tools/netlist_to_spice.tcl $< $@
+
+# ----------------------------------------------------------------------------
+# Layout: Magic Tcl to GDS, one cell at a time
+# ----------------------------------------------------------------------------
+
+layout: $(LAYOUTS:%=build/gds/%.gds) build/schematic/tx_core.spice
+
+build/gds/%.gds: layout/%.tcl layout/common.tcl layout/extblock.py
+	rm -rf build/mag/$*
+	mkdir -p build/mag/$* build/gds
+	cd build/mag/$* && GDS_OUT=../../gds/$*.gds $(MAGIC) -dnull -noconsole \
+		-rcfile $(MAGICRC) ../../../layout/$*.tcl > magic.log 2>&1
+	test -s $@
+	$(PYTHON) layout/extblock.py $@
+
+build/gds/tx_core.gds: $(BLOCKS:%=build/gds/%.gds)
+
+# The drawn core has real wires, so its estimated wire loads are left out
+# of the schematic that it is compared with.
+build/schematic/tx_core.spice: cells/tx_core.spice
+	mkdir -p build/schematic
+	sed -e '/^xwire_/d' -e 's#^\.include #.include ../../cells/#' $< > $@
+
+plots: $(LAYOUTS:%=build/plots/%.png)
+
+build/plots/%.png: build/gds/%.gds layout/plot.py
+	mkdir -p build/plots
+	$(PYTHON) layout/plot.py $< $@ 800
 
 # ----------------------------------------------------------------------------
 # Main job: the whole circuit at typical
