@@ -15,7 +15,7 @@ CONFIGS   := $(filter-out %.limits.toml,$(CONFIGS))
 
 .PHONY: all sequencer layout plots whole test unit signoff crossings clean
 
-all: sequencer
+all: sequencer layout
 
 # ----------------------------------------------------------------------------
 # Sequencer: RTL to kit standard cells to a transistor netlist
@@ -46,11 +46,11 @@ build/gds/%.gds: layout/%.tcl layout/common.tcl layout/extblock.py
 
 build/gds/tx_core.gds: $(BLOCKS:%=build/gds/%.gds)
 
-# The drawn core has real wires, so its estimated wire loads are left out
-# of the schematic that it is compared with.
+# The schematic that the drawn core is compared with, its includes taken
+# from cells/.
 build/schematic/tx_core.spice: cells/tx_core.spice
 	mkdir -p build/schematic
-	sed -e '/^xwire_/d' -e 's#^\.include #.include ../../cells/#' $< > $@
+	sed -e 's#^\.include #.include ../../cells/#' $< > $@
 
 plots: $(LAYOUTS:%=build/plots/%.png)
 
