@@ -68,7 +68,7 @@ xd_low     low_i     low       vddd 0  bench_drive
 xbuffer    tank_p tank_n nbias enable clk_stop clk_pre vclock 0  tank_buffer
 xprescaler clk_pre run ck2 ck2_b vclock 0  prescaler
 xcounter   ck2 run low high high high last div_out vddd 0  counter
-xstop      clk_stop last ck2_b run high low shunt_g tail_en drive_en done
+xstop      clk_stop last ck2_b run high low nbias shunt_g tail_en drive_en done
 +          vddd 0  stop_latch
 
 xwire_cs   clk_stop  0         cparasitic  c=20f
