@@ -49,7 +49,7 @@ xant       ant_p ant_n 0  bench_antenna
 cdiv       div_out   0         1p
 
 .save v(run) v(xdut.tank_p) v(xdut.tank_n) v(ant_p) v(ant_n) v(xdut.xcore.shunt_g) v(xdut.last)
-+ v(xdut.xcore.xstop.armed) v(xdut.xcore.clk_stop)
++ v(xdut.xcore.xstop_armed) v(xdut.xcore.clk_stop)
 .control
 set num_threads=1
 option reltol=1e-4
@@ -57,6 +57,6 @@ tran 2p 85n 0 20p
 set wr_singlescale
 set wr_vecnames
 option numdgt=12
-wrdata burst.txt v(run) v(xdut.tank_p) v(xdut.tank_n) v(ant_p) v(ant_n) v(xdut.xcore.shunt_g) v(xdut.last) v(xdut.xcore.xstop.armed) v(xdut.xcore.clk_stop)
+wrdata burst.txt v(run) v(xdut.tank_p) v(xdut.tank_n) v(ant_p) v(ant_n) v(xdut.xcore.shunt_g) v(xdut.last) v(xdut.xcore.xstop_armed) v(xdut.xcore.clk_stop)
 .endc
 .end

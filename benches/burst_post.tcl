@@ -20,7 +20,7 @@ set shunts [measure::edges $times [measure::column $table v(xdut.xcore.shunt_g)]
     [expr {0.3 * $vddd}] fall]
 set lasts [measure::edges $times [measure::column $table v(xdut.last)] $half rise]
 set arms [measure::edges $times \
-    [measure::column $table v(xdut.xcore.xstop.armed)] $half rise]
+    [measure::column $table v(xdut.xcore.xstop_armed)] $half rise]
 set clocks [measure::edges $times \
     [measure::column $table v(xdut.xcore.clk_stop)] $half rise]
 set diff [measure::difference $table v(xdut.tank_p) v(xdut.tank_n)]

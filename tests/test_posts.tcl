@@ -162,7 +162,7 @@ proc burst_file {name cycles {changes {}}} {
     set directory [makeDirectory $name]
     write_vectors [file join $directory burst.txt] \
         {time v(run) v(xdut.tank_p) v(xdut.tank_n) v(ant_p) v(ant_n)
-            v(xdut.xcore.shunt_g) v(xdut.last) v(xdut.xcore.xstop.armed)
+            v(xdut.xcore.shunt_g) v(xdut.last) v(xdut.xcore.xstop_armed)
             v(xdut.xcore.clk_stop)} \
         [list $times [dict get $columns run] \
             [plus [dict get $columns diff] 1.2] \
