@@ -21,22 +21,22 @@ xclkb_n    clk_b     clk       vss       vss   sg13_lv_nmos  w=1u   l=0.13u
 * rather than here, which keeps this stack at three devices.
 xs1_pa     armed_b   last      s1_top    vddd  sg13_lv_pmos  w=3u   l=0.13u
 xs1_pb     armed_b   ck2_b     s1_top    vddd  sg13_lv_pmos  w=3u   l=0.13u
-xs1_pclk   s1_top    clk       vddd      vddd  sg13_lv_pmos  w=4u   l=0.13u
-xs1_nclk   armed_b   clk_b     s1_n1     vss   sg13_lv_nmos  w=6u   l=0.13u
+xs1_pclk   s1_top    clk       vddd      vddd  sg13_lv_pmos  w=4u   l=0.13u  ; opens the latch while clk is low
+xs1_nclk   armed_b   clk_b     s1_n1     vss   sg13_lv_nmos  w=6u   l=0.13u  ; three-stack, wide so armed settles within 0.8 T
 xs1_na     s1_n1     last      s1_n2     vss   sg13_lv_nmos  w=6u   l=0.13u
 xs1_nb     s1_n2     ck2_b     vss       vss   sg13_lv_nmos  w=6u   l=0.13u
-xarm_p     armed     armed_b   vddd      vddd  sg13_lv_pmos  w=8u   l=0.13u
-xarm_n     armed     armed_b   vss       vss   sg13_lv_nmos  w=4u   l=0.13u
+xarm_p     armed     armed_b   vddd      vddd  sg13_lv_pmos  w=8u   l=0.13u  ; drives the 40 um stack gate
+xarm_n     armed     armed_b   vss       vss   sg13_lv_nmos  w=4u   l=0.13u  ; balanced edges with xarm_p
 
 * fire latch, set on the counted edge, cleared while run is low
 * It holds the pull-down after the clock pulse, and holds the stop until
 * run falls, so a late clock edge cannot release the tank.
-xset_clk   fire_b    clk_stack set_mid   vss   sg13_lv_nmos  w=3u   l=0.13u
+xset_clk   fire_b    clk_stack set_mid   vss   sg13_lv_nmos  w=3u   l=0.13u  ; flips the small fire_b node in tens of ps
 xset_arm   set_mid   armed     vss       vss   sg13_lv_nmos  w=3u   l=0.13u
-xclear     fire_b    run       vddd      vddd  sg13_lv_pmos  w=1u   l=0.13u
-xfire_p    fire      fire_b    vddd      vddd  sg13_lv_pmos  w=4u   l=0.13u
+xclear     fire_b    run       vddd      vddd  sg13_lv_pmos  w=1u   l=0.13u  ; static, clears while run is low
+xfire_p    fire      fire_b    vddd      vddd  sg13_lv_pmos  w=4u   l=0.13u  ; hold device, tail and done gates
 xfire_n    fire      fire_b    vss       vss   sg13_lv_nmos  w=2u   l=0.13u
-xkeep_p    fire_b    fire      vddd      vddd  sg13_lv_pmos  w=0.5u l=0.26u
+xkeep_p    fire_b    fire      vddd      vddd  sg13_lv_pmos  w=0.5u l=0.26u  ; weak beside the set stack
 xkeep_n    fire_b    fire      vss       vss   sg13_lv_nmos  w=0.5u l=0.13u
 
 * counted clock through a fixed-current stage
@@ -46,18 +46,18 @@ xkeep_n    fire_b    fire      vss       vss   sg13_lv_nmos  w=0.5u l=0.13u
 * corner.
 xdl_p      clk_slow  clk       vddd      vddd  sg13_lv_pmos  w=2u   l=0.13u
 xdl_pf     clk_slow  free_b    vddd      vddd  sg13_lv_pmos  w=1u   l=0.13u
-xdl_n      clk_slow  clk       dl_free   vss   sg13_lv_nmos  w=6u   l=0.13u
-xdl_nf     dl_free   free_b    dl_src    vss   sg13_lv_nmos  w=12u  l=0.13u ng=2
-xdl_i      dl_src    nbias     vss       vss   sg13_lv_nmos  w=16u  l=0.5u ng=4
-xdlb_p     clk_stack clk_slow  vddd      vddd  sg13_lv_pmos  w=12u  l=0.13u ng=2
+xdl_n      clk_slow  clk       dl_free   vss   sg13_lv_nmos  w=6u   l=0.13u  ; switch above the fixed current
+xdl_nf     dl_free   free_b    dl_src    vss   sg13_lv_nmos  w=12u  l=0.13u ng=2  ; disables the stop in free-run, wide to add no delay
+xdl_i      dl_src    nbias     vss       vss   sg13_lv_nmos  w=16u  l=0.5u ng=4  ; eight units of nbias, about 800 uA
+xdlb_p     clk_stack clk_slow  vddd      vddd  sg13_lv_pmos  w=12u  l=0.13u ng=2  ; drives the 40 um stack gate from the slow node
 xdlb_n     clk_stack clk_slow  vss       vss   sg13_lv_nmos  w=6u  l=0.13u
 
 * stop stack, open drain on the shunt gate
 * The shunt gate carries about 250 fF. The clocked stack pulls it through
 * 30% of vddd, and the fire path holds it there after the clock falls.
-xstop_clk  shunt_g   clk_stack stop_mid  vss   sg13_lv_nmos  w=40u   l=0.13u ng=8
-xstop_arm  stop_mid  armed     vss       vss   sg13_lv_nmos  w=40u   l=0.13u ng=8
-xstop_hold shunt_g   fire      vss       vss   sg13_lv_nmos  w=8u   l=0.13u ng=2
+xstop_clk  shunt_g   clk_stack stop_mid  vss   sg13_lv_nmos  w=40u   l=0.13u ng=8  ; pulls 250 fF through 30% of vddd
+xstop_arm  stop_mid  armed     vss       vss   sg13_lv_nmos  w=40u   l=0.13u ng=8  ; matches xstop_clk in the stack
+xstop_hold shunt_g   fire      vss       vss   sg13_lv_nmos  w=8u   l=0.13u ng=2  ; holds the shunt gate after the clock falls
 
 * release pull-up
 * A one-shot of about 150 ps on run rising lifts the shunt gate, after
@@ -76,25 +76,25 @@ xreln_p1   release_b run       vddd      vddd  sg13_lv_pmos  w=2u   l=0.13u
 xreln_p2   release_b rel_d5    vddd      vddd  sg13_lv_pmos  w=2u   l=0.13u
 xreln_n1   release_b run       rel_mid   vss   sg13_lv_nmos  w=4u   l=0.13u
 xreln_n2   rel_mid   rel_d5    vss       vss   sg13_lv_nmos  w=4u   l=0.13u
-xrelease   shunt_g   release_b vddd      vddd  sg13_lv_pmos  w=32u  l=0.13u ng=4
+xrelease   shunt_g   release_b vddd      vddd  sg13_lv_pmos  w=32u  l=0.13u ng=4  ; lifts 250 fF within the one-shot
 
 * shunt while run is low
-xhold_n    shunt_g   run_b     vss       vss   sg13_lv_nmos  w=4u   l=0.13u
+xhold_n    shunt_g   run_b     vss       vss   sg13_lv_nmos  w=4u   l=0.13u  ; shunts while run is low
 
 * shunt gate keeper
 * The pull-up only has to hold against leakage, and is weak beside the
 * ramp current. The pull-down finishes the ramp once past the trip point.
 xsgk_inv_p sg_b      shunt_g   vddd      vddd  sg13_lv_pmos  w=2u   l=0.13u
 xsgk_inv_n sg_b      shunt_g   vss       vss   sg13_lv_nmos  w=1u   l=0.13u
-xsgk_p     shunt_g   sg_b      vddd      vddd  sg13_lv_pmos  w=0.5u l=0.26u
-xsgk_n     shunt_g   sg_b      vss       vss   sg13_lv_nmos  w=2u   l=0.13u
+xsgk_p     shunt_g   sg_b      vddd      vddd  sg13_lv_pmos  w=0.5u l=0.26u  ; only holds against leakage
+xsgk_n     shunt_g   sg_b      vss       vss   sg13_lv_nmos  w=2u   l=0.13u  ; finishes the pull once past the trip point
 
 * tail enable = bias_en & !fire
 xte_p1     te_b      bias_en   vddd      vddd  sg13_lv_pmos  w=1u   l=0.13u
 xte_p2     te_b      fire_b    vddd      vddd  sg13_lv_pmos  w=1u   l=0.13u
 xte_n1     te_b      bias_en   te_mid    vss   sg13_lv_nmos  w=1u   l=0.13u
 xte_n2     te_mid    fire_b    vss       vss   sg13_lv_nmos  w=1u   l=0.13u
-xteb_p     tail_en   te_b      vddd      vddd  sg13_lv_pmos  w=8u   l=0.13u
+xteb_p     tail_en   te_b      vddd      vddd  sg13_lv_pmos  w=8u   l=0.13u  ; drives both tail enables
 xteb_n     tail_en   te_b      vss       vss   sg13_lv_nmos  w=4u   l=0.13u
 
 * done = run & fire

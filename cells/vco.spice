@@ -5,7 +5,8 @@
 .subckt vco tank_p tank_n vco_tail shunt_g tail_en vdda vddd vss
 
 * cross-coupled pair
-* 12 um gives gm of about 20 mS at 1 mA a side, four times the tank loss.
+* 40 um gives gm well above the tank loss at code 63, and its gate and
+* junctions are part of the fixed tank capacitance.
 xpair_p    tank_p    tank_n    source    vss   sg13_lv_nmos  w=40u  l=0.13u ng=8
 xpair_n    tank_n    tank_p    source    vss   sg13_lv_nmos  w=40u  l=0.13u ng=8
 
