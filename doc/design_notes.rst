@@ -207,6 +207,17 @@ The stop still fires on edge N, because the stack's clock is delayed by the
 fixed-current stage, but the margin is negative. The qualifier margin is
 printed by the burst bench; at fast_cold it is 26 ps at code 0.
 
+3.8 The fixed-current stage ate the clock pulse
+-----------------------------------------------
+
+With the core drawn and extracted, the N = 4 burst at code 0 at fast_cold
+missed its stop, and the stop delay at tt grew by about 35 ps (186 to 239 ps,
+burst bench on the extracted core). The fixed-current stage delayed only the
+rising clock edge, so the stack's clock pulse shrank to a few tens of ps at
+5 GHz, and the fire latch, set from that pulse, did not always flip. The fire
+latch is now set by the clock itself, the fixed-current stage follows the
+static fire level, and one 32 um device pulls the shunt gate.
+
 4. Counter
 ==========
 
@@ -378,6 +389,30 @@ Yosys saw the kit cells without pin directions and reported every output
 undriven. The Liberty file is now read with ``read_liberty -lib`` before
 synthesis.
 
+8. Layout
+=========
+
+8.1 Pad MIM and the drawn wiring
+--------------------------------
+
+The drawn core adds about 84 fF of wiring to each tank node, 24 fF of it
+between them, mostly inside the shunt. With the pad MIM of the schematic the
+code-0 carrier fell to 4.18 to 4.32 GHz on the extracted core (range bench),
+so the pad was removed from the schematic and the layout. Without it the
+extracted core gives 4.79 to 4.85 GHz at code 0 and 2.98 to 3.23 GHz at code
+63 over tt, slow_hot and fast_cold.
+
+8.2 Generator and rule traps
+----------------------------
+
+Magic's single-finger devices under about 1 um broke the Metal2 spacing at
+their gate pads, so their diffusion columns leave on Metal1 stubs. rppd came
+out without its EXTBlock layer, and LVS saw no resistors, so a script adds
+that layer over every resistor. Generator .mag files without magscale were
+scaled by 2 when the core read them, so the core reads the blocks' GDS. A
+tap strap drawn on a row's first column shorted a signal to vss until the
+rows began with a device whose sources sit on the rails.
+
 7. Simulation and measurement
 =============================
 
@@ -433,3 +468,10 @@ The crossing detector armed on the first sample of each burst when that sample
 lay below -2.5 mV, so a residual from the previous stop turned the kick's
 first rise into a counted cycle. It now starts disarmed at every release, and
 a tcltest case starts a burst from a -3 mV residual.
+
+7.8 Node names of the extracted core
+------------------------------------
+
+The extracted core is flat, so an inner node such as the stop latch's armed
+level is named xstop_armed there and xstop.armed in the schematic. The burst
+bench probes the extracted name, and a schematic run of it needs the other.
