@@ -389,30 +389,6 @@ Yosys saw the kit cells without pin directions and reported every output
 undriven. The Liberty file is now read with ``read_liberty -lib`` before
 synthesis.
 
-8. Layout
-=========
-
-8.1 Pad MIM and the drawn wiring
---------------------------------
-
-The drawn core adds about 84 fF of wiring to each tank node, 24 fF of it
-between them, mostly inside the shunt. With the pad MIM of the schematic the
-code-0 carrier fell to 4.18 to 4.32 GHz on the extracted core (range bench),
-so the pad was removed from the schematic and the layout. Without it the
-extracted core gives 4.79 to 4.85 GHz at code 0 and 2.98 to 3.23 GHz at code
-63 over tt, slow_hot and fast_cold.
-
-8.2 Generator and rule traps
-----------------------------
-
-Magic's single-finger devices under about 1 um broke the Metal2 spacing at
-their gate pads, so their diffusion columns leave on Metal1 stubs. rppd came
-out without its EXTBlock layer, and LVS saw no resistors, so a script adds
-that layer over every resistor. Generator .mag files without magscale were
-scaled by 2 when the core read them, so the core reads the blocks' GDS. A
-tap strap drawn on a row's first column shorted a signal to vss until the
-rows began with a device whose sources sit on the rails.
-
 7. Simulation and measurement
 =============================
 
@@ -475,3 +451,27 @@ a tcltest case starts a burst from a -3 mV residual.
 The extracted core is flat, so an inner node such as the stop latch's armed
 level is named xstop_armed there and xstop.armed in the schematic. The burst
 bench probes the extracted name, and a schematic run of it needs the other.
+
+8. Layout
+=========
+
+8.1 Pad MIM and the drawn wiring
+--------------------------------
+
+The drawn core adds about 84 fF of wiring to each tank node, 24 fF of it
+between them, mostly inside the shunt. With the pad MIM of the schematic the
+code-0 carrier fell to 4.18 to 4.32 GHz on the extracted core (range bench),
+so the pad was removed from the schematic and the layout. Without it the
+extracted core gives 4.79 to 4.85 GHz at code 0 and 2.98 to 3.23 GHz at code
+63 over tt, slow_hot and fast_cold.
+
+8.2 Generator and rule traps
+----------------------------
+
+Magic's single-finger devices under about 1 um broke the Metal2 spacing at
+their gate pads, so their diffusion columns leave on Metal1 stubs. rppd came
+out without its EXTBlock layer, and LVS saw no resistors, so a script adds
+that layer over every resistor. Generator .mag files without magscale were
+scaled by 2 when the core read them, so the core reads the blocks' GDS. A
+tap strap drawn on a row's first column shorted a signal to vss until the
+rows began with a device whose sources sit on the rails.
