@@ -25,37 +25,39 @@ xs1_pclk   s1_top    clk       vddd      vddd  sg13_lv_pmos  w=4u   l=0.13u  ; o
 xs1_nclk   armed_b   clk_b     s1_n1     vss   sg13_lv_nmos  w=6u   l=0.13u  ; three-stack, wide so armed settles within 0.8 T
 xs1_na     s1_n1     last      s1_n2     vss   sg13_lv_nmos  w=6u   l=0.13u
 xs1_nb     s1_n2     ck2_b     vss       vss   sg13_lv_nmos  w=6u   l=0.13u
-xarm_p     armed     armed_b   vddd      vddd  sg13_lv_pmos  w=8u   l=0.13u  ; fast edge into the set stack
+xarm_p     armed     armed_b   vddd      vddd  sg13_lv_pmos  w=8u   l=0.13u  ; drives the 40 um stack gate
 xarm_n     armed     armed_b   vss       vss   sg13_lv_nmos  w=4u   l=0.13u  ; balanced edges with xarm_p
 
 * fire latch, set on the counted edge, cleared while run is low
-* Set by the clock itself, so the set sees the whole clock pulse even at
-* 5 GHz. free_run keeps it from setting, so the tails stay on in free-run.
-xset_clk   fire_b    clk       set_mid   vss   sg13_lv_nmos  w=3u   l=0.13u  ; flips the small fire_b node in tens of ps
-xset_arm   set_mid   armed     set_low   vss   sg13_lv_nmos  w=3u   l=0.13u  ; matches xset_clk in the stack
-xset_free  set_low   free_b    vss       vss   sg13_lv_nmos  w=3u   l=0.13u  ; matches xset_clk in the stack
+* It holds the pull-down after the clock pulse, and holds the stop until
+* run falls, so a late clock edge cannot release the tank.
+xset_clk   fire_b    clk_stack set_mid   vss   sg13_lv_nmos  w=3u   l=0.13u  ; flips the small fire_b node in tens of ps
+xset_arm   set_mid   armed     vss       vss   sg13_lv_nmos  w=3u   l=0.13u
 xclear     fire_b    run       vddd      vddd  sg13_lv_pmos  w=1u   l=0.13u  ; static, clears while run is low
-xfire_p    fire      fire_b    vddd      vddd  sg13_lv_pmos  w=4u   l=0.13u  ; delay stage, tail and done gates
-xfire_n    fire      fire_b    vss       vss   sg13_lv_nmos  w=2u   l=0.13u  ; balanced edges with xfire_p
+xfire_p    fire      fire_b    vddd      vddd  sg13_lv_pmos  w=4u   l=0.13u  ; hold device, tail and done gates
+xfire_n    fire      fire_b    vss       vss   sg13_lv_nmos  w=2u   l=0.13u
 xkeep_p    fire_b    fire      vddd      vddd  sg13_lv_pmos  w=0.5u l=0.26u  ; weak beside the set stack
 xkeep_n    fire_b    fire      vss       vss   sg13_lv_nmos  w=0.5u l=0.13u
 
-* fixed-current delay
+* counted clock through a fixed-current stage
 * The first stage falls at a current mirrored from nbias into a small node,
 * so its delay grows with the supply. This offsets part of the faster logic
 * at the fast corners and holds the stop delay in one window at every
-* corner. It follows the static fire level, so no clock pulse width limits
-* it.
-xdl_p      fire_slow fire      vddd      vddd  sg13_lv_pmos  w=2u   l=0.13u
-xdl_n      fire_slow fire      dl_src    vss   sg13_lv_nmos  w=6u   l=0.13u  ; switch above the fixed current
-xdl_i      dl_src    nbias     vss       vss   sg13_lv_nmos  w=24u  l=0.5u ng=6 ; twelve units of nbias, about 1.2 mA
-xdlb_p     fire_late fire_slow vddd      vddd  sg13_lv_pmos  w=12u  l=0.13u ng=2 ; drives the stop device from the slow node
-xdlb_n     fire_late fire_slow vss       vss   sg13_lv_nmos  w=6u   l=0.13u
+* corner.
+xdl_p      clk_slow  clk       vddd      vddd  sg13_lv_pmos  w=2u   l=0.13u
+xdl_pf     clk_slow  free_b    vddd      vddd  sg13_lv_pmos  w=1u   l=0.13u
+xdl_n      clk_slow  clk       dl_free   vss   sg13_lv_nmos  w=6u   l=0.13u  ; switch above the fixed current
+xdl_nf     dl_free   free_b    dl_src    vss   sg13_lv_nmos  w=12u  l=0.13u ng=2  ; disables the stop in free-run, wide to add no delay
+xdl_i      dl_src    nbias     vss       vss   sg13_lv_nmos  w=16u  l=0.5u ng=4  ; eight units of nbias, about 800 uA
+xdlb_p     clk_stack clk_slow  vddd      vddd  sg13_lv_pmos  w=12u  l=0.13u ng=2  ; drives the 40 um stack gate from the slow node
+xdlb_n     clk_stack clk_slow  vss       vss   sg13_lv_nmos  w=6u  l=0.13u
 
-* stop device, open drain on the shunt gate
-* The shunt gate carries about 250 fF and its wiring. One device pulls it
-* through 30% of vddd and holds it until run falls.
-xstop_n    shunt_g   fire_late vss       vss   sg13_lv_nmos  w=32u  l=0.13u ng=8 ; pulls 250 fF through 30% of vddd
+* stop stack, open drain on the shunt gate
+* The shunt gate carries about 250 fF. The clocked stack pulls it through
+* 30% of vddd, and the fire path holds it there after the clock falls.
+xstop_clk  shunt_g   clk_stack stop_mid  vss   sg13_lv_nmos  w=40u   l=0.13u ng=8  ; pulls 250 fF through 30% of vddd
+xstop_arm  stop_mid  armed     vss       vss   sg13_lv_nmos  w=40u   l=0.13u ng=8  ; matches xstop_clk in the stack
+xstop_hold shunt_g   fire      vss       vss   sg13_lv_nmos  w=8u   l=0.13u ng=2  ; holds the shunt gate after the clock falls
 
 * release pull-up
 * A one-shot of about 150 ps on run rising lifts the shunt gate, after

@@ -207,16 +207,20 @@ The stop still fires on edge N, because the stack's clock is delayed by the
 fixed-current stage, but the margin is negative. The qualifier margin is
 printed by the burst bench; at fast_cold it is 26 ps at code 0.
 
-3.8 The fixed-current stage ate the clock pulse
------------------------------------------------
+3.8 The fixed-current stage eats the clock pulse (open)
+------------------------------------------------------
 
 With the core drawn and extracted, the N = 4 burst at code 0 at fast_cold
-missed its stop, and the stop delay at tt grew by about 35 ps (186 to 239 ps,
-burst bench on the extracted core). The fixed-current stage delayed only the
-rising clock edge, so the stack's clock pulse shrank to a few tens of ps at
-5 GHz, and the fire latch, set from that pulse, did not always flip. The fire
-latch is now set by the clock itself, the fixed-current stage follows the
-static fire level, and one 32 um device pulls the shunt gate.
+misses its stop, and the stop delay at tt grew by about 35 ps (186 to 239 ps,
+burst bench on the extracted core), past the late end of the window at code
+63 and with a ring-down of 1.13 periods. The fixed-current stage delays only
+the rising clock edge, so the stack's clock pulse shrinks to a few tens of ps
+at 5 GHz, and the fire latch, set from that pulse, does not always flip. The
+fix is to set the fire latch from the clock itself, put the fixed-current
+stage after the static fire level with more current (about 1.2 mA), and pull
+the shunt gate with one 32 um device. A schematic of that fix cannot be judged
+without its layout, because on the schematic alone the core lacks the wiring
+that the pad MIM used to stand for.
 
 4. Counter
 ==========
