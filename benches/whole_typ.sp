@@ -45,10 +45,10 @@ cdiv       div_out   0         1p
 .save v(run) v(xwhole.xmacro.tank_p) v(xwhole.xmacro.tank_n) v(done) v(error)
 .control
 set num_threads=1
-* KLU and a 1 ns step limit. The tank and the sequencer's clock edges set
-* the step where it matters, and between pulses nothing needs a finer one.
-* Together they cut the run by about 40% with the same pulse counts.
-option klu
+* A 1 ns step limit. The tank and the sequencer's clock edges set the step
+* where it matters, and between pulses nothing needs a finer one. KLU is not
+* used here, because with the extracted core it stopped this run at 93 ns
+* with a step too small on the clock input.
 option reltol=1e-3
 tran 50p 1645n 0 1n
 set wr_singlescale
