@@ -95,11 +95,13 @@ the tank amplitude.
 5. Figures
 ==========
 
-The figures below come from ngspice 45 runs of the project's benches on the
-schematic (no layout is drawn yet), at the typical corner (tt, 1.20 V, 27 C)
-unless stated. Each names its bench.
-
-The figures are from the first sign-off run of the schematic.
+The figures below come from the sign-off run of 21 December 2026 in
+ngspice 45. The drawn core (tx_core) is simulated from its extracted layout
+and the rest of the macro from its schematic. The corners are tt (1.20 V,
+27 C), slow_cold (ss, 1.08 V, -20 C), slow_hot (ss, 1.08 V, 85 C) and
+fast_cold (ff, 1.32 V, -20 C), and rows with one figure are judged at tt
+alone. The sign-off pending list gives the reason for every figure that
+misses its limit.
 
 .. list-table::
    :header-rows: 1
@@ -110,109 +112,143 @@ The figures are from the first sign-off run of the schematic.
      - slow_cold
      - slow_hot
      - fast_cold
-     - Bench
    * - whole_typ, pulse errors in 40 pulses
      - 0
-     - 0 (40 sent, 37 min on one core)
+     - no figure (the run stops at 93 ns)
      - --
      - --
      - --
-     - whole_typ
-   * - whole_corners, pulse errors in 6 pulses
+   * - whole_corners, pulse errors in 3 pulses
      - 0
      - 0
-     - 6
-     - 6
+     - 3
+     - 3
      - 0
-     - whole_corners
    * - power at 10 MP/s, N = 16, 4.0 GHz
      - at most 3.2 mW
-     - 2.88 mW
+     - 2.90 mW
      - --
      - --
      - --
-     - power
    * - cycles, N = 4, 8, 16 at cap 0 and 63
      - 0 errors
-     - 77 (cap 0 misses the stop; cap 63 exact)
-     - 106
-     - 106
      - 0
-     - burst
+     - 103
+     - 103
+     - 19
    * - ringdown after the shunt
      - at most 1 period
-     - 0.77
-     - 0.49
-     - 0.46
-     - 0.19
-     - burst
-   * - cycles under mismatch, 10 samples at tt
+     - 1.13
+     - 0.18
+     - 0.15
+     - 0.45
+   * - cycles under mismatch, 10 samples
      - 0 errors
-     - 77 in every sample (cap 0)
+     - 0 in 8 samples, 4 and 11 in two
      - --
      - --
      - --
-     - burst
    * - range_high, code 0
      - at least 4.75 GHz
-     - 4.94
-     - 4.89
-     - 4.87
-     - 4.98
-     - range
+     - 4.82
+     - 4.80
+     - 4.79
+     - 4.85
    * - range_low, code 63
      - at most 3.25 GHz
-     - 2.99
-     - 2.87
-     - 2.87
-     - 3.12
-     - range
+     - 3.10
+     - 2.98
+     - 2.98
+     - 3.23
    * - trim accuracy, 3.5, 4.0, 4.5 GHz
      - at most 1%
-     - 0.37%
-     - no figure (div_out flat)
-     - no figure (div_out flat)
-     - 6.1% (div_out reads carrier/18 at 3.5 GHz)
-     - trim
+     - no figure
+     - no figure
+     - no figure
+     - 2.06%
    * - swing at the trimmed codes
      - at least 200 mV
+     - no figure
+     - no figure
+     - no figure
      - 238 mV
-     - no figure
-     - no figure
-     - 224 mV
-     - trim
-   * - startup, release to 80%
+   * - startup, release to 80% of the settled amplitude
      - at most 1 ns
-     - 0.30 ns
-     - 1.81 ns
-     - 2.36 ns
-     - 0.22 ns
-     - startup
+     - 0.82 ns
+     - 2.66 ns
+     - 4.76 ns
+     - 0.19 ns
    * - model main-lobe bandwidth
      - within 10%
      - not built
      - --
      - --
      - --
-     - --
-   * - phase spread at 4.0 GHz (stretch), 10 mismatch samples
+   * - phase spread at 4.0 GHz (stretch), 10 samples
      - under 5 deg
-     - 0.05 to 10.1 deg (the first pulse after power-up is up to 10 deg early)
+     - 0.09 to 0.65 deg
      - --
      - --
      - --
-     - phase
+   * - stop delay, early margin
+     - at least 0 ps
+     - 79
+     - 641
+     - 635
+     - 63
+   * - stop delay, late margin
+     - at least 0 ps
+     - -15
+     - -5110
+     - -5133
+     - -3870
+   * - bank settling after a code change
+     - at most 0.5%
+     - 0.031%
+     - 0.015%
+     - 0.005%
+     - 0.018%
+   * - div_out against the tank's carrier
+     - at most 0.5%
+     - 0.005%
+     - 100%
+     - 100%
+     - 0.003%
+   * - bias settling to 2%
+     - at most 4 ns
+     - 2.52 ns
+     - 1.65 ns
+     - 2.47 ns
+     - 3.60 ns
+   * - driver swing, 0.5 and 0.8 V tank
+     - at least 240 mV
+     - 239 mV
+     - 261 mV
+     - 217 mV
+     - 237 mV
+   * - core alone, code-0 carrier
+     - at least 4.75 GHz
+     - 4.84
+     - 4.82
+     - 4.80
+     - 4.87
+
+The drawn core is 27,683 um2, DRC clean in the kit's deck and matched in
+LVS, with about 84 fF of extracted wiring on each tank node.
 
 6. Limitations
 ==============
 
-The first cut is signed off at no corner. The open rows and parts stand in
-the sign-off pending list, which CI prints. The known design limits are
-these:
+The macro is signed off at no corner. The open rows and parts stand in the
+sign-off pending list, which CI prints. The main design limits are these:
 
-- The stop misses edge N at cap 0 (4.96 GHz at tt), because the arming
-  level waits about 205 ps for the inverted prescaler output against a
-  202 ps period.
-- The prescaler divides only up to about 4.0 to 4.3 GHz at the slow corners.
-- The bias reference is a resistor into a diode, so the driver and VCO
-  currents follow supply and process by -31% and +38%.
+- At the slow corners the tank buffer misses counted edges at code 0, the
+  prescaler takes about 300 ps from its clock to ck2, and last comes too
+  late, so no burst stops on edge N there.
+- The stop latch's fixed-current stage shortens the stop clock pulse at
+  5 GHz, so the N = 4 burst at code 0 misses its stop at fast_cold, and on
+  the extracted core the stop delay passes the late end of its window at
+  tt.
+- The antenna swing at 4.5 GHz is about 217 mV at slow_hot and 239 mV at
+  tt, so the trim finds no bias code for the 4.5 GHz target at tt within
+  the 800 mV tank limit.
