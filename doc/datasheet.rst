@@ -234,7 +234,13 @@ misses its limit.
      - 4.87
 
 The drawn core is 27,683 um2, DRC clean in the kit's deck and matched in
-LVS, with about 84 fF of extracted wiring on each tank node.
+LVS, with about 84 fF of extracted wiring on each tank node. Its plot below
+is made by ``make plots`` (layout/plot.py) from the GDS that ``make layout``
+builds.
+
+.. figure:: tx_core_layout.png
+
+   Drawn core, tank axis vertical, bank at the bottom.
 
 6. Limitations
 ==============

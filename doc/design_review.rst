@@ -144,12 +144,14 @@ The findings of the review of the falling-crossing stop follow.
        path spread 1.7 to 1 from fast_cold to tt alone.
      - The stop latch takes the counted clock through a first stage whose
        pull-down is a fixed current, so that part of the delay grows with
-       the supply, and a 40 um stack then pulls the shunt gate directly. The
-       delay is 153 to 180 ps at fast_cold and 156 to 221 ps at tt (burst
-       bench, schematic).
+       the supply, and a 40 um stack then pulls the shunt gate directly. In
+       the sign-off run on the extracted core the delay is 165 to 199 ps at
+       fast_cold and 186 to 239 ps at tt, which misses the late end of the
+       window at tt (224 ps); the slow corners miss the stop (design notes
+       2.4, 3.8).
      - ``stop_early`` and ``stop_late`` rows at every corner and their
-       mismatch rows; the burst bench prints the delay of every burst in ps
-       and in periods.
+       mismatch rows, in the pending list where missed; the burst bench
+       prints the delay of every burst in ps and in periods.
    * - DR-14
      - high
      - The arming path is at least five gates, longer than 0.8 T at code 0 at
