@@ -129,10 +129,14 @@ proc crossings::main {config csv output} {
         "=========================================" \
         "lucid-burst block benches at the crossings" \
         "=========================================" "" \
-        "Each block's shortest bench was run once on the schematic at the" \
-        "corners below, which cross process, supply, temperature and passives in" \
-        "ways the four corners of the specification leave out. A value marked" \
-        "missed fails its row, and none means that the bench gave no figure." ""]
+        "Each block's shortest bench was run once at the corners below, which" \
+        "cross process, supply, temperature and passives in ways the four" \
+        "corners of the specification leave out. The drawn core is simulated" \
+        "from its extracted layout and the other blocks from their schematics." \
+        "The values are those of the latest run of make crossings, dated" \
+        "[clock format [file mtime $csv] -format {%d %B %Y} -gmt 1]. A value" \
+        "marked missed fails its row, and none means that the bench gave no" \
+        "figure." ""]
     lappend text {*}[table $rows $values $corners] ""
     set channel [open $output w]
     puts $channel [join $text \n]
