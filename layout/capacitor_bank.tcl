@@ -26,13 +26,6 @@ set columns {-5.75 -3.45 -1.15 1.15 3.45 5.75}
 
 proc pin_x {pins name} {lindex [dict get $pins $name] 0}
 
-# drops a Metal2 line from a pin to a Metal3 track
-proc drop {point track} {
-    lassign $point x y
-    vwire metal2 $x $y $track 0.2
-    via v2 $x $track
-}
-
 # rppd end: Metal1 contact up to Metal3
 proc rterm {x y} {
     rect metal2 [expr {$x - 0.15}] [expr {$y - 0.25}] [expr {$x + 0.15}] [expr {$y + 0.25}]

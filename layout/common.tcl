@@ -70,6 +70,13 @@ proc via {kind x y {nx 1} {ny 1}} {
 
 # stacked vias from one metal up to another, with the inner metals
 # widened to their minimum area
+# drops a Metal2 line from a pin to a Metal3 track
+proc drop {point track} {
+    lassign $point x y
+    vwire metal2 $x $y $track 0.2
+    via v2 $x $track
+}
+
 proc stack {x y from to} {
     for {set level $from} {$level < $to} {incr level} {
         via v$level $x $y

@@ -11,12 +11,6 @@ edit
 # One PMOS row over one NMOS row, a column per device pair. Series
 # stacks take neighbouring columns and share a Metal2 bar.
 
-proc drop {point track} {
-    lassign $point x y
-    vwire metal2 $x $y $track 0.2
-    via v2 $x $track
-}
-
 set n_y 0.0
 set p_y 8.24
 array set track_of {

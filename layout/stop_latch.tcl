@@ -15,12 +15,6 @@ edit
 # enable, done and drive gates. Devices drawn as several single fingers are
 # the multi-finger ones of the schematic.
 
-proc drop {point track} {
-    lassign $point x y
-    vwire metal2 $x $y $track 0.2
-    via v2 $x $track
-}
-
 # ----------------------------------------------------------------------------
 # Columns: name, PMOS {w s0 s1 gate ?l?}, NMOS {w s0 s1 gate ?l?}
 # ----------------------------------------------------------------------------

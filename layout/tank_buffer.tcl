@@ -22,12 +22,6 @@ set gate_x  -2.3
 set enable_x -6.0
 set foot_x  -13.1
 
-proc drop {point track} {
-    lassign $point x y
-    vwire metal2 $x $y $track 0.2
-    via v2 $x $track
-}
-
 proc rterm {x y} {
     rect metal2 [expr {$x - 0.15}] [expr {$y - 0.25}] [expr {$x + 0.15}] [expr {$y + 0.25}]
     rect metal3 [expr {$x - 0.15}] [expr {$y - 0.25}] [expr {$x + 0.15}] [expr {$y + 0.25}]

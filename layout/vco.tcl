@@ -232,13 +232,6 @@ proc at {pins index name} {
     return [dict get [lindex $pins $index] $name]
 }
 
-# drops a Metal2 line from a pin to a Metal3 track
-proc drop {point track} {
-    lassign $point x y
-    vwire metal2 $x $y $track 0.2
-    via v2 $x $track
-}
-
 # supplies
 foreach index {0 1 2 3 4} {
     via v2 {*}[at $p_pins $index s0]
