@@ -45,12 +45,11 @@ cdiv       div_out   0         1p
 .save v(run) v(xwhole.xmacro.tank_p) v(xwhole.xmacro.tank_n) v(done) v(error)
 .control
 set num_threads=1
-* A 1 ns step limit. The tank and the sequencer's clock edges set the step
-* where it matters, and between pulses nothing needs a finer one. KLU is not
-* used here, because with the extracted core it stopped this run at 93 ns
-* with a step too small on the clock input.
+* A 50 ps step limit. With the extracted core, a 1 ns limit stopped this
+* run at 93 ns with a step too small at the clock input, with and without
+* KLU, although the shorter whole_corners record runs with it.
 option reltol=1e-3
-tran 50p 1645n 0 1n
+tran 10p 1645n 0 50p
 set wr_singlescale
 set wr_vecnames
 option numdgt=12
