@@ -456,6 +456,15 @@ The extracted core is flat, so an inner node such as the stop latch's armed
 level is named xstop_armed there and xstop.armed in the schematic. The burst
 bench probes the extracted name, and a schematic run of it needs the other.
 
+7.9 whole_typ stopped at 93 ns on the extracted core
+----------------------------------------------------
+
+With the extracted core, whole_typ with a 1 ns step limit stopped at 93 ns
+with a step too small at the clock input, with KLU and without it, while the
+shorter whole_corners record ran through with the same settings. whole_typ
+keeps a 50 ps step limit. It costs about 50% more on the extracted core than
+on the schematic, so its run may take up to 100 minutes.
+
 8. Layout
 =========
 
