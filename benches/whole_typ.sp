@@ -45,11 +45,13 @@ cdiv       div_out   0         1p
 .save v(run) v(xwhole.xmacro.tank_p) v(xwhole.xmacro.tank_n) v(done) v(error)
 .control
 set num_threads=1
-* A 50 ps step limit. With the extracted core, a 1 ns limit stopped this
-* run at 93 ns with a step too small at the clock input, with and without
-* KLU, although the shorter whole_corners record runs with it.
+* Gear integration, KLU and a 1 ns step limit. With the extracted core the
+* trapezoidal method stopped this run at 93 ns with a step too small at the
+* clock input, with and without KLU; Gear runs it through.
+option klu
+option method=gear
 option reltol=1e-3
-tran 10p 1645n 0 50p
+tran 50p 1645n 0 1n
 set wr_singlescale
 set wr_vecnames
 option numdgt=12

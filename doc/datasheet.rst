@@ -114,7 +114,7 @@ misses its limit.
      - fast_cold
    * - whole_typ, pulse errors in 40 pulses
      - 0
-     - no figure (the run stops at 93 ns)
+     - 0 (a second run of this bench alone, with Gear integration)
      - --
      - --
      - --

@@ -459,11 +459,12 @@ bench probes the extracted name, and a schematic run of it needs the other.
 7.9 whole_typ stopped at 93 ns on the extracted core
 ----------------------------------------------------
 
-With the extracted core, whole_typ with a 1 ns step limit stopped at 93 ns
-with a step too small at the clock input, with KLU and without it, while the
-shorter whole_corners record ran through with the same settings. whole_typ
-keeps a 50 ps step limit. It costs about 50% more on the extracted core than
-on the schematic, so its run may take up to 100 minutes.
+With the extracted core, whole_typ with a 1 ns step limit and the
+trapezoidal method stopped at 93 ns with a step too small at the clock
+input, with KLU and without it, while the shorter whole_corners record ran
+through with the same settings. With Gear integration it runs to the end:
+40 pulses sent, none wrong, in 41 CPU minutes on one core (signoff sim at tt);
+a 50 ps step limit with the trapezoidal method also ran through, in 48.
 
 8. Layout
 =========

@@ -34,7 +34,7 @@ The table gives each row of the specification and the project's own rows with th
 
 | Row | Limit | tt | slow_cold | slow_hot | fast_cold |
 |---|---|---|---|---|---|
-| whole_typ, pulse errors in 40 pulses | 0 | no figure (the run stops at 93 ns) | | | |
+| whole_typ, pulse errors in 40 pulses | 0 | 0 (second run, see below) | | | |
 | whole_corners, pulse errors in 3 pulses | 0 | 0 | 3 (missed) | 3 (missed) | 0 |
 | power at 10 MP/s, N = 16, 4.0 GHz | at most 3.2 mW | 2.90 mW | | | |
 | cycles, N = 4, 8, 16 at cap 0 and 63 | 0 errors | 0 | 103 (missed) | 103 (missed) | 19 (missed) |
@@ -62,7 +62,7 @@ The table gives each row of the specification and the project's own rows with th
 | driver swing, 0.5 and 0.8 V tank | at least 240 mV | 239 mV (missed) | 261 mV | 217 mV (missed) | 237 mV (missed) |
 | tx_core DRC, LVS, code-0 carrier of the core alone | 0 errors, match, at least 4.75 GHz | pass, 4.84 GHz | 4.82 GHz | 4.80 GHz | 4.87 GHz |
 
-The whole sign-off run took 51 minutes on 8 cores and 214 CPU minutes.
+The whole sign-off run took 51 minutes on 8 cores and 214 CPU minutes. In it the whole_typ deck stopped at 93 ns with a step too small on the extracted core; with Gear integration it sent all 40 pulses with none wrong in a second run of that bench alone (`signoff sim` at tt, 41 CPU minutes), and the deck now uses it.
 
 ## 3. Set-up
 
