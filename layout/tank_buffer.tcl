@@ -234,31 +234,21 @@ array set track_of [list enable $t_enable enable_b $t_second clk_pre $t_second \
 
 foreach column $columns {
     lassign $column x p_device n_device
-    if {$p_device ne ""} {
-        lassign $p_device w s0 s1 gate
-        set pins [mos sg13_lv_pmos $w 1 $x $p_y]
-        drop [dict get $pins gb] $track_of($gate)
+    foreach device [list $p_device $n_device] type {sg13_lv_pmos sg13_lv_nmos} \
+            y [list $p_y $n_y] supply {vddd vss} gate_pin {gb g} {
+        if {$device eq ""} {
+            continue
+        }
+        lassign $device w s0 s1 gate
+        set pins [mos $type $w 1 $x $y]
+        drop [dict get $pins $gate_pin] $track_of($gate)
         foreach name {s0 s1} {
             set net [set $name]
-            if {$net eq "vddd"} {
+            if {$net eq $supply} {
                 via v2 {*}[dict get $pins $name]
             } else {
                 drop [dict get $pins $name] $track_of($net)
             }
-        }
-    }
-    if {$n_device eq ""} {
-        continue
-    }
-    lassign $n_device w s0 s1 gate
-    set pins [mos sg13_lv_nmos $w 1 $x $n_y]
-    drop [dict get $pins g] $track_of($gate)
-    foreach name {s0 s1} {
-        set net [set $name]
-        if {$net eq "vss"} {
-            via v2 {*}[dict get $pins $name]
-        } else {
-            drop [dict get $pins $name] $track_of($net)
         }
     }
 }
