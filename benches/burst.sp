@@ -53,7 +53,7 @@ cdiv       div_out   0         1p
 .control
 set num_threads=1
 option reltol=1e-4
-tran 2p 85n 0 20p
+tran 2p 85n 0 50p
 set wr_singlescale
 set wr_vecnames
 option numdgt=12

@@ -12,9 +12,9 @@ range: free-running carrier at cap codes 0 and 63
 vdda       vdda      0         {vdd}
 vddd       vddd      0         {vddd}
 
-* free-run: bias at 1 ns, release at 6 ns, N = 16 on div_out
+* free-run: bias at 1 ns, release at 5 ns, N = 16 on div_out
 vbias_i    bias_i    0         pwl(0 0 1n 0 {1n+edge} {vddd})
-vrun_i     run_i     0         pwl(0 0 6n 0 {6n+edge} {vddd})
+vrun_i     run_i     0         pwl(0 0 5n 0 {5n+edge} {vddd})
 vfree_i    free_i    0         {vddd}
 vcap_i     cap_i     0         {code_level*vddd}
 vn_i       n_i       0         {vddd}
@@ -42,16 +42,19 @@ set wr_singlescale
 set wr_vecnames
 option numdgt=12
 
+* The 4 ps step limit keeps the integration's phase error under about 0.1%
+* of the carrier. A 10 ps limit read the carrier 0.7% low at code 0.
+
 * code 0
 alterparam code_level = 0
 reset
-tran 2p 24n 0 10p
+tran 1p 19.5n 0 4p
 wrdata range_code0.txt v(run) v(xdut.tank_p) v(xdut.tank_n) v(div_out)
 
 * code 63
 alterparam code_level = 1
 reset
-tran 2p 24n 0 10p
+tran 1p 19.5n 0 4p
 wrdata range_code63.txt v(run) v(xdut.tank_p) v(xdut.tank_n) v(div_out)
 .endc
 .end

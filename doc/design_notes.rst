@@ -466,6 +466,21 @@ through with the same settings. With Gear integration it runs to the end:
 40 pulses sent, none wrong, in 41 CPU minutes on one core (signoff sim at tt);
 a 50 ps step limit with the trapezoidal method also ran through, in 48.
 
+7.10 Carrier read low with a 10 ps step limit
+---------------------------------------------
+
+The range bench took steps of about 9 ps while the tank ran, under a 10 ps
+limit and reltol 1e-4, and read the carrier low by 0.68% at code 0 and 0.29%
+at code 63 against a 3 ps limit (4.8185 against 4.8514 GHz and 3.0982 against
+3.1071 GHz at tt, range bench on the extracted core). An ideal LC tank at
+4.8 GHz shows the same error, about (w h)^2/12 for a step h, so the 0.3% of
+note 7.2 was too small. The range bench now runs with a 4 ps limit (4.8488
+and 3.1064 GHz at tt), which costs 1.9 times the CPU time, and releases 1 ns
+earlier with a record 4.5 ns shorter to pay part of it. Benches that count
+cycles or time the stop keep their larger limits, because they compare the
+stop with crossings of the same simulated tank. A 50 ps limit between bursts
+took 14% off the burst bench and moved no stop delay by more than 0.2 ps.
+
 8. Layout
 =========
 
