@@ -13,15 +13,16 @@ xbias_p    in_p      bias_p    vss       rppd  w=0.5u l=10u
 xbias_n    in_n      bias_n    vss       rppd  w=0.5u l=10u
 
 * gate bias with built-in offset
-* bias_p sits 43 to 55 mV over bias_n, so with the tank shunted the stage
+* bias_p sits 53 to 67 mV over bias_n, so with the tank shunted the stage
 * rests as if tank_p led and both clocks rest low. The counted edge, the
-* falling crossing, is seen once tank_n leads by about 55 mV at the tank.
-* A larger offset leaves too short a dip of sense at 5.5 GHz with a 0.6 V
-* tank.
+* falling crossing, is seen once tank_n leads by about 65 mV at the tank.
+* A larger offset leaves too short a dip of sense for the prescaler at
+* 5.5 GHz with a 0.6 V tank, and a smaller one costs divisions and the
+* preset in the counter bench at slow_cold.
 * The gates sit at 0.78 of vddd, which keeps the tail out of deep triode at
 * 1.08 V.
 xdiv_top   vddd      bias_p    vss       rppd  w=0.5u l=11u
-xdiv_off   bias_p    bias_n    vss       rppd  w=0.5u l=2u
+xdiv_off   bias_p    bias_n    vss       rppd  w=0.5u l=2.5u
 xdiv_bot   bias_n    div_foot  vss       rppd  w=0.5u l=40u
 xdiv_sw    div_foot  enable    vss       vss   sg13_lv_nmos  w=1u   l=0.13u
 xdec_p     bias_p    vss       cap_cmim  w=6u  l=6u

@@ -174,7 +174,7 @@ hwire metal3 $r_bottom -8.9 -7.5
 via v3 $foot_x $r_bottom
 
 # div_off from bias_n up to bias_p, and bias_p across the axis
-set off_top [bias_resistor 2 8.9]
+set off_top [bias_resistor 2.5 8.9]
 rterm 8.9 $r_bottom
 rterm 8.9 $off_top
 vwire metal3 -7.5 $r_bottom $off_top 0.3
