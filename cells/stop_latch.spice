@@ -5,20 +5,21 @@
 .subckt stop_latch clk last ck2_b run bias_en free_run nbias shunt_g tail_en
 + drive_en done vddd vss
 
-* control inversions
+* run inversion
 xrunb_p    run_b     run       vddd      vddd  sg13_lv_pmos  w=2u   l=0.13u
 xrunb_n    run_b     run       vss       vss   sg13_lv_nmos  w=1u   l=0.13u
-xfreeb_p   free_b    free_run  vddd      vddd  sg13_lv_pmos  w=1u   l=0.13u
-xfreeb_n   free_b    free_run  vss       vss   sg13_lv_nmos  w=0.5u l=0.13u
 
-* inverted clock for the latch
-xclkb_p    clk_b     clk       vddd      vddd  sg13_lv_pmos  w=2u   l=0.13u
+* latch clock, clk_b = !(clk | free_run)
+* free_run holds clk_b low, so the latch never arms and the stop is
+* disabled without a device in the stop stack.
+xclkb_pf   clkb_top  free_run  vddd      vddd  sg13_lv_pmos  w=4u   l=0.13u
+xclkb_p    clk_b     clk       clkb_top  vddd  sg13_lv_pmos  w=4u   l=0.13u  ; twice the width of a lone PMOS, for the series pair
 xclkb_n    clk_b     clk       vss       vss   sg13_lv_nmos  w=1u   l=0.13u
+xclkb_nf   clk_b     free_run  vss       vss   sg13_lv_nmos  w=0.5u l=0.13u
 
 * sampling latch, armed = last & ck2_b
 * Transparent while clk is low, so the stop stack sees a level that is
-* settled before the counted edge. free_run acts in the clock stage below
-* rather than here, which keeps this stack at three devices.
+* settled before the counted edge.
 xs1_pa     armed_b   last      s1_top    vddd  sg13_lv_pmos  w=3u   l=0.13u
 xs1_pb     armed_b   ck2_b     s1_top    vddd  sg13_lv_pmos  w=3u   l=0.13u
 xs1_pclk   s1_top    clk       vddd      vddd  sg13_lv_pmos  w=4u   l=0.13u  ; opens the latch while clk is low
@@ -28,36 +29,42 @@ xs1_nb     s1_n2     ck2_b     vss       vss   sg13_lv_nmos  w=6u   l=0.13u
 xarm_p     armed     armed_b   vddd      vddd  sg13_lv_pmos  w=8u   l=0.13u  ; drives the 40 um stack gate
 xarm_n     armed     armed_b   vss       vss   sg13_lv_nmos  w=4u   l=0.13u  ; balanced edges with xarm_p
 
+* stack clock
+* Two skewed inverters favour the rising edge. A fixed-current stage here
+* delayed only that edge, so the pulse shrank to tens of ps at 5 GHz, and
+* a gate costs about 40 ps that the window at code 63 does not have.
+xck1_p     ck_n      clk       vddd      vddd  sg13_lv_pmos  w=1u   l=0.13u
+xck1_n     ck_n      clk       vss       vss   sg13_lv_nmos  w=4u   l=0.13u  ; fast fall on the counted edge
+xck2_p     clk_stack ck_n      vddd      vddd  sg13_lv_pmos  w=16u  l=0.13u ng=4  ; fast rise into the 40 um stack gate
+xck2_n     clk_stack ck_n      vss       vss   sg13_lv_nmos  w=4u   l=0.13u
+
+* stop stack, open drain on the shunt gate
+* The shunt gate carries about 250 fF and its wiring. The keeper completes
+* a pull once past its trip point, and the hold device keeps it low after
+* the clock falls.
+xstop_clk  shunt_g   clk_stack stop_mid  vss   sg13_lv_nmos  w=40u  l=0.13u ng=10  ; pulls the shunt gate through 30% of vddd
+xstop_arm  stop_mid  armed     vss       vss   sg13_lv_nmos  w=40u  l=0.13u ng=10  ; matches xstop_clk in the stack
+xstop_hold shunt_g   fire_late vss       vss   sg13_lv_nmos  w=8u   l=0.13u ng=2   ; holds the shunt gate until run falls
+
 * fire latch, set on the counted edge, cleared while run is low
-* It holds the pull-down after the clock pulse, and holds the stop until
-* run falls, so a late clock edge cannot release the tank.
-xset_clk   fire_b    clk_stack set_mid   vss   sg13_lv_nmos  w=3u   l=0.13u  ; flips the small fire_b node in tens of ps
+* The set stack takes the clock itself, so it sees the whole clock pulse.
+xset_clk   fire_b    clk       set_mid   vss   sg13_lv_nmos  w=3u   l=0.13u  ; flips the small fire_b node within the clock pulse
 xset_arm   set_mid   armed     vss       vss   sg13_lv_nmos  w=3u   l=0.13u
 xclear     fire_b    run       vddd      vddd  sg13_lv_pmos  w=1u   l=0.13u  ; static, clears while run is low
-xfire_p    fire      fire_b    vddd      vddd  sg13_lv_pmos  w=4u   l=0.13u  ; hold device, tail and done gates
+xfire_p    fire      fire_b    vddd      vddd  sg13_lv_pmos  w=4u   l=0.13u
 xfire_n    fire      fire_b    vss       vss   sg13_lv_nmos  w=2u   l=0.13u
 xkeep_p    fire_b    fire      vddd      vddd  sg13_lv_pmos  w=0.5u l=0.26u  ; weak beside the set stack
 xkeep_n    fire_b    fire      vss       vss   sg13_lv_nmos  w=0.5u l=0.13u
 
-* counted clock through a fixed-current stage
-* The first stage falls at a current mirrored from nbias into a small node,
-* so its delay grows with the supply. This offsets part of the faster logic
-* at the fast corners and holds the stop delay in one window at every
-* corner.
-xdl_p      clk_slow  clk       vddd      vddd  sg13_lv_pmos  w=2u   l=0.13u
-xdl_pf     clk_slow  free_b    vddd      vddd  sg13_lv_pmos  w=1u   l=0.13u
-xdl_n      clk_slow  clk       dl_free   vss   sg13_lv_nmos  w=6u   l=0.13u  ; switch above the fixed current
-xdl_nf     dl_free   free_b    dl_src    vss   sg13_lv_nmos  w=12u  l=0.13u ng=2  ; disables the stop in free-run, wide to add no delay
-xdl_i      dl_src    nbias     vss       vss   sg13_lv_nmos  w=16u  l=0.5u ng=4  ; eight units of nbias, about 800 uA
-xdlb_p     clk_stack clk_slow  vddd      vddd  sg13_lv_pmos  w=12u  l=0.13u ng=2  ; drives the 40 um stack gate from the slow node
-xdlb_n     clk_stack clk_slow  vss       vss   sg13_lv_nmos  w=6u  l=0.13u
-
-* stop stack, open drain on the shunt gate
-* The shunt gate carries about 250 fF. The clocked stack pulls it through
-* 30% of vddd, and the fire path holds it there after the clock falls.
-xstop_clk  shunt_g   clk_stack stop_mid  vss   sg13_lv_nmos  w=40u   l=0.13u ng=8  ; pulls 250 fF through 30% of vddd
-xstop_arm  stop_mid  armed     vss       vss   sg13_lv_nmos  w=40u   l=0.13u ng=8  ; matches xstop_clk in the stack
-xstop_hold shunt_g   fire      vss       vss   sg13_lv_nmos  w=8u   l=0.13u ng=2  ; holds the shunt gate after the clock falls
+* hold delay
+* fire_slow falls at a current mirrored from nbias, so the hold comes in
+* behind the clocked stack at every corner, most of all at the fast ones,
+* and the stop delay stays with the stack.
+xdl_p      fire_slow fire      vddd      vddd  sg13_lv_pmos  w=2u   l=0.13u
+xdl_n      fire_slow fire      dl_src    vss   sg13_lv_nmos  w=6u   l=0.13u ng=2  ; switch above the fixed current
+xdl_i      dl_src    nbias     vss       vss   sg13_lv_nmos  w=24u  l=0.5u  ng=4  ; twelve units of nbias, about 1.2 mA
+xdlb_p     fire_late fire_slow vddd      vddd  sg13_lv_pmos  w=12u  l=0.13u ng=3  ; drives the hold gate across the cell
+xdlb_n     fire_late fire_slow vss       vss   sg13_lv_nmos  w=6u   l=0.13u
 
 * release pull-up
 * A one-shot of about 150 ps on run rising lifts the shunt gate, after

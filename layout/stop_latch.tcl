@@ -1,5 +1,5 @@
 # ----------------------------------------------------------------------------
-# stop_latch.tcl   stop sampler, fire latch, stop stack and enables
+# stop_latch.tcl   stop sampler, fire latch, stop device and enables
 # ----------------------------------------------------------------------------
 
 source [file join [file dirname [info script]] common.tcl]
@@ -9,11 +9,11 @@ load $top
 edit
 
 # Two blocks, each a PMOS row over a channel over an NMOS row, with a
-# column per device pair. Block A holds the sampler, the stop stack, the
-# release pull-up and the keeper, block B the input inversions, the
-# fixed-current clock stage, the fire latch, the release one-shot and the
-# enable, done and drive gates. Devices drawn as several single fingers are
-# the multi-finger ones of the schematic.
+# column per device pair. Block A holds the sampler, the stop device, the
+# release pull-up and the keeper, block B the input inversions, the fire
+# latch, the fixed-current delay, the release one-shot and the enable, done
+# and drive gates. Devices drawn as several single fingers are the
+# multi-finger ones of the schematic.
 
 # ----------------------------------------------------------------------------
 # Columns: name, PMOS {w s0 s1 gate ?l?}, NMOS {w s0 s1 gate ?l?}
@@ -25,14 +25,21 @@ set block_a {
     {s1clk   {4 vddd s1_top clk}            {6 armed_b s1_n1 clk_b}}
     {s1a     {3 s1_top armed_b last}        {6 s1_n1 s1_n2 last}}
     {s1b     {3 armed_b s1_top ck2_b}       {6 s1_n2 vss ck2_b}}
-    {rel0a   {4 vddd shunt_g release_b}     {4 vss stop_mid armed}}
-    {rel0b   {4 shunt_g vddd release_b}     {4 stop_mid shunt_g clk_stack}}
-    {rel1a   {4 vddd shunt_g release_b}     {4 shunt_g stop_mid clk_stack}}
-    {rel1b   {4 shunt_g vddd release_b}     {4 stop_mid vss armed}}
-    {rel2a   {4 vddd shunt_g release_b}     {4 vss stop_mid armed}}
-    {rel2b   {4 shunt_g vddd release_b}     {4 stop_mid shunt_g clk_stack}}
-    {rel3a   {4 vddd shunt_g release_b}     {4 shunt_g stop_mid clk_stack}}
-    {rel3b   {4 shunt_g vddd release_b}     {4 stop_mid vss armed}}
+    {ck1     {1 vddd ck_n clk}              {4 vss ck_n clk}}
+    {ck2a    {4 vddd clk_stack ck_n}        {4 vss clk_stack ck_n}}
+    {ck2b    {4 clk_stack vddd ck_n}        {}}
+    {ck2c    {4 vddd clk_stack ck_n}        {}}
+    {ck2d    {4 clk_stack vddd ck_n}        {}}
+    {hold1   {4 vddd shunt_g release_b}     {4 vss shunt_g fire_late}}
+    {hold2   {4 shunt_g vddd release_b}     {4 shunt_g vss fire_late}}
+    {st0a    {4 vddd shunt_g release_b}     {4 vss stop_mid armed}}
+    {st0b    {4 shunt_g vddd release_b}     {4 stop_mid shunt_g clk_stack}}
+    {st1a    {4 vddd shunt_g release_b}     {4 shunt_g stop_mid clk_stack}}
+    {st1b    {4 shunt_g vddd release_b}     {4 stop_mid vss armed}}
+    {st2a    {4 vddd shunt_g release_b}     {4 vss stop_mid armed}}
+    {st2b    {4 shunt_g vddd release_b}     {4 stop_mid shunt_g clk_stack}}
+    {st3a    {}                             {4 shunt_g stop_mid clk_stack}}
+    {st3b    {}                             {4 stop_mid vss armed}}
     {st4a    {}                             {4 vss stop_mid armed}}
     {st4b    {}                             {4 stop_mid shunt_g clk_stack}}
     {st5a    {}                             {4 shunt_g stop_mid clk_stack}}
@@ -46,28 +53,26 @@ set block_a {
     {st9a    {}                             {4 shunt_g stop_mid clk_stack}}
     {st9b    {}                             {4 stop_mid vss armed}}
     {hold    {}                             {4 vss shunt_g run_b}}
-    {fire1   {}                             {4 shunt_g vss fire}}
-    {fire2   {}                             {4 vss shunt_g fire}}
     {sgk     {0.5 vddd shunt_g sg_b 0.26}   {2 vss shunt_g sg_b}}
     {sgkinv  {2 vddd sg_b shunt_g}          {1 vss sg_b shunt_g}}
 }
 
 set block_b {
     {runb    {2 vddd run_b run}             {1 vss run_b run}}
-    {freeb   {1 vddd free_b free_run}       {0.5 vss free_b free_run}}
-    {clkb    {2 vddd clk_b clk}             {1 vss clk_b clk}}
-    {dl      {2 vddd clk_slow clk}          {6 clk_slow dl_free clk}}
-    {dlf1    {1 vddd clk_slow free_b}       {6 dl_free dl_src free_b}}
-    {dlf2    {}                             {6 dl_src dl_free free_b}}
-    {dli1    {}                             {4 dl_src vss nbias 0.5}}
-    {dli2    {}                             {4 vss dl_src nbias 0.5}}
-    {dli3    {}                             {4 dl_src vss nbias 0.5}}
-    {dli4    {}                             {4 vss dl_src nbias 0.5}}
-    {dlb1    {4 vddd clk_stack clk_slow}    {6 vss clk_stack clk_slow}}
-    {dlb2    {4 clk_stack vddd clk_slow}    {}}
-    {dlb3    {4 vddd clk_stack clk_slow}    {}}
-    {clear   {1 vddd fire_b run}            {3 fire_b set_mid clk_stack}}
+    {clkbf   {4 vddd clkb_top free_run}     {0.5 vss clk_b free_run}}
+    {clkb    {4 clkb_top clk_b clk}         {1 clk_b vss clk}}
+    {setclk  {1 vddd fire_b run}            {3 set_mid fire_b clk}}
     {setarm  {}                             {3 set_mid vss armed}}
+    {gap     {}                             {}}
+    {dli1    {}                             {6 dl_src vss nbias 0.5}}
+    {dli2    {}                             {6 vss dl_src nbias 0.5}}
+    {dli3    {}                             {6 dl_src vss nbias 0.5}}
+    {dli4    {}                             {6 vss dl_src nbias 0.5}}
+    {dlb1    {4 vddd fire_late fire_slow}   {6 vss fire_late fire_slow}}
+    {dlb2    {4 fire_late vddd fire_slow}   {}}
+    {dlb3    {4 vddd fire_late fire_slow}   {}}
+    {dl1     {}                             {3 fire_slow dl_src fire}}
+    {dl2     {2 vddd fire_slow fire}        {3 dl_src fire_slow fire}}
     {fire    {4 vddd fire fire_b}           {2 vss fire fire_b}}
     {keep    {0.5 vddd fire_b fire 0.26}    {0.5 vss fire_b fire}}
     {rel1    {0.5 vddd rel_d1 run}          {0.3 vss rel_d1 run}}
@@ -94,25 +99,28 @@ set block_b {
 # nets on one track never overlap. The wide NMOS gates take the higher
 # tracks, so their drops clear the gate pads.
 set levels_a {
-    armed_b 0 ck2_b 0 release_b 0 fire 0 sg_b 0
-    run_b 1
-    clk 2 s1_top 2 shunt_g 2
+    armed_b 0 ck2_b 0 release_b 0 sg_b 0
+    clk 1
+    s1_top 2 shunt_g 2
     last 3 clk_b 3 s1_n2 3 stop_mid 3
     armed 4
-    s1_n1 5 clk_stack 5
+    s1_n1 5 ck_n 5 fire_late 5
+    run_b 6
+    clk_stack 7
 }
 set levels_b {
     run 0 drive_en 0
-    run_b 1 free_run 1 free_b 1 nbias 1 release_b 1 te_b 1 done_raw 1 done 1
-    clk 2 armed 2 fire 2 drv_raw 2
+    run_b 1 free_run 1 nbias 1 release_b 1 te_b 1 done_raw 1 done 1
+    clkb_top 2 clk 2 armed 2 fire 2 drv_raw 2
     clk_b 3 fire_b 3 tail_en 3
-    clk_slow 4 rel_d1 4 rel_d2 4 rel_d3 4 rel_d4 4 rel_d5 4 bias_en 4 set_mid 4 te_mid 4 done_mid 4 drv_mid 4
-    dl_free 5 clk_stack 5 rel_mid 5
-    dl_src 6
+    set_mid 4 rel_d1 4 rel_d2 4 rel_d3 4 rel_d4 4 rel_d5 4 bias_en 4 te_mid 4 done_mid 4 drv_mid 4
+    fire_late 5 rel_mid 5
+    fire_slow 6
+    dl_src 7
 }
 
 # nets joined between the blocks on Metal4
-set links {clk 4.6 clk_b 5.8 armed 29.9 clk_stack 32.13 run_b 0.855 release_b 27.6 fire 59.8}
+set links {clk 4.6 clk_b 5.8 armed 8.0 fire_late 24.15 run_b 0.855 release_b 27.6}
 set vddd_x -2.0
 set vss_x  80.5
 
