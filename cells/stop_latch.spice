@@ -18,7 +18,7 @@ xclkb_n    clk_b     clk       vss       vss   sg13_lv_nmos  w=1u   l=0.13u
 xclkb_nf   clk_b     free_run  vss       vss   sg13_lv_nmos  w=0.5u l=0.13u
 
 * sampling latch, armed = last & ck2_b
-* Transparent while clk is low, so the stop stack sees a level that is
+* Transparent while clk is low, so the clock gate sees a level that is
 * settled before the counted edge.
 xs1_pa     armed_b   last      s1_top    vddd  sg13_lv_pmos  w=3u   l=0.13u
 xs1_pb     armed_b   ck2_b     s1_top    vddd  sg13_lv_pmos  w=3u   l=0.13u
@@ -26,25 +26,28 @@ xs1_pclk   s1_top    clk       vddd      vddd  sg13_lv_pmos  w=4u   l=0.13u  ; o
 xs1_nclk   armed_b   clk_b     s1_n1     vss   sg13_lv_nmos  w=6u   l=0.13u  ; three-stack, wide so armed settles within 0.8 T
 xs1_na     s1_n1     last      s1_n2     vss   sg13_lv_nmos  w=6u   l=0.13u
 xs1_nb     s1_n2     ck2_b     vss       vss   sg13_lv_nmos  w=6u   l=0.13u
-xarm_p     armed     armed_b   vddd      vddd  sg13_lv_pmos  w=8u   l=0.13u  ; drives the 40 um stack gate
+xarm_p     armed     armed_b   vddd      vddd  sg13_lv_pmos  w=8u   l=0.13u  ; drives the link to the fire latch
 xarm_n     armed     armed_b   vss       vss   sg13_lv_nmos  w=4u   l=0.13u  ; balanced edges with xarm_p
 
-* stack clock
-* Two skewed inverters favour the rising edge. A fixed-current stage here
-* delayed only that edge, so the pulse shrank to tens of ps at 5 GHz, and
-* a gate costs about 40 ps that the window at code 63 does not have.
+* gated stack clock, clk_stack = clk & armed
+* The latch above and this gate form a clock gate, so armed only has to
+* reach the small NAND and not the stop device. A fixed-current stage here
+* delayed only the rising edge, which shrank the pulse to tens of ps at
+* 5 GHz, and each gate costs about 40 ps that the window at code 63 does
+* not have.
 xck1_p     ck_n      clk       vddd      vddd  sg13_lv_pmos  w=1u   l=0.13u
-xck1_n     ck_n      clk       vss       vss   sg13_lv_nmos  w=4u   l=0.13u  ; fast fall on the counted edge
-xck2_p     clk_stack ck_n      vddd      vddd  sg13_lv_pmos  w=16u  l=0.13u ng=4  ; fast rise into the 40 um stack gate
+xck1_pa    ck_n      armed     vddd      vddd  sg13_lv_pmos  w=1u   l=0.13u
+xck1_n     ck_n      clk       ck_mid    vss   sg13_lv_nmos  w=12u  l=0.13u ng=2  ; fast fall on the counted edge
+xck1_na    ck_mid    armed     vss       vss   sg13_lv_nmos  w=12u  l=0.13u ng=2
+xck2_p     clk_stack ck_n      vddd      vddd  sg13_lv_pmos  w=16u  l=0.13u ng=4  ; fast rise into the 32 um stop gate
 xck2_n     clk_stack ck_n      vss       vss   sg13_lv_nmos  w=4u   l=0.13u
 
-* stop stack, open drain on the shunt gate
+* stop device, open drain on the shunt gate
 * The shunt gate carries about 250 fF and its wiring. The keeper completes
 * a pull once past its trip point, and the hold device keeps it low after
 * the clock falls.
-xstop_clk  shunt_g   clk_stack stop_mid  vss   sg13_lv_nmos  w=40u  l=0.13u ng=10  ; pulls the shunt gate through 30% of vddd
-xstop_arm  stop_mid  armed     vss       vss   sg13_lv_nmos  w=40u  l=0.13u ng=10  ; matches xstop_clk in the stack
-xstop_hold shunt_g   fire_late vss       vss   sg13_lv_nmos  w=8u   l=0.13u ng=2   ; holds the shunt gate until run falls
+xstop_n    shunt_g   clk_stack vss       vss   sg13_lv_nmos  w=32u  l=0.13u ng=8  ; pulls the shunt gate through 30% of vddd
+xstop_hold shunt_g   fire_late vss       vss   sg13_lv_nmos  w=8u   l=0.13u ng=2  ; holds the shunt gate until run falls
 
 * fire latch, set on the counted edge, cleared while run is low
 * The set stack takes the clock itself, so it sees the whole clock pulse.
@@ -58,8 +61,8 @@ xkeep_n    fire_b    fire      vss       vss   sg13_lv_nmos  w=0.5u l=0.13u
 
 * hold delay
 * fire_slow falls at a current mirrored from nbias, so the hold comes in
-* behind the clocked stack at every corner, most of all at the fast ones,
-* and the stop delay stays with the stack.
+* behind the stop device at every corner, most of all at the fast ones,
+* and the stop delay stays with the gated clock.
 xdl_p      fire_slow fire      vddd      vddd  sg13_lv_pmos  w=2u   l=0.13u
 xdl_n      fire_slow fire      dl_src    vss   sg13_lv_nmos  w=6u   l=0.13u ng=2  ; switch above the fixed current
 xdl_i      dl_src    nbias     vss       vss   sg13_lv_nmos  w=24u  l=0.5u  ng=4  ; twelve units of nbias, about 1.2 mA
@@ -98,7 +101,7 @@ xsgk_n     shunt_g   sg_b      vss       vss   sg13_lv_nmos  w=2u   l=0.13u  ; f
 
 * tail enable = bias_en & !fire
 xte_p1     te_b      bias_en   vddd      vddd  sg13_lv_pmos  w=1u   l=0.13u
-xte_p2     te_b      fire_b    vddd      vddd  sg13_lv_pmos  w=1u   l=0.13u
+xte_p2     te_b      fire_b    vddd      vddd  sg13_lv_pmos  w=4u   l=0.13u  ; fast rise, so the tails drop with the shunt
 xte_n1     te_b      bias_en   te_mid    vss   sg13_lv_nmos  w=1u   l=0.13u
 xte_n2     te_mid    fire_b    vss       vss   sg13_lv_nmos  w=1u   l=0.13u
 xteb_p     tail_en   te_b      vddd      vddd  sg13_lv_pmos  w=8u   l=0.13u  ; drives both tail enables
@@ -114,9 +117,9 @@ xdone_n    done      done_raw  vss       vss   sg13_lv_nmos  w=2u   l=0.13u
 
 * driver output enable = run & tail_en
 xdrv_p1    drv_raw   run       vddd      vddd  sg13_lv_pmos  w=2u   l=0.13u
-xdrv_p2    drv_raw   tail_en   vddd      vddd  sg13_lv_pmos  w=2u   l=0.13u
+xdrv_p2    drv_raw   tail_en   vddd      vddd  sg13_lv_pmos  w=4u   l=0.13u  ; fast rise, so the driver stops with the shunt
 xdrv_n1    drv_raw   run       drv_mid   vss   sg13_lv_nmos  w=2u   l=0.13u
 xdrv_n2    drv_mid   tail_en   vss       vss   sg13_lv_nmos  w=2u   l=0.13u
 xdrive_p   drive_en  drv_raw   vddd      vddd  sg13_lv_pmos  w=4u   l=0.13u
-xdrive_n   drive_en  drv_raw   vss       vss   sg13_lv_nmos  w=2u   l=0.13u
+xdrive_n   drive_en  drv_raw   vss       vss   sg13_lv_nmos  w=4u   l=0.13u  ; fast fall, the driver tail switch is the load
 .ends stop_latch

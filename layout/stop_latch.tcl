@@ -25,33 +25,24 @@ set block_a {
     {s1clk   {4 vddd s1_top clk}            {6 armed_b s1_n1 clk_b}}
     {s1a     {3 s1_top armed_b last}        {6 s1_n1 s1_n2 last}}
     {s1b     {3 armed_b s1_top ck2_b}       {6 s1_n2 vss ck2_b}}
-    {ck1     {1 vddd ck_n clk}              {4 vss ck_n clk}}
+    {ck1a    {1 vddd ck_n clk}              {6 ck_n ck_mid clk}}
+    {ck1b    {}                             {6 ck_mid ck_n clk}}
+    {ck1c    {1 vddd ck_n armed}            {6 ck_mid vss armed}}
+    {ck1d    {}                             {6 vss ck_mid armed}}
+    {hold1   {4 vddd shunt_g release_b}     {4 vss shunt_g fire_late}}
+    {hold2   {4 shunt_g vddd release_b}     {4 shunt_g vss fire_late}}
     {ck2a    {4 vddd clk_stack ck_n}        {4 vss clk_stack ck_n}}
     {ck2b    {4 clk_stack vddd ck_n}        {}}
     {ck2c    {4 vddd clk_stack ck_n}        {}}
     {ck2d    {4 clk_stack vddd ck_n}        {}}
-    {hold1   {4 vddd shunt_g release_b}     {4 vss shunt_g fire_late}}
-    {hold2   {4 shunt_g vddd release_b}     {4 shunt_g vss fire_late}}
-    {st0a    {4 vddd shunt_g release_b}     {4 vss stop_mid armed}}
-    {st0b    {4 shunt_g vddd release_b}     {4 stop_mid shunt_g clk_stack}}
-    {st1a    {4 vddd shunt_g release_b}     {4 shunt_g stop_mid clk_stack}}
-    {st1b    {4 shunt_g vddd release_b}     {4 stop_mid vss armed}}
-    {st2a    {4 vddd shunt_g release_b}     {4 vss stop_mid armed}}
-    {st2b    {4 shunt_g vddd release_b}     {4 stop_mid shunt_g clk_stack}}
-    {st3a    {}                             {4 shunt_g stop_mid clk_stack}}
-    {st3b    {}                             {4 stop_mid vss armed}}
-    {st4a    {}                             {4 vss stop_mid armed}}
-    {st4b    {}                             {4 stop_mid shunt_g clk_stack}}
-    {st5a    {}                             {4 shunt_g stop_mid clk_stack}}
-    {st5b    {}                             {4 stop_mid vss armed}}
-    {st6a    {}                             {4 vss stop_mid armed}}
-    {st6b    {}                             {4 stop_mid shunt_g clk_stack}}
-    {st7a    {}                             {4 shunt_g stop_mid clk_stack}}
-    {st7b    {}                             {4 stop_mid vss armed}}
-    {st8a    {}                             {4 vss stop_mid armed}}
-    {st8b    {}                             {4 stop_mid shunt_g clk_stack}}
-    {st9a    {}                             {4 shunt_g stop_mid clk_stack}}
-    {st9b    {}                             {4 stop_mid vss armed}}
+    {stop0   {4 vddd shunt_g release_b}     {4 vss shunt_g clk_stack}}
+    {stop1   {4 shunt_g vddd release_b}     {4 shunt_g vss clk_stack}}
+    {stop2   {4 vddd shunt_g release_b}     {4 vss shunt_g clk_stack}}
+    {stop3   {4 shunt_g vddd release_b}     {4 shunt_g vss clk_stack}}
+    {stop4   {4 vddd shunt_g release_b}     {4 vss shunt_g clk_stack}}
+    {stop5   {4 shunt_g vddd release_b}     {4 shunt_g vss clk_stack}}
+    {stop6   {}                             {4 vss shunt_g clk_stack}}
+    {stop7   {}                             {4 shunt_g vss clk_stack}}
     {hold    {}                             {4 vss shunt_g run_b}}
     {sgk     {0.5 vddd shunt_g sg_b 0.26}   {2 vss shunt_g sg_b}}
     {sgkinv  {2 vddd sg_b shunt_g}          {1 vss sg_b shunt_g}}
@@ -83,15 +74,15 @@ set block_b {
     {reln1   {2 vddd release_b run}         {4 release_b rel_mid run}}
     {reln2   {2 release_b vddd rel_d5}      {4 rel_mid vss rel_d5}}
     {te1     {1 vddd te_b bias_en}          {1 te_b te_mid bias_en}}
-    {te2     {1 te_b vddd fire_b}           {1 te_mid vss fire_b}}
+    {te2     {4 te_b vddd fire_b}           {1 te_mid vss fire_b}}
     {teb1    {4 vddd tail_en te_b}          {4 vss tail_en te_b}}
     {teb2    {4 tail_en vddd te_b}          {}}
     {done1   {1 vddd done_raw run}          {1 done_raw done_mid run}}
     {done2   {1 done_raw vddd fire}         {1 done_mid vss fire}}
     {done    {4 vddd done done_raw}         {2 vss done done_raw}}
     {drv1    {2 vddd drv_raw run}           {2 drv_raw drv_mid run}}
-    {drv2    {2 drv_raw vddd tail_en}       {2 drv_mid vss tail_en}}
-    {drive   {4 vddd drive_en drv_raw}      {2 vss drive_en drv_raw}}
+    {drv2    {4 drv_raw vddd tail_en}       {2 drv_mid vss tail_en}}
+    {drive   {4 vddd drive_en drv_raw}      {4 vss drive_en drv_raw}}
 }
 
 # Channel tracks from the PMOS row down. A PMOS pin and an NMOS pin in one
@@ -102,11 +93,11 @@ set levels_a {
     armed_b 0 ck2_b 0 release_b 0 sg_b 0
     clk 1
     s1_top 2 shunt_g 2
-    last 3 clk_b 3 s1_n2 3 stop_mid 3
+    last 3 clk_b 3 s1_n2 3 ck_n 3
     armed 4
-    s1_n1 5 ck_n 5 fire_late 5
+    s1_n1 5 fire_late 5
     run_b 6
-    clk_stack 7
+    ck_mid 7 clk_stack 7
 }
 set levels_b {
     run 0 drive_en 0
@@ -120,7 +111,7 @@ set levels_b {
 }
 
 # nets joined between the blocks on Metal4
-set links {clk 4.6 clk_b 5.8 armed 8.0 fire_late 24.15 run_b 0.855 release_b 27.6}
+set links {clk 4.6 clk_b 5.8 armed 8.0 fire_late 21.85 run_b 0.855 release_b 27.6}
 set vddd_x -2.0
 set vss_x  80.5
 
