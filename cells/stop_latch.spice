@@ -10,10 +10,10 @@ xrunb_p    run_b     run       vddd      vddd  sg13_lv_pmos  w=2u   l=0.13u
 xrunb_n    run_b     run       vss       vss   sg13_lv_nmos  w=1u   l=0.13u
 
 * latch clock, clk_b = !(clk | free_run)
-* free_run holds clk_b low, so the latch never arms and the stop is
-* disabled without a device in the stop stack.
+* free_run holds clk_b low, so the latch never arms and the stop path
+* needs no device of its own for free-run.
 xclkb_pf   clkb_top  free_run  vddd      vddd  sg13_lv_pmos  w=4u   l=0.13u
-xclkb_p    clk_b     clk       clkb_top  vddd  sg13_lv_pmos  w=4u   l=0.13u  ; twice the width of a lone PMOS, for the series pair
+xclkb_p    clk_b     clk       clkb_top  vddd  sg13_lv_pmos  w=4u   l=0.13u  ; series pair, twice the lone PMOS
 xclkb_n    clk_b     clk       vss       vss   sg13_lv_nmos  w=1u   l=0.13u
 xclkb_nf   clk_b     free_run  vss       vss   sg13_lv_nmos  w=0.5u l=0.13u
 
@@ -26,15 +26,13 @@ xs1_pclk   s1_top    clk       vddd      vddd  sg13_lv_pmos  w=4u   l=0.13u  ; o
 xs1_nclk   armed_b   clk_b     s1_n1     vss   sg13_lv_nmos  w=6u   l=0.13u  ; three-stack, wide so armed settles within 0.8 T
 xs1_na     s1_n1     last      s1_n2     vss   sg13_lv_nmos  w=6u   l=0.13u
 xs1_nb     s1_n2     ck2_b     vss       vss   sg13_lv_nmos  w=6u   l=0.13u
-xarm_p     armed     armed_b   vddd      vddd  sg13_lv_pmos  w=8u   l=0.13u  ; drives the link to the fire latch
+xarm_p     armed     armed_b   vddd      vddd  sg13_lv_pmos  w=8u   l=0.13u
 xarm_n     armed     armed_b   vss       vss   sg13_lv_nmos  w=4u   l=0.13u  ; balanced edges with xarm_p
 
-* gated stack clock, clk_stack = clk & armed
-* The latch above and this gate form a clock gate, so armed only has to
-* reach the small NAND and not the stop device. A fixed-current stage here
-* delayed only the rising edge, which shrank the pulse to tens of ps at
-* 5 GHz, and each gate costs about 40 ps that the window at code 63 does
-* not have.
+* gated clock, clk_stack = clk & armed
+* The sampling latch and this NAND form a clock gate, so armed drives only
+* the NAND and the gated pulse keeps the width of clk. Each gate on this
+* path costs about 30 ps of a window that is tight at code 63.
 xck1_p     ck_n      clk       vddd      vddd  sg13_lv_pmos  w=1u   l=0.13u
 xck1_pa    ck_n      armed     vddd      vddd  sg13_lv_pmos  w=1u   l=0.13u
 xck1_n     ck_n      clk       ck_mid    vss   sg13_lv_nmos  w=12u  l=0.13u ng=2  ; fast fall on the counted edge
@@ -43,20 +41,19 @@ xck2_p     clk_stack ck_n      vddd      vddd  sg13_lv_pmos  w=16u  l=0.13u ng=4
 xck2_n     clk_stack ck_n      vss       vss   sg13_lv_nmos  w=4u   l=0.13u
 
 * stop device, open drain on the shunt gate
-* The shunt gate carries about 250 fF and its wiring. The keeper completes
-* a pull once past its trip point, and the hold device keeps it low after
-* the clock falls.
+* The keeper completes a pull once past its trip point, and the hold
+* device keeps the gate low after the clock falls.
 xstop_n    shunt_g   clk_stack vss       vss   sg13_lv_nmos  w=32u  l=0.13u ng=8  ; pulls the shunt gate through 30% of vddd
 xstop_hold shunt_g   fire_late vss       vss   sg13_lv_nmos  w=8u   l=0.13u ng=2  ; holds the shunt gate until run falls
 
-* fire latch, set on the counted edge, cleared while run is low
-* The set stack takes the clock itself, so it sees the whole clock pulse.
-xset_clk   fire_b    clk       set_mid   vss   sg13_lv_nmos  w=3u   l=0.13u  ; flips the small fire_b node within the clock pulse
-xset_arm   set_mid   armed     vss       vss   sg13_lv_nmos  w=3u   l=0.13u
+* fire latch, set by the gated clock, cleared while run is low
+* The pulse that pulls the shunt gate also sets the latch, so every stop
+* drops the tails and raises done, even with armed late at code 0.
+xset       fire_b    clk_stack vss       vss   sg13_lv_nmos  w=4u   l=0.13u  ; flips fire_b within any pulse that stops the tank
 xclear     fire_b    run       vddd      vddd  sg13_lv_pmos  w=1u   l=0.13u  ; static, clears while run is low
 xfire_p    fire      fire_b    vddd      vddd  sg13_lv_pmos  w=4u   l=0.13u
 xfire_n    fire      fire_b    vss       vss   sg13_lv_nmos  w=2u   l=0.13u
-xkeep_p    fire_b    fire      vddd      vddd  sg13_lv_pmos  w=0.5u l=0.26u  ; weak beside the set stack
+xkeep_p    fire_b    fire      vddd      vddd  sg13_lv_pmos  w=0.5u l=0.26u  ; weak beside xset
 xkeep_n    fire_b    fire      vss       vss   sg13_lv_nmos  w=0.5u l=0.13u
 
 * hold delay
@@ -101,11 +98,11 @@ xsgk_n     shunt_g   sg_b      vss       vss   sg13_lv_nmos  w=2u   l=0.13u  ; f
 
 * tail enable = bias_en & !fire
 xte_p1     te_b      bias_en   vddd      vddd  sg13_lv_pmos  w=1u   l=0.13u
-xte_p2     te_b      fire_b    vddd      vddd  sg13_lv_pmos  w=4u   l=0.13u  ; fast rise, so the tails drop with the shunt
+xte_p2     te_b      fire_b    vddd      vddd  sg13_lv_pmos  w=4u   l=0.13u  ; fast rise on the stop
 xte_n1     te_b      bias_en   te_mid    vss   sg13_lv_nmos  w=1u   l=0.13u
 xte_n2     te_mid    fire_b    vss       vss   sg13_lv_nmos  w=1u   l=0.13u
 xteb_p     tail_en   te_b      vddd      vddd  sg13_lv_pmos  w=8u   l=0.13u  ; drives both tail enables
-xteb_n     tail_en   te_b      vss       vss   sg13_lv_nmos  w=4u   l=0.13u
+xteb_n     tail_en   te_b      vss       vss   sg13_lv_nmos  w=6u   l=0.13u  ; fast fall into both tail switches
 
 * done = run & fire
 xdone_p1   done_raw  run       vddd      vddd  sg13_lv_pmos  w=1u   l=0.13u
@@ -115,11 +112,13 @@ xdone_n2   done_mid  fire      vss       vss   sg13_lv_nmos  w=1u   l=0.13u
 xdone_p    done      done_raw  vddd      vddd  sg13_lv_pmos  w=4u   l=0.13u
 xdone_n    done      done_raw  vss       vss   sg13_lv_nmos  w=2u   l=0.13u
 
-* driver output enable = run & tail_en
+* driver output enable = run & !fire
+* Taken from fire_b rather than tail_en, two stages earlier, so the antenna
+* decays within a period of the shunt.
 xdrv_p1    drv_raw   run       vddd      vddd  sg13_lv_pmos  w=2u   l=0.13u
-xdrv_p2    drv_raw   tail_en   vddd      vddd  sg13_lv_pmos  w=4u   l=0.13u  ; fast rise, so the driver stops with the shunt
+xdrv_p2    drv_raw   fire_b    vddd      vddd  sg13_lv_pmos  w=4u   l=0.13u  ; fast rise on the stop
 xdrv_n1    drv_raw   run       drv_mid   vss   sg13_lv_nmos  w=2u   l=0.13u
-xdrv_n2    drv_mid   tail_en   vss       vss   sg13_lv_nmos  w=2u   l=0.13u
+xdrv_n2    drv_mid   fire_b    vss       vss   sg13_lv_nmos  w=2u   l=0.13u
 xdrive_p   drive_en  drv_raw   vddd      vddd  sg13_lv_pmos  w=4u   l=0.13u
 xdrive_n   drive_en  drv_raw   vss       vss   sg13_lv_nmos  w=4u   l=0.13u  ; fast fall, the driver tail switch is the load
 .ends stop_latch

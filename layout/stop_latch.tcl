@@ -9,11 +9,12 @@ load $top
 edit
 
 # Two blocks, each a PMOS row over a channel over an NMOS row, with a
-# column per device pair. Block A holds the sampler, the stop device, the
-# release pull-up and the keeper, block B the input inversions, the fire
-# latch, the fixed-current delay, the release one-shot and the enable, done
-# and drive gates. Devices drawn as several single fingers are the
-# multi-finger ones of the schematic.
+# column per device pair. Block A holds the sampler, the clock gate, the
+# stop and hold devices, the release pull-up and the keeper, block B the
+# run and latch-clock gates, the fire latch, the hold delay, the release
+# one-shot and the enable, done and drive gates. Devices drawn as several
+# single fingers are the multi-finger ones of the schematic. Empty columns
+# keep the pins of block B where the core connects to them.
 
 # ----------------------------------------------------------------------------
 # Columns: name, PMOS {w s0 s1 gate ?l?}, NMOS {w s0 s1 gate ?l?}
@@ -32,7 +33,7 @@ set block_a {
     {hold1   {4 vddd shunt_g release_b}     {4 vss shunt_g fire_late}}
     {hold2   {4 shunt_g vddd release_b}     {4 shunt_g vss fire_late}}
     {ck2a    {4 vddd clk_stack ck_n}        {4 vss clk_stack ck_n}}
-    {ck2b    {4 clk_stack vddd ck_n}        {}}
+    {ck2b    {4 clk_stack vddd ck_n}        {4 vss fire_b clk_stack}}
     {ck2c    {4 vddd clk_stack ck_n}        {}}
     {ck2d    {4 clk_stack vddd ck_n}        {}}
     {stop0   {4 vddd shunt_g release_b}     {4 vss shunt_g clk_stack}}
@@ -52,9 +53,9 @@ set block_b {
     {runb    {2 vddd run_b run}             {1 vss run_b run}}
     {clkbf   {4 vddd clkb_top free_run}     {0.5 vss clk_b free_run}}
     {clkb    {4 clkb_top clk_b clk}         {1 clk_b vss clk}}
-    {setclk  {1 vddd fire_b run}            {3 set_mid fire_b clk}}
-    {setarm  {}                             {3 set_mid vss armed}}
-    {gap     {}                             {}}
+    {clear   {1 vddd fire_b run}            {}}
+    {gap1    {}                             {}}
+    {gap2    {}                             {}}
     {dli1    {}                             {6 dl_src vss nbias 0.5}}
     {dli2    {}                             {6 vss dl_src nbias 0.5}}
     {dli3    {}                             {6 dl_src vss nbias 0.5}}
@@ -75,43 +76,46 @@ set block_b {
     {reln2   {2 release_b vddd rel_d5}      {4 rel_mid vss rel_d5}}
     {te1     {1 vddd te_b bias_en}          {1 te_b te_mid bias_en}}
     {te2     {4 te_b vddd fire_b}           {1 te_mid vss fire_b}}
-    {teb1    {4 vddd tail_en te_b}          {4 vss tail_en te_b}}
+    {teb1    {4 vddd tail_en te_b}          {6 vss tail_en te_b}}
     {teb2    {4 tail_en vddd te_b}          {}}
     {done1   {1 vddd done_raw run}          {1 done_raw done_mid run}}
     {done2   {1 done_raw vddd fire}         {1 done_mid vss fire}}
     {done    {4 vddd done done_raw}         {2 vss done done_raw}}
     {drv1    {2 vddd drv_raw run}           {2 drv_raw drv_mid run}}
-    {drv2    {4 drv_raw vddd tail_en}       {2 drv_mid vss tail_en}}
+    {drv2    {4 drv_raw vddd fire_b}        {2 drv_mid vss fire_b}}
     {drive   {4 vddd drive_en drv_raw}      {4 vss drive_en drv_raw}}
 }
 
 # Channel tracks from the PMOS row down. A PMOS pin and an NMOS pin in one
 # column on different nets always take a higher and a lower track, and
 # nets on one track never overlap. The wide NMOS gates take the higher
-# tracks, so their drops clear the gate pads.
+# tracks where they can, so their drops clear the gate pads. Tracks from
+# level 6 down lie under those pads and carry nets whose drops pass over
+# the gates.
 set levels_a {
     armed_b 0 ck2_b 0 release_b 0 sg_b 0
     clk 1
     s1_top 2 shunt_g 2
     last 3 clk_b 3 s1_n2 3 ck_n 3
     armed 4
-    s1_n1 5 fire_late 5
+    s1_n1 5 fire_late 5 fire_b 5
     run_b 6
     ck_mid 7 clk_stack 7
 }
 set levels_b {
     run 0 drive_en 0
     run_b 1 free_run 1 nbias 1 release_b 1 te_b 1 done_raw 1 done 1
-    clkb_top 2 clk 2 armed 2 fire 2 drv_raw 2
-    clk_b 3 fire_b 3 tail_en 3
-    set_mid 4 rel_d1 4 rel_d2 4 rel_d3 4 rel_d4 4 rel_d5 4 bias_en 4 te_mid 4 done_mid 4 drv_mid 4
+    clkb_top 2 clk 2 fire 2 drv_raw 2
+    clk_b 3 tail_en 3
+    rel_d1 4 rel_d2 4 rel_d3 4 rel_d4 4 rel_d5 4 bias_en 4 te_mid 4 done_mid 4 drv_mid 4
     fire_late 5 rel_mid 5
     fire_slow 6
     dl_src 7
+    fire_b 8
 }
 
 # nets joined between the blocks on Metal4
-set links {clk 4.6 clk_b 5.8 armed 8.0 fire_late 21.85 run_b 0.855 release_b 27.6}
+set links {clk 4.6 clk_b 5.8 fire_late 21.85 fire_b 29.0 run_b 0.855 release_b 27.6}
 set vddd_x -2.0
 set vss_x  80.5
 
