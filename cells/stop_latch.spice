@@ -12,8 +12,8 @@ xrunb_n    run_b     run       vss       vss   sg13_lv_nmos  w=1u   l=0.13u
 * latch clock, clk_b = !(clk | free_run)
 * free_run holds clk_b low, so the latch never arms and the stop path
 * needs no device of its own for free-run.
-xclkb_pf   clkb_top  free_run  vddd      vddd  sg13_lv_pmos  w=4u   l=0.13u
-xclkb_p    clk_b     clk       clkb_top  vddd  sg13_lv_pmos  w=4u   l=0.13u  ; series pair, twice the lone PMOS
+xclkb_pf   clkb_top  free_run  vddd      vddd  sg13_lv_pmos  w=8u   l=0.13u ng=2
+xclkb_p    clk_b     clk       clkb_top  vddd  sg13_lv_pmos  w=8u   l=0.13u ng=2  ; opens the latch soon after clk falls, which sets armed at code 0
 xclkb_n    clk_b     clk       vss       vss   sg13_lv_nmos  w=1u   l=0.13u
 xclkb_nf   clk_b     free_run  vss       vss   sg13_lv_nmos  w=0.5u l=0.13u
 
@@ -26,8 +26,8 @@ xs1_pclk   s1_top    clk       vddd      vddd  sg13_lv_pmos  w=4u   l=0.13u  ; o
 xs1_nclk   armed_b   clk_b     s1_n1     vss   sg13_lv_nmos  w=6u   l=0.13u  ; three-stack, wide so armed settles within 0.8 T
 xs1_na     s1_n1     last      s1_n2     vss   sg13_lv_nmos  w=6u   l=0.13u
 xs1_nb     s1_n2     ck2_b     vss       vss   sg13_lv_nmos  w=6u   l=0.13u
-xarm_p     armed     armed_b   vddd      vddd  sg13_lv_pmos  w=8u   l=0.13u
-xarm_n     armed     armed_b   vss       vss   sg13_lv_nmos  w=4u   l=0.13u  ; balanced edges with xarm_p
+xarm_p     armed     armed_b   vddd      vddd  sg13_lv_pmos  w=6u   l=0.13u  ; light load on armed_b
+xarm_n     armed     armed_b   vss       vss   sg13_lv_nmos  w=2u   l=0.13u
 
 * gated clock, clk_stack = clk & armed
 * The sampling latch and this NAND form a clock gate, so armed drives only

@@ -13,16 +13,15 @@ edit
 # stop and hold devices, the release pull-up and the keeper, block B the
 # run and latch-clock gates, the fire latch, the hold delay, the release
 # one-shot and the enable, done and drive gates. Devices drawn as several
-# single fingers are the multi-finger ones of the schematic. Empty columns
-# keep the pins of block B where the core connects to them.
+# single fingers are the multi-finger ones of the schematic.
 
 # ----------------------------------------------------------------------------
 # Columns: name, PMOS {w s0 s1 gate ?l?}, NMOS {w s0 s1 gate ?l?}
 # ----------------------------------------------------------------------------
 
 set block_a {
-    {arm1    {4 vddd armed armed_b}         {4 vss armed armed_b}}
-    {arm2    {4 armed vddd armed_b}         {}}
+    {arm1    {4 vddd armed armed_b}         {2 vss armed armed_b}}
+    {arm2    {2 armed vddd armed_b}         {}}
     {s1clk   {4 vddd s1_top clk}            {6 armed_b s1_n1 clk_b}}
     {s1a     {3 s1_top armed_b last}        {6 s1_n1 s1_n2 last}}
     {s1b     {3 armed_b s1_top ck2_b}       {6 s1_n2 vss ck2_b}}
@@ -51,11 +50,11 @@ set block_a {
 
 set block_b {
     {runb    {2 vddd run_b run}             {1 vss run_b run}}
-    {clkbf   {4 vddd clkb_top free_run}     {0.5 vss clk_b free_run}}
-    {clkb    {4 clkb_top clk_b clk}         {1 clk_b vss clk}}
+    {clkbf1  {4 vddd clkb_top free_run}     {0.5 clk_b vss free_run}}
+    {clkb1   {4 clkb_top clk_b clk}         {1 vss clk_b clk}}
     {clear   {1 vddd fire_b run}            {}}
-    {gap1    {}                             {}}
-    {gap2    {}                             {}}
+    {clkb2   {4 clk_b clkb_top clk}         {}}
+    {clkbf2  {4 clkb_top vddd free_run}     {}}
     {dli1    {}                             {6 dl_src vss nbias 0.5}}
     {dli2    {}                             {6 vss dl_src nbias 0.5}}
     {dli3    {}                             {6 dl_src vss nbias 0.5}}
@@ -105,9 +104,9 @@ set levels_a {
 set levels_b {
     run 0 drive_en 0
     run_b 1 free_run 1 nbias 1 release_b 1 te_b 1 done_raw 1 done 1
-    clkb_top 2 clk 2 fire 2 drv_raw 2
+    clk 2 fire 2 drv_raw 2
     clk_b 3 tail_en 3
-    rel_d1 4 rel_d2 4 rel_d3 4 rel_d4 4 rel_d5 4 bias_en 4 te_mid 4 done_mid 4 drv_mid 4
+    clkb_top 4 rel_d1 4 rel_d2 4 rel_d3 4 rel_d4 4 rel_d5 4 bias_en 4 te_mid 4 done_mid 4 drv_mid 4
     fire_late 5 rel_mid 5
     fire_slow 6
     dl_src 7
