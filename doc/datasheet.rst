@@ -61,12 +61,11 @@ counted edge). The prescaler's state is preset high while run is low, so
 ck2 rises on counted edges 2, 4 and so on. The counter is preloaded with
 n_code, counts ck2 down and registers a count of one into last on the ck2
 edge of counted edge N-2. The stop latch samples last and ck2_b while its
-clock is low. On counted edge N the clock passes a first stage whose
-pull-down is a fixed current mirrored from nbias, so its delay grows with
-the supply, and then opens a 40 um stack on the shunt gate. The shunt
-conducts between the N-th rising crossing and the trough after it. A fire
-latch holds the stop until run falls, drops the VCO tail, the buffer and the
-pre-driver, and raises done. The sequencer synchronises done and powers the
+clock is low, and the sampled level gates the clock. On counted edge N the
+gated clock drives one 32 um device on the shunt gate, so the shunt
+conducts between the N-th rising crossing and the trough after it. The same
+pulse sets a fire latch, which holds the stop until run falls, drops the VCO
+tail, the buffer and the pre-driver, and raises done. The sequencer synchronises done and powers the
 macro down.
 
 The driver's output pair switches a tail of about 17.8 mA at tt, taken from
@@ -251,10 +250,9 @@ sign-off pending list, which CI prints. The main design limits are these:
 - At the slow corners the tank buffer misses counted edges at code 0, the
   prescaler takes about 300 ps from its clock to ck2, and last comes too
   late, so no burst stops on edge N there.
-- The stop latch's fixed-current stage shortens the stop clock pulse at
-  5 GHz, so the N = 4 burst at code 0 misses its stop at fast_cold, and on
-  the extracted core the stop delay passes the late end of its window at
-  tt.
+- At tt and code 0 the shunt lands near the peak of the inductor current,
+  and the antenna takes about 1.2 carrier periods to fall below 10% of its
+  peak, against one.
 - The antenna swing at 4.5 GHz is about 217 mV at slow_hot and 239 mV at
   tt, so the trim finds no bias code for the 4.5 GHz target at tt within
   the 800 mV tank limit.

@@ -128,6 +128,45 @@ tapers of three and four stages were tried on the prescaler bench and
 dropped. A self-biased inverter front end was not tried because its devices
 are barely on at 1.08 V in the slow corner.
 
+2.5 Third attempt at the slow corners (open)
+--------------------------------------------
+
+At slow_hot a fan-out-of-three inverter takes 77 ps (50 ps at tt) against a
+93 ps half period at 5.35 GHz, and with a 1.0 V tank the sense node swings
+0.18 to 0.92 V, so the weak NMOS of the 4:1 clock inverters cannot pull the
+clocks below 0.57 V in the short high phase of sense. The table below lists
+what was tried on the prescaler bench (schematic), with the missed or extra
+edges of the 0.3 V case at 5.35 GHz unless stated.
+
+=============================================================  ==========================================
+Front end                                                      Result
+=============================================================  ==========================================
+self-biased inverter, replica bias                             96 at slow_hot, 89 at tt, no clocks
+shared replica, resistor offset, four DC-coupled stages        stage 2 saturated, replica settled in 4 ns
+AC-coupled chain, self-biased first stage                      gain 0.65 at slow_hot, no clocks
+NMOS preamp and tail-less mirror comparator                    sense lagged about 140 deg, rest state lost
+NMOS preamp and cross-coupled PMOS comparator                  latched, or held both outputs low
+NMOS preamp and ratio threshold stage                          threshold node swung only 0.07 to 0.55 V
+scaled preamp (300 uA a side), 25% offset comparator           3.2 to 4.4 mA, clocks stuck at slow_hot
+mirror pair, offset resistor 2 um                              307 at slow_cold, counter lost its preset
+mirror pair, offset resistor 2.5 um (kept)                     245 at slow_hot, 319 at slow_cold
+mirror pair, clock-inverter NMOS 6 and 8 um                    errors halved at slow_hot, 33 back at tt
+=============================================================  ==========================================
+
+A self-biased 2/4 um inverter sits at 0.55 V with 14.5 uA at slow_hot, in weak
+inversion, with a gain of 0.45 into its load, so a 0.25 V tank swing gives it
+no more than 0.25 V of overdrive. Even with full clocks the TSPC's 2 um
+precharge PMOS cannot finish in a 60 ps low phase at slow_hot. The buffer and
+the TSPC must be resized together, with both layouts. With the 2.5 um offset
+resistor the offset is about 65 mV at the tank, every 2.8 GHz case passes at
+slow_hot, the prescaler bench passes at tt and fast_cold except the 0.3 V case
+at 5.5 GHz, and the counter divides at tt (one run of 21 off) and fast_cold.
+The prescaler takes 294 ps from its clock to ck2 at slow_hot, so last must
+still come about 110 ps earlier at 3.5 GHz there. Buffer and prescaler draw
+about 2.2 mA at 5 GHz at tt against the 1 mA planned for the whole counting
+chain, and the buffer loads tank_n with 19.5 to 23.5 fF against 14.5 to
+16.4 fF on tank_p at 2.8 GHz, which is not yet balanced.
+
 3. Stop
 =======
 
@@ -159,8 +198,8 @@ so that the arming level could not overlap the end of a clock pulse. The
 three-device stack was too slow to raise the stack gate within half a period
 at 3 GHz, and no burst stopped. It was removed.
 
-3.4 The stop misses edge N at cap 0 (open)
-------------------------------------------
+3.4 The stop misses edge N at cap 0
+-----------------------------------
 
 At 4.96 GHz the arming level rises about 15 ps after the counted edge
 reaches the latch, so the stop is missed and the tank runs until run falls.
@@ -169,8 +208,9 @@ about 205 ps (75 ps in the sense stage and 130 ps in the prescaler), and the
 latch adds about 80 ps, against one period of 202 ps. Bursts at 3 GHz and at
 the mid-band codes stop on edge N. The fix is the fallback of the plan, a
 trim bit that moves the stop to the preceding falling crossing at the
-highest codes, or a faster divider path for ``ck2_b``. It stands in the
-pending list.
+highest codes, or a faster divider path for ``ck2_b``. The counted edge
+moved to the falling crossing instead (notes 3.5 to 3.9), and no trim bit
+stands in for the stop.
 
 3.5 Stop delay spread over the corners
 --------------------------------------
@@ -207,8 +247,8 @@ The stop still fires on edge N, because the stack's clock is delayed by the
 fixed-current stage, but the margin is negative. The qualifier margin is
 printed by the burst bench; at fast_cold it is 26 ps at code 0.
 
-3.8 The fixed-current stage eats the clock pulse (open)
-------------------------------------------------------
+3.8 The fixed-current stage eats the clock pulse
+------------------------------------------------
 
 With the core drawn and extracted, the N = 4 burst at code 0 at fast_cold
 misses its stop, and the stop delay at tt grew by about 35 ps (186 to 239 ps,
@@ -221,6 +261,53 @@ stage after the static fire level with more current (about 1.2 mA), and pull
 the shunt gate with one 32 um device. A schematic of that fix cannot be judged
 without its layout, because on the schematic alone the core lacks the wiring
 that the pad MIM used to stand for.
+
+The fix as planned was built and drawn and did not meet the window. It put
+five gates between the counted clock and the shunt gate (43 to 60 ps from
+clk to fire_b, 59 to 63 ps to fire, 44 to 52 ps through the fixed-current
+stage, 40 ps to fire_late and 41 ps to the shunt gate at tt), so L was 332
+to 337 ps at tt and the code-0 bursts ran N + 1 cycles. Note 3.9 gives what
+replaced it.
+
+3.9 Clock gate ahead of one stop device
+---------------------------------------
+
+The sampling latch and a NAND of clk and armed now form a clock gate, and an
+inverter from the NAND drives one 32 um device on the shunt gate. armed
+drives only the NAND, and the gated pulse keeps the width of clk. The fire
+latch is set by the gated clock, so every pulse that pulls the shunt gate
+also drops the tails and raises done. The fixed-current stage now only delays
+the hold device behind the stop device. The latch clock is a NOR of clk and
+free_run, so the latch never arms in free-run. The table below lists the
+attempts on the extracted core at tt (burst bench).
+
+=================================================  ============================================
+Stop path                                          Result at tt
+=================================================  ============================================
+planned fix, five gates                            L 332 to 337 ps, N + 1 cycles at code 0
+clk straight into a 24 um stack                    clk_stop peaked at 0.88 to 1.07 V, stops lost
+two skewed inverters, 40 um stack                  one cycle late at code 0, partial stop at fast_cold
+NAND clock gate, fire latch set from clk           armed 28 ps after clk, fire never set at code 0
+fire latch set from the gated clock                ring-down 1.29 periods
+driver enable from fire_b                          ring-down 1.21, stop_late +13.9 ps
+wider latch clock pair, lighter armed inverter     kept
+=================================================  ============================================
+
+With the 2.5 um buffer offset of note 2.5, the burst bench on the extracted
+core gives L of 183 to 209 ps at tt and 144 to 158 ps at fast_cold, with late
+margins of 14.8 and 64.1 ps, and every burst exact at both corners. The
+ring-down at tt stays at 1.17 periods (note 3.10).
+
+3.10 Shunt near the inductor current's peak at code 0 (open)
+-----------------------------------------------------------
+
+At tt and code 0 the shunt lands at about 0.88 T, near the peak of the
+inductor current, and leaves a residual of about -0.05 V on the tank that
+decays over about 150 ps. The antenna follows it nearly one to one, because
+drive_en falls about 70 ps after the shunt and the driver then needs four
+more stages into the 450 fF gate of its tail switch. The antenna stays above
+10% of its peak until 235 to 247 ps after the shunt, 1.1 to 1.27 periods.
+At code 63 the ring-down is 0.36 to 0.44 periods.
 
 4. Counter
 ==========

@@ -142,13 +142,12 @@ The findings of the review of the falling-crossing stop follow.
      - high
      - One stop delay must fit every corner's window, and the first cut's
        path spread 1.7 to 1 from fast_cold to tt alone.
-     - The stop latch takes the counted clock through a first stage whose
-       pull-down is a fixed current, so that part of the delay grows with
-       the supply, and a 40 um stack then pulls the shunt gate directly. In
-       the sign-off run on the extracted core the delay is 165 to 199 ps at
-       fast_cold and 186 to 239 ps at tt, which misses the late end of the
-       window at tt (224 ps); the slow corners miss the stop (design notes
-       2.4, 3.8).
+     - The sampled level gates the counted clock in one NAND, and one
+       inverter then drives a single 32 um device on the shunt gate, so the
+       path holds three gates after the buffer. On the extracted core the
+       delay is 144 to 158 ps at fast_cold and 183 to 209 ps at tt (burst
+       bench), inside both windows; the slow corners miss the stop because
+       the counting chain fails there (design notes 2.5, 3.9).
      - ``stop_early`` and ``stop_late`` rows at every corner and their
        mismatch rows, in the pending list where missed; the burst bench
        prints the delay of every burst in ps and in periods.

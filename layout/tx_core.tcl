@@ -102,7 +102,7 @@ up 1.2 68.7
 rect metal3 0.9 -11.87 1.35 -11.57
 via v3 1.2 -11.72
 
-# nbias: buffer tail gate and the stop latch clock stage
+# nbias: buffer tail gate and the stop latch hold stage
 up 0.5 76.5
 vwire metal4 0.5 76.5 83.0 0.3
 turn 0.5 83.0
