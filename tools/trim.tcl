@@ -392,9 +392,6 @@ proc trim::trim_target {target} {
     if {[dict get $point swing_mv] < $swing_goal_mv
             || [dict get $point tank_mv] > $tank_limit_mv} {
         set check fail
-        puts stderr "target $target GHz: cap $cap bias $bias fails the swing\
-            check ([format %.1f [dict get $point swing_mv]] mV,\
-            tank [format %.0f [dict get $point tank_mv]] mV)"
     }
     return [dict merge [dict create target_ghz $target cap $cap bias $bias \
         check $check] $point]
@@ -433,6 +430,10 @@ proc trim::main {} {
             incr failures
         } else {
             lappend table $row
+            if {[dict get $row check] ne "ok"} {
+                puts stderr "target $target GHz: cap [dict get $row cap] bias\
+                    [dict get $row bias] fails the swing check"
+            }
         }
     }
 
