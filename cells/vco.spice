@@ -39,15 +39,19 @@ xbal_n     kick_idle tank_n    cap_cmim  w=2.6u l=2.6u
 
 * kick one-shot
 * The pulse starts on the shunt gate itself, so the kick lands only once
-* the shunt is off. Its width is three inverter delays.
-xdelay1_p  delay1    shunt_g   vddd      vddd  sg13_lv_pmos  w=1u   l=0.13u
-xdelay1_n  delay1    shunt_g   vss       vss   sg13_lv_nmos  w=0.5u l=0.13u
-xdelay2_p  delay2    delay1    vddd      vddd  sg13_lv_pmos  w=1u   l=0.13u
-xdelay2_n  delay2    delay1    vss       vss   sg13_lv_nmos  w=0.5u l=0.13u
-xdelay3_p  delay3    delay2    vddd      vddd  sg13_lv_pmos  w=1u   l=0.13u
-xdelay3_n  delay3    delay2    vss       vss   sg13_lv_nmos  w=0.5u l=0.13u
-xnand_p1   kick_b    shunt_g   vddd      vddd  sg13_lv_pmos  w=2u   l=0.13u
-xnand_p2   kick_b    delay3    vddd      vddd  sg13_lv_pmos  w=2u   l=0.13u
+* the shunt is off. Its width, three inverter delays and the NAND's rise,
+* must stay under a code-63 period, about 170 ps at slow_hot against 345 ps.
+* With minimum inverters and a 2 um NAND pull-up it took 400 ps there, and
+* the kick device, still on as tank_n swung back, took out the energy it had
+* put in.
+xdelay1_p  delay1    shunt_g   vddd      vddd  sg13_lv_pmos  w=2u   l=0.13u
+xdelay1_n  delay1    shunt_g   vss       vss   sg13_lv_nmos  w=1u   l=0.13u
+xdelay2_p  delay2    delay1    vddd      vddd  sg13_lv_pmos  w=2u   l=0.13u
+xdelay2_n  delay2    delay1    vss       vss   sg13_lv_nmos  w=1u   l=0.13u
+xdelay3_p  delay3    delay2    vddd      vddd  sg13_lv_pmos  w=2u   l=0.13u
+xdelay3_n  delay3    delay2    vss       vss   sg13_lv_nmos  w=1u   l=0.13u
+xnand_p1   kick_b    shunt_g   vddd      vddd  sg13_lv_pmos  w=4u   l=0.13u
+xnand_p2   kick_b    delay3    vddd      vddd  sg13_lv_pmos  w=4u   l=0.13u
 xnand_n1   kick_b    shunt_g   nand_mid  vss   sg13_lv_nmos  w=3u   l=0.13u
 xnand_n2   nand_mid  delay3    vss       vss   sg13_lv_nmos  w=3u   l=0.13u
 

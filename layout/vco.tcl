@@ -215,8 +215,8 @@ proc ny {offset} {expr {$::n_y + $offset}}
 
 # inverter chain and NAND, s0 on the supply side
 set columns {-4.6 -2.3 0 2.3 4.6}
-set p_width {1 1 1 2 2}
-set n_width {0.5 0.5 0.5 3 3}
+set p_width {2 2 2 4 4}
+set n_width {1 1 1 3 3}
 set p_pins {}
 set n_pins {}
 foreach x $columns wp $p_width wn $n_width {
