@@ -302,6 +302,26 @@ test trim-3.5 {a flat tank is not run again} -setup {
     rename trim::run_point_ngspice trim::run_point
 } -result 1
 
+test trim-1.13 {a bias code that leaves div_out flat is never chosen} -setup {
+    set bank_step_fF 9.0
+    set bank_kink 99
+    reset_trim
+    rename made_up_point made_up_plain
+    proc made_up_point {cap bias} {
+        set point [made_up_plain $cap $bias]
+        dict set point swing_mv [expr {230 + 60 * $bias}]
+        if {$bias == 0} {
+            dict set point pin_ghz {}
+        }
+        return $point
+    }
+} -body {
+    dict get [trim::trim_target 4.0] bias
+} -cleanup {
+    rename made_up_point {}
+    rename made_up_plain made_up_point
+} -result 1
+
 test trim-2.1 {target outside the bank fails} -setup {
     set bank_step_fF 9.0
     set bank_kink 99

@@ -191,8 +191,14 @@ proc trim::pin_ghz {bias cap} {
     return $value
 }
 
+# Swing at a bias code. A code whose tank leaves div_out flat counts as no
+# swing, because the counter would not see that carrier either.
 proc trim::swing_mv {cap bias} {
-    return [dict get [simulate $cap $bias] swing_mv]
+    set point [simulate $cap $bias]
+    if {[dict get $point pin_ghz] eq ""} {
+        return 0
+    }
+    return [dict get $point swing_mv]
 }
 
 # ----------------------------------------------------------------------------
@@ -405,6 +411,7 @@ proc trim::main {} {
     global env
     variable targets_ghz
     variable sims
+    variable points
 
     # ngspice reads the kit's start-up file from the working folder
     set folder $env(SIGNOFF_DIR)
@@ -445,6 +452,18 @@ proc trim::main {} {
         dict with row {
             puts $channel [format "%-10.3f %-5d %-5d %-10.4f %-10.4f %-9.1f %-9.1f %-5s" \
                 $target_ghz $cap $bias $pin_ghz $tank_ghz $swing_mv $tank_mv $check]
+        }
+    }
+    close $channel
+
+    # every point run, for the record
+    set channel [open [file join $folder trim_points.txt] w]
+    puts $channel [format "%-5s %-5s %-10s %-10s %-9s %-9s" \
+        cap bias pin_ghz tank_ghz swing_mv tank_mv]
+    dict for {key point} $points {
+        dict with point {
+            puts $channel [format "%-5d %-5d %-10s %-10s %-9.1f %-9.1f" {*}$key \
+                $pin_ghz $tank_ghz $swing_mv $tank_mv]
         }
     }
     close $channel
