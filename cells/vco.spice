@@ -40,10 +40,10 @@ xbal_n     kick_idle tank_n    cap_cmim  w=2.6u l=2.6u
 * kick one-shot
 * The pulse starts on the shunt gate itself, so the kick lands only once
 * the shunt is off. Its width, three inverter delays and the NAND's rise,
-* must stay under a code-63 period, about 170 ps at slow_hot against 345 ps.
-* With minimum inverters and a 2 um NAND pull-up it took 400 ps there, and
-* the kick device, still on as tank_n swung back, took out the energy it had
-* put in.
+* must stay well under a code-63 period (345 ps at slow_hot), and is about
+* 210 ps there and 85 ps at fast_cold. With minimum inverters and a 2 um NAND
+* pull-up it took 400 ps at slow_hot, and the kick device, still on as
+* tank_n swung back, took out most of the energy it had put in.
 xdelay1_p  delay1    shunt_g   vddd      vddd  sg13_lv_pmos  w=2u   l=0.13u
 xdelay1_n  delay1    shunt_g   vss       vss   sg13_lv_nmos  w=1u   l=0.13u
 xdelay2_p  delay2    delay1    vddd      vddd  sg13_lv_pmos  w=2u   l=0.13u
