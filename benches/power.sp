@@ -8,8 +8,10 @@ power: average supply power at 10 MP/s, N = 16, 4.0 GHz, with the sequencer
 .include $ROOT/cells/tank_inductor.spice
 
 * ----------------------------------------------------------------------------
-* 80 MHz clock, a request every eight clocks (10 MP/s), N = 16, cap code 19
+* 80 MHz clock, a request every eight clocks (10 MP/s), N = 16
 * ----------------------------------------------------------------------------
+* Cap code 21 and bias code 1 are the codes that the trim picks for 4.0 GHz
+* at tt (3.99 GHz with a 585 mV tank).
 .param period = 12.5n
 .param edge = 200p
 .param first = 40n
@@ -25,13 +27,13 @@ vn0_i      n0_i      0         {vddd}
 vn1_i      n1_i      0         {vddd}
 vn2_i      n2_i      0         {vddd}
 vc0_i      c0_i      0         {vddd}
-vc1_i      c1_i      0         {vddd}
-vc2_i      c2_i      0         0
+vc1_i      c1_i      0         0
+vc2_i      c2_i      0         {vddd}
 vc3_i      c3_i      0         0
 vc4_i      c4_i      0         {vddd}
 vc5_i      c5_i      0         0
-vib0_i     ib0_i     0         0
-vib1_i     ib1_i     0         {vddd}
+vib0_i     ib0_i     0         {vddd}
+vib1_i     ib1_i     0         0
 
 xwhole     clk_i rst_i req_i free_i n0_i n1_i n2_i c0_i c1_i c2_i c3_i c4_i c5_i
 +          ib0_i ib1_i ant_p ant_n run done error busy div_out vdda vddd 0  whole_circuit
