@@ -24,7 +24,11 @@ namespace eval trim {
     variable release_ns  2.2
     variable settle_ns   2.0
     variable window_ns   9.6
+
+    # The 4 ps step limit holds the integration's error on the carrier
+    # under about 0.1%, where a 10 ps limit read it 0.5% low.
     variable reltol      1e-4
+    variable step_ps     4
     variable code0_ghz   4.85
 }
 
@@ -45,6 +49,7 @@ proc trim::deck_text {cap bias {expected_ghz {}}} {
     variable settle_ns
     variable window_ns
     variable reltol
+    variable step_ps
     set bias_on [format %.3fn $bias_ns]
     set release [format %.3fn $release_ns]
     set stop [format %.3fn [expr {$release_ns + $settle_ns + $window_ns}]]
@@ -90,7 +95,7 @@ proc trim::deck_text {cap bias {expected_ghz {}}} {
         "option klu" \
         "option reltol=$reltol" \
         $breakpoint \
-        "tran 2p $stop 0 10p" \
+        "tran 1p $stop 0 ${step_ps}p" \
         "set wr_singlescale" \
         "set wr_vecnames" \
         "option numdgt=12" \
