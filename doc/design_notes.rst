@@ -81,6 +81,20 @@ off switch's junctions pulled the carrier. The inverter is now scaled with the
 bit, and a pull-up on each plate is pulsed for about 0.6 ns after the code
 falls. The shift is now 0.02% at tt.
 
+1.8 Kick cancelled by its own width at the slow corners
+------------------------------------------------------
+
+At slow_hot the kick one-shot was 403 ps wide against a 345 ps period at
+code 63, so the kick device was still on when tank_n swung back and took
+most of its own energy out again. The ring fell from 229 to 93 mV against a
+316 mV settled amplitude, and t80 was 2.66 ns at slow_cold and 4.76 ns at
+slow_hot. Wider delay inverters (2u/1u) and 4 um NAND pull-ups give a pulse
+of 207 ps at slow_hot and 84 ps at fast_cold, and the kick reaches 0.72 to
+1.24 of the settled amplitude at every corner and both end codes (startup
+bench, extracted core). Feeding the NAND from the first delay stage gave a
+0.43 V runt and no kick, and a doubled kick driver made the pulse too short
+at fast_cold, so neither was kept.
+
 2. Tank buffer
 ==============
 
@@ -451,8 +465,8 @@ degrees without compensation), latched at high current until the comparison
 PMOS was halved, and fired the start-up at the operating point until it sensed
 a copy of the core current.
 
-5.8 Driver swing at slow_hot (open)
------------------------------------
+5.8 Driver swing at slow_hot
+----------------------------
 
 With the tail tracking the flat reference, the antenna swing is within -9.1%
 and +9.2% of tt over the corners, but only 217 mV at slow_hot for a 0.5 V
@@ -460,7 +474,44 @@ tank at 4.5 GHz against the 240 mV that the driver is designed for. The output
 pair, with its gates at vdda and its drains about 0.5 V lower, reaches triode
 at the peaks, and a larger tail does not help (20.6 mA gave 215 mV). At
 4.5 GHz the 4 mA pre-driver gives the pair only about 0.35 V of gate drive.
-Biasing the pair's gates below vdda is the next step.
+Biasing the pair's gates below vdda was the next step considered. Note 5.9
+gives what was built.
+
+5.9 Swing against power
+-----------------------
+
+A PMOS bleed on each output, fed from one nbias unit through a 1:40 mirror,
+keeps the output pair out of triode at slow_hot (232 mV against 216 mV
+without it, for about 2.4 mA of bleed). A larger bleed went into triode on
+the off side near vdda and gave less. A 4.4 mA pre-driver then reached
+243.8 mV at slow_hot with the swing within -7.7% and +7.6% of tt, but took
+the power at tt to 3.33 mW, over the limit, because the pre-driver runs
+through the whole bias phase. With a 3.6 mA pre-driver the power is met and
+the swing at slow_hot is 237 mV (driver bench, schematic), so the
+driver_swing row stays open after its fourth recorded attempt. The driver's
+tail bias node carries about 1.3 pF from one 100 uA unit and takes about
+8 ns to settle at slow_hot, so a 5 ns bias phase costs 5% of swing there.
+
+5.10 Trim bias walk in the wrong direction
+------------------------------------------
+
+At tt and 4.5 GHz the middle bias code took the tank over 0.8 V, and the walk
+went up from it, so no code was found although bias 1 gave 257 mV at a
+724 mV tank. The trim now finds the lowest code that meets the swing and then
+checks the tank limit. It also chose bias 0 at 4.0 and 4.5 GHz at tt, where
+the swing reached 220 mV but div_out stayed flat with a 394 to 511 mV tank.
+A code that leaves div_out flat is never chosen now.
+
+5.11 div_out misreads with a small tank (open)
+----------------------------------------------
+
+At fast_cold the trim picks bias 0 for 4.5 GHz (582 mV tank, 250 mV swing),
+and there div_out reads 0.4 to 5% away from the tank's own carrier (cap 8
+read 4.305 GHz against 4.529 GHz), so the trim error is 2.06%. At tt the tank
+buffer stops clocking below about 0.5 V of tank. A bias reference of
+1.25 mA instead of 1.0 mA gave a 642 mV tank and div_out within 0.08% in a
+single point, and is the next step, with trim, startup, power and bias rerun
+at every corner.
 
 6. Sequencer
 ============

@@ -26,7 +26,9 @@ namespace eval trim {
     variable window_ns   9.6
 
     # The 4 ps step limit holds the integration's error on the carrier
-    # under about 0.1%, where a 10 ps limit read it 0.5% low.
+    # under about 0.1%, where a 10 ps limit read it 0.5% low. Its last step
+    # can be a few fs long, so the points print 15 digits to keep their
+    # times apart.
     variable reltol      1e-4
     variable step_ps     4
     variable code0_ghz   4.85
@@ -98,7 +100,7 @@ proc trim::deck_text {cap bias {expected_ghz {}}} {
         "tran 1p $stop 0 ${step_ps}p" \
         "set wr_singlescale" \
         "set wr_vecnames" \
-        "option numdgt=12" \
+        "option numdgt=15" \
         "wrdata point.txt v(run) v(xdut.tank_p) v(xdut.tank_n) v(ant_p) v(ant_n) v(div_out)" \
         ".endc" \
         ".end"
