@@ -52,8 +52,9 @@ mirror, and nbias settles to 2% within 4 ns. The VCO tail, the tank buffer
 and the driver's pre-driver settle while a 180 um PMOS holds the tank at
 zero differential voltage. When run rises, a one-shot lifts the shunt gate,
 and a second one-shot started by the shunt gate pulls tank_n down through a
-30 um kick device, so every burst starts with the same positive lobe. A MIM
-from the kick gate to tank_p cancels the gate's coupling into tank_n.
+30 um kick device for 84 to 207 ps, shorter than a period at code 63 at
+every corner, so every burst starts with the same positive lobe. A MIM from
+the kick gate to tank_p cancels the gate's coupling into tank_n.
 
 The tank buffer, a mirror-loaded pair with a built-in offset of about 75 mV
 at the tank, raises its clocks at each falling differential crossing (the
@@ -68,10 +69,12 @@ pulse sets a fire latch, which holds the stop until run falls, drops the VCO
 tail, the buffer and the pre-driver, and raises done. The sequencer synchronises done and powers the
 macro down.
 
-The driver's output pair switches a tail of about 17.8 mA at tt, taken from
-the same reference, into 50 ohm rppd loads in parallel with the antenna.
-The fully switched swing is I_tail (R_L || 25 ohm), and the tank amplitude
-sets how close to it the pair switches.
+The driver's output pair switches a tail of about 19 mA at tt, taken from
+the same reference, into 50 ohm rppd loads in parallel with the antenna. A
+small PMOS bleed on each output, fed from the same reference, keeps the pair
+out of triode at the slow corners. The fully switched swing is
+I_tail (R_L || 25 ohm), and the tank amplitude sets how close to it the pair
+switches.
 
 The bank's plates are pulled to the inverted code through rppd. When a bit
 turns on, its plates are discharged by switches, and when it turns off, a
