@@ -13,15 +13,14 @@ xpre_n2   pre_on    pre_off   vss    vss  sg13_lv_nmos w=2u    l=0.13u          
 xpre_p2   pre_on    pre_off   vdda   vdda sg13_lv_pmos w=3u    l=0.13u          ; balanced edges with xpre_n2
 
 * chain into the tail switch
-xout_n1   out_off   out_en    vss    vss  sg13_lv_nmos w=2u    l=0.13u          ; light load on the out_en pin
-xout_p1   out_off   out_en    vdda   vdda sg13_lv_pmos w=8u    l=0.13u ng=2     ; raises out_off and the kill gate fast
+xout_n1   out_off   out_en    vss    vss  sg13_lv_nmos w=1u    l=0.13u          ; light load on the out_en pin
+xout_p1   out_off   out_en    vdda   vdda sg13_lv_pmos w=1.5u  l=0.13u          ; balanced edges with xout_n1
 xout_n2   out_a     out_off   vss    vss  sg13_lv_nmos w=3u    l=0.13u          ; fan-out 3
 xout_p2   out_a     out_off   vdda   vdda sg13_lv_pmos w=4.5u  l=0.13u          ; fan-out 3
 xout_n3   out_b     out_a     vss    vss  sg13_lv_nmos w=10u   l=0.13u ng=2     ; fan-out 3
 xout_p3   out_b     out_a     vdda   vdda sg13_lv_pmos w=15u   l=0.13u ng=2     ; fan-out 3
 xout_n4   out_on    out_b     vss    vss  sg13_lv_nmos w=32u   l=0.13u ng=8     ; fan-out 4 into 450 fF of switch gate
 xout_p4   out_on    out_b     vdda   vdda sg13_lv_pmos w=48u   l=0.13u ng=8     ; fan-out 4 into 450 fF of switch gate
-xout_kill out_on    out_off   vss    vss  sg13_lv_nmos w=32u   l=0.13u ng=8     ; turns the tail off two stages after out_en falls
 
 * ----------------------------------------------------------------------------
 * Pre-driver

@@ -312,8 +312,8 @@ core gives L of 183 to 209 ps at tt and 144 to 158 ps at fast_cold, with late
 margins of 14.8 and 64.1 ps, and every burst exact at both corners. The
 ring-down at tt was still 1.17 periods (note 3.10).
 
-3.10 Shunt near the inductor current's peak at code 0
------------------------------------------------------
+3.10 Shunt near the inductor current's peak at code 0 (open)
+-----------------------------------------------------------
 
 At tt and code 0 the shunt lands at about 0.88 T, near the peak of the
 inductor current, and leaves a residual of about -0.05 V on the tank that
@@ -322,10 +322,12 @@ drive_en falls about 70 ps after the shunt and the driver then needs four
 more stages into the 450 fF gate of its tail switch. The antenna stays above
 10% of its peak until 235 to 247 ps after the shunt, 1.1 to 1.27 periods.
 At code 63 the ring-down is 0.36 to 0.44 periods. A 32 um NMOS on the tail
-switch's gate, driven by the first inverter of the driver's enable chain,
-now turns the tail off two stages after drive_en falls instead of four, and
-the ring-down at tt is 0.91 periods (0.44 at fast_cold, burst bench on the
-extracted core).
+switch's gate, driven from the first inverter of the driver's enable chain
+or from an inverter of its own, turned the tail off two stages after
+drive_en fell instead of four, and the ring-down at tt fell to 0.89 and 0.91
+periods (0.44 at fast_cold, burst bench on the extracted core). The power
+bench then read 3.21 and 3.25 mW at tt against 3.18 mW without it, over the
+3.2 mW limit, and the cause was not found, so the device was not kept.
 
 4. Counter
 ==========
