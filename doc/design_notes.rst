@@ -513,7 +513,9 @@ A code that leaves div_out flat is never chosen now.
 
 At fast_cold the trim picks bias 0 for 4.5 GHz (582 mV tank, 250 mV swing),
 and there div_out reads 0.4 to 5% away from the tank's own carrier (cap 8
-read 4.305 GHz against 4.529 GHz), so the trim error is 2.06%. At tt the tank
+read 4.305 GHz against 4.529 GHz), so the trim error was 2.06% with a 10 ps
+step limit and is 1.18% with the 4 ps limit of note 7.10 (trim at
+fast_cold, extracted core). At tt the tank
 buffer stops clocking below about 0.5 V of tank. A bias reference of
 1.25 mA instead of 1.0 mA gave a 642 mV tank and div_out within 0.08% in a
 single point, and is the next step, with trim, startup, power and bias rerun
