@@ -329,6 +329,19 @@ periods (0.44 at fast_cold, burst bench on the extracted core). The power
 bench then read 3.21 and 3.25 mW at tt against 3.18 mW without it, over the
 3.2 mW limit, and the cause was not found, so the device was not kept.
 
+3.11 Three extra cycles at cap 24 in whole_corners (open)
+--------------------------------------------------------
+
+With the clock-gated stop latch, whole_corners (trapezoidal integration,
+reltol 1e-3, cap 24, bias 2) ran every burst at tt and fast_cold three
+cycles long (19, 11 and 7 cycles for N = 16, 8 and 4), while the burst
+bench at codes 0 and 63 is exact at both corners and whole_typ at cap 24
+with Gear integration sent 40 exact pulses at tt. The stop path's margins
+are thin at tt (qualifier margin 9 to 19 ps and last's setup margin -18 to
+-26 ps at code 0, burst bench), and no bench times the stop at a mid-band
+code yet. The cause is not found. A burst bench case at cap 24 is the next
+step.
+
 4. Counter
 ==========
 

@@ -166,9 +166,10 @@ The findings of the review of the falling-crossing stop follow.
      - With one code scaling the VCO tail and the driver, the trim raises the
        tank to about 1.0 V peak differential and the PMOS shunt conducts.
      - The bias code sets the VCO tail only, and the driver's tail follows a
-       reference that holds over the corners. The trim never picks a bias
-       code that takes the tank over 800 mV, and its table prints the tank
-       amplitude.
+       reference that holds over the corners. The trim takes the lowest bias
+       code that meets the swing, never one that takes the tank over 800 mV
+       or leaves div_out flat, and its table prints the tank amplitude
+       (design notes 5.10).
      - ``swing`` row; tcltest cases of the trim (a code over 800 mV is never
        chosen).
    * - DR-16
