@@ -116,118 +116,154 @@ misses its limit.
      - fast_cold
    * - whole_typ, pulse errors in 40 pulses
      - 0
-     - 0 (a second run of this bench alone, with Gear integration)
+     - 0
      - --
      - --
      - --
-   * - whole_corners, pulse errors in 3 pulses
+   * - whole_corners, pulse errors in 3 pulses at cap 24
      - 0
-     - 0
-     - 3
-     - 3
-     - 0
+     - 3 (missed)
+     - 3 (missed)
+     - no figure (step too small)
+     - 3 (missed)
    * - power at 10 MP/s, N = 16, 4.0 GHz
      - at most 3.2 mW
-     - 2.90 mW
+     - 3.18 mW
      - --
      - --
      - --
    * - cycles, N = 4, 8, 16 at cap 0 and 63
      - 0 errors
      - 0
-     - 103
-     - 103
-     - 19
+     - 82 (missed)
+     - 102 (missed)
+     - 0
    * - ringdown after the shunt
      - at most 1 period
-     - 1.13
-     - 0.18
-     - 0.15
-     - 0.45
-   * - cycles under mismatch, 10 samples
+     - 1.17 (missed)
+     - 0.57
+     - 0.19
+     - 0.58
+   * - cycles under mismatch, 10 samples at tt
      - 0 errors
-     - 0 in 8 samples, 4 and 11 in two
+     - 0 in every sample
      - --
      - --
      - --
    * - range_high, code 0
      - at least 4.75 GHz
-     - 4.82
-     - 4.80
-     - 4.79
      - 4.85
+     - 4.83
+     - 4.82
+     - 4.88
    * - range_low, code 63
      - at most 3.25 GHz
-     - 3.10
-     - 2.98
-     - 2.98
-     - 3.23
+     - 3.11
+     - 2.99
+     - 2.99
+     - 3.24
    * - trim accuracy, 3.5, 4.0, 4.5 GHz
      - at most 1%
+     - 0.48%
      - no figure
      - no figure
-     - no figure
-     - 2.06%
+     - 1.18% (missed)
    * - swing at the trimmed codes
      - at least 200 mV
+     - 244 mV
      - no figure
      - no figure
-     - no figure
-     - 238 mV
+     - 233 mV
    * - startup, release to 80% of the settled amplitude
      - at most 1 ns
-     - 0.82 ns
-     - 2.66 ns
-     - 4.76 ns
-     - 0.19 ns
+     - 0.58 ns
+     - 0.76 ns
+     - 0.79 ns
+     - 0.24 ns
    * - model main-lobe bandwidth
      - within 10%
      - not built
      - --
      - --
      - --
-   * - phase spread at 4.0 GHz (stretch), 10 samples
+   * - phase spread at 4.0 GHz (stretch), 10 samples at tt
      - under 5 deg
-     - 0.09 to 0.65 deg
+     - 0.02 to 0.41 deg
      - --
      - --
      - --
    * - stop delay, early margin
      - at least 0 ps
-     - 79
-     - 641
-     - 635
-     - 63
+     - 74
+     - 669
+     - 673
+     - 40
    * - stop delay, late margin
      - at least 0 ps
-     - -15
-     - -5110
-     - -5133
-     - -3870
+     - 14
+     - -5014 (missed)
+     - -5026 (missed)
+     - 64
+   * - stop delay margins, 10 samples at tt
+     - at least 0 ps
+     - early 71 to 80, late 0.04 to 25
+     - --
+     - --
+     - --
    * - bank settling after a code change
      - at most 0.5%
+     - 0.028%
+     - 0.017%
+     - 0.013%
      - 0.031%
-     - 0.015%
-     - 0.005%
-     - 0.018%
    * - div_out against the tank's carrier
      - at most 0.5%
      - 0.005%
-     - 100%
-     - 100%
-     - 0.003%
+     - 100% (missed)
+     - 100% (missed)
+     - 0.009%
+   * - prescaler speed, missed or extra edges
+     - 0
+     - 96 (missed)
+     - 321 (missed)
+     - 252 (missed)
+     - 96 (missed)
+   * - counter division errors
+     - 0
+     - 1 (missed)
+     - 7 (missed)
+     - 7 (missed)
+     - 0
+   * - counter last errors
+     - 0
+     - 14 (missed)
+     - 28 (missed)
+     - 28 (missed)
+     - 14 (missed)
+   * - counter preset after a wrap
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+   * - bias start-up, pulses of 4
+     - 4
+     - 4
+     - 4
+     - 4
+     - 4
    * - bias settling to 2%
      - at most 4 ns
-     - 2.52 ns
-     - 1.65 ns
-     - 2.47 ns
-     - 3.60 ns
+     - 2.31 ns
+     - 1.68 ns
+     - 2.54 ns
+     - 3.59 ns
    * - driver swing, 0.5 and 0.8 V tank
      - at least 240 mV
-     - 239 mV
-     - 261 mV
-     - 217 mV
-     - 237 mV
+     - 256 mV
+     - 275 mV
+     - 237 mV (missed)
+     - 246 mV
    * - core alone, code-0 carrier
      - at least 4.75 GHz
      - 4.84
@@ -256,6 +292,10 @@ sign-off pending list, which CI prints. The main design limits are these:
 - At tt and code 0 the shunt lands near the peak of the inductor current,
   and the antenna takes about 1.2 carrier periods to fall below 10% of its
   peak, against one.
-- The antenna swing at 4.5 GHz is about 217 mV at slow_hot and 239 mV at
-  tt, so the trim finds no bias code for the 4.5 GHz target at tt within
-  the 800 mV tank limit.
+- The driver gives 237 mV at slow_hot for a 0.5 V tank at 4.5 GHz, short
+  of the 240 mV it is designed for, because more pre-driver current would
+  take the power over its limit.
+- At fast_cold the trim picks bias code 0 for 4.5 GHz, where div_out
+  misreads the small tank, so the trim error there is 1.18%.
+- In the whole circuit at cap 24, bursts at tt and fast_cold ran three
+  cycles long in whole_corners, while whole_typ at the same code was exact.

@@ -30,39 +30,39 @@ The tank buffer clocks on each falling differential crossing (the counted edge).
 
 ## 2. Results
 
-The table gives each row of the specification and the project's own rows with the figure of the sign-off run of 21 December 2026 (ngspice 45). The drawn core (tx_core) is simulated from its extracted layout, and the rest of the macro from its schematic. A row missed at a corner is marked, and its reason stands in `signoff/pending`; no figure means the bench printed none.
+The table gives each row of the specification and the project's own rows with the figure of the sign-off run of 21 December 2026 on a clean clone (ngspice 45). The drawn core (tx_core) is simulated from its extracted layout, and the rest of the macro from its schematic. A row missed at a corner is marked, and its reason stands in `signoff/pending`; no figure means the bench printed none.
 
 | Row | Limit | tt | slow_cold | slow_hot | fast_cold |
 |---|---|---|---|---|---|
-| whole_typ, pulse errors in 40 pulses | 0 | 0 (second run, see below) | | | |
-| whole_corners, pulse errors in 3 pulses | 0 | 0 | 3 (missed) | 3 (missed) | 0 |
-| power at 10 MP/s, N = 16, 4.0 GHz | at most 3.2 mW | 2.90 mW | | | |
-| cycles, N = 4, 8, 16 at cap 0 and 63 | 0 errors | 0 | 103 (missed) | 103 (missed) | 19 (missed) |
-| ringdown after the shunt | at most 1 period | 1.13 (missed) | 0.18 | 0.15 | 0.45 |
-| cycles under mismatch, 10 samples at tt | 0 errors | 0 in 8 samples, 4 and 11 in two (missed) | | | |
-| range_high, code 0 | at least 4.75 GHz | 4.82 | 4.80 | 4.79 | 4.85 |
-| range_low, code 63 | at most 3.25 GHz | 3.10 | 2.98 | 2.98 | 3.23 |
-| trim accuracy, 3.5, 4.0, 4.5 GHz | at most 1% | no figure (4.5 GHz untrimmed) | no figure | no figure | 2.06% (missed) |
-| swing at the trimmed codes | at least 200 mV | no figure | no figure | no figure | 238 mV |
-| startup, release to 80% of the settled amplitude | at most 1 ns | 0.82 ns | 2.66 ns (missed) | 4.76 ns (missed) | 0.19 ns |
+| whole_typ, pulse errors in 40 pulses | 0 | 0 | | | |
+| whole_corners, pulse errors in 3 pulses at cap 24 | 0 | 3 (missed) | 3 (missed) | no figure (step too small) | 3 (missed) |
+| power at 10 MP/s, N = 16, 4.0 GHz | at most 3.2 mW | 3.18 mW | | | |
+| cycles, N = 4, 8, 16 at cap 0 and 63 | 0 errors | 0 | 82 (missed) | 102 (missed) | 0 |
+| ringdown after the shunt | at most 1 period | 1.17 (missed) | 0.57 | 0.19 | 0.58 |
+| cycles under mismatch, 10 samples at tt | 0 errors | 0 in every sample | | | |
+| range_high, code 0 | at least 4.75 GHz | 4.85 | 4.83 | 4.82 | 4.88 |
+| range_low, code 63 | at most 3.25 GHz | 3.11 | 2.99 | 2.99 | 3.24 |
+| trim accuracy, 3.5, 4.0, 4.5 GHz | at most 1% | 0.48% | no figure | no figure | 1.18% (missed) |
+| swing at the trimmed codes | at least 200 mV | 244 mV | no figure | no figure | 233 mV |
+| startup, release to 80% of the settled amplitude | at most 1 ns | 0.58 ns | 0.76 ns | 0.79 ns | 0.24 ns |
 | model main-lobe bandwidth | within 10% | not built | | | |
 | logic bench, reset test, slack and routing | | not built | | | |
-| phase spread at 4.0 GHz (stretch), 10 samples at tt | under 5 deg | 0.09 to 0.65 deg | | | |
-| stop delay, early margin | at least 0 ps | 79 | 641 | 635 | 63 |
-| stop delay, late margin | at least 0 ps | -15 (missed) | -5110 (missed) | -5133 (missed) | -3870 (missed) |
-| stop delay margins, 10 samples at tt | at least 0 ps | early 76 to 136, late -610 to -6 (missed) | | | |
-| bank settling after a code change | at most 0.5% | 0.031% | 0.015% | 0.005% | 0.018% |
-| div_out against the tank's carrier | at most 0.5% | 0.005% | 100% (missed) | 100% (missed) | 0.003% |
-| prescaler speed, missed or extra edges | 0 | 129 (missed) | 320 (missed) | 285 (missed) | 96 (missed) |
-| counter division errors | 0 | 7 (missed) | 7 (missed) | 7 (missed) | 6 (missed) |
+| phase spread at 4.0 GHz (stretch), 10 samples at tt | under 5 deg | 0.02 to 0.41 deg | | | |
+| stop delay, early margin | at least 0 ps | 74 | 669 | 673 | 40 |
+| stop delay, late margin | at least 0 ps | 14 | -5014 (missed) | -5026 (missed) | 64 |
+| stop delay margins, 10 samples at tt | at least 0 ps | early 71 to 80, late 0.04 to 25 | | | |
+| bank settling after a code change | at most 0.5% | 0.028% | 0.017% | 0.013% | 0.031% |
+| div_out against the tank's carrier | at most 0.5% | 0.005% | 100% (missed) | 100% (missed) | 0.009% |
+| prescaler speed, missed or extra edges | 0 | 96 (missed) | 321 (missed) | 252 (missed) | 96 (missed) |
+| counter division errors | 0 | 1 (missed) | 7 (missed) | 7 (missed) | 0 |
 | counter last errors | 0 | 14 (missed) | 28 (missed) | 28 (missed) | 14 (missed) |
 | counter preset after a wrap | 0 | 0 | 0 | 0 | 0 |
 | bias start-up, pulses of 4 | 4 | 4 | 4 | 4 | 4 |
-| bias settling to 2% | at most 4 ns | 2.52 ns | 1.65 ns | 2.47 ns | 3.60 ns |
-| driver swing, 0.5 and 0.8 V tank | at least 240 mV | 239 mV (missed) | 261 mV | 217 mV (missed) | 237 mV (missed) |
-| tx_core DRC, LVS, code-0 carrier of the core alone | 0 errors, match, at least 4.75 GHz | pass, 4.84 GHz | 4.82 GHz | 4.80 GHz | 4.87 GHz |
+| bias settling to 2% | at most 4 ns | 2.31 ns | 1.68 ns | 2.54 ns | 3.59 ns |
+| driver swing, 0.5 and 0.8 V tank | at least 240 mV | 256 mV | 275 mV | 237 mV (missed) | 246 mV |
+| tx_core DRC, LVS, code-0 carrier of the core alone | 0 errors, match, at least 4.75 GHz | pass, 4.84 GHz | 4.82 GHz | 4.80 GHz | 4.87 GHz | | | |
 
-The whole sign-off run took 51 minutes on 8 cores and 214 CPU minutes. In it the whole_typ deck stopped at 93 ns with a step too small on the extracted core; with Gear integration it sent all 40 pulses with none wrong in a second run of that bench alone (`signoff sim` at tt, 41 CPU minutes), and the deck now uses it.
+The whole sign-off run took 52 minutes on 8 cores and 286 CPU minutes (user 17155 s), against a budget of 150. The range and trim benches now run with a 4 ps step limit, because a 10 ps limit read the carrier 0.3 to 0.7% low (design notes 7.10), and a trim at a working corner takes about 30 CPU minutes.
 
 ## 3. Set-up
 
