@@ -52,7 +52,8 @@ The findings of the first review are listed in its order, with their severity.
      - high
      - A 12 mA tail into 50 ohm loads and the antenna cannot reach 200 mV.
      - AC-coupled pre-driver, output pair gates at vdda, rppd loads of
-       50 ohm and a 17.8 mA tail from the flat reference.
+       50 ohm, a tail of about 19 mA from the flat reference and a small
+       PMOS bleed on each output.
      - ``swing`` row (trim bench) and the project's ``driver_swing`` row
        (driver bench).
    * - DR-4
