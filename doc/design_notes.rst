@@ -640,6 +640,14 @@ cycles or time the stop keep their larger limits, because they compare the
 stop with crossings of the same simulated tank. A 50 ps limit between bursts
 took 14% off the burst bench and moved no stop delay by more than 0.2 ps.
 
+7.11 Two trim points at one printed time
+----------------------------------------
+
+With the 4 ps step limit the last step of a trim point could be a few fs
+long, and with 12 digits its time printed equal to the one before while the
+values differed, so the vector reader refused the record and two targets at
+tt went untrimmed. The trim's points now print 15 digits.
+
 8. Layout
 =========
 
