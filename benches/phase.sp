@@ -9,12 +9,13 @@ phase: start phase of five N = 4 bursts at 4.0 GHz
 .param slot = 10n
 .param edge = 50p
 
-vdda       vdda      0         {vdd}
+vdda       vdda      0         {vdd} ac 1
 vddd       vddd      0         {vddd}
 
 * five slots at cap code 19, N = 4. Only the first crossing after each
 * release is measured, so short bursts serve.
-vbias_i    bias_i    0         pulse(0 {vddd} 1n {edge} {edge} 7n {slot})
+* dc values set the tank's noise point: bias on and the tank shunted
+vbias_i    bias_i    0         dc {vddd} pulse(0 {vddd} 1n {edge} {edge} 7n {slot})
 vrun_i     run_i     0         pulse(0 {vddd} 6n {edge} {edge} 2n {slot})
 vfree_i    free_i    0         0
 vn_on_i    n_on_i    0         {vddd}
@@ -48,5 +49,12 @@ set wr_singlescale
 set wr_vecnames
 option numdgt=12
 wrdata phase.txt v(run) v(xdut.tank_p) v(xdut.tank_n) v(xdut.xcore.shunt_g)
+
+* Tank noise just before release. The .save list holds no noise vectors,
+* so everything is saved for this analysis.
+save all
+noise v(xdut.tank_p, xdut.tank_n) vdda dec 20 100meg 100g
+setplot noise2
+print onoise_total > noise.txt
 .endc
 .end

@@ -31,3 +31,27 @@ foreach phase $phases {
     puts "start_phase_[incr index]_deg = $phase"
 }
 puts "spread_deg = [measure::spread $phases]"
+
+# ----------------------------------------------------------------------------
+# Noise estimate
+# ----------------------------------------------------------------------------
+# The transient is noiseless, so the spread that noise would add comes from
+# the .noise run at the shunted tank, against the amplitude of the first
+# burst over the period before its measured crossing. The noise that the
+# pair and the tank's loss add during the ring-up is left out.
+
+set path [file join $::env(SIGNOFF_DIR) noise.txt]
+set channel [open $path]
+set text [string trim [read $channel]]
+close $channel
+if {![regexp {^onoise_total\s*=\s*(\S+)$} $text -> noise] || ![measure::is_number $noise]} {
+    error "cannot read the tank noise from $path"
+}
+set release [lindex $releases 0]
+set period [measure::mean_period [measure::between [lindex $bursts 0] $release \
+    [measure::first_after $shunts $release]]]
+set crossing [expr {$release + [lindex $phases 0] / 360.0 * $period}]
+set amplitude [measure::peak_abs $times $diff [expr {$crossing - $period}] $crossing]
+puts "tank_noise_uv = [expr {$noise * 1e6}]"
+puts "noise_spread_deg_estimate = [measure::noise_spread_deg $noise $amplitude $period \
+    $::env(SIGNOFF_TEMP) 3.0e-9 [llength $phases]]"

@@ -680,6 +680,34 @@ test average_power-2.3 {a short current vector fails} -body {
 } -returnCodes error -match glob -result {average_power: 2 values for * times}
 
 # ----------------------------------------------------------------------------
+# noise_spread_deg
+# ----------------------------------------------------------------------------
+
+test noise_spread_deg-1.1 {100 uV at 0.3 V and 4 GHz, 27 C, five pulses} -body {
+    near [measure::noise_spread_deg 100e-6 0.3 250e-12 27] 0.059356 0.002
+} -result ok
+
+test noise_spread_deg-1.2 {twice the amplitude halves the spread} -body {
+    near [measure::noise_spread_deg 100e-6 0.6 250e-12 27] 0.029678 0.002
+} -result ok
+
+test noise_spread_deg-1.3 {a hotter inductor adds to the spread} -body {
+    near [measure::noise_spread_deg 100e-6 0.3 250e-12 85] 0.061827 0.002
+} -result ok
+
+test noise_spread_deg-2.1 {a negative noise fails} -body {
+    measure::noise_spread_deg -1e-6 0.3 250e-12 27
+} -returnCodes error -result {noise_spread_deg: noise -1e-6 is not positive}
+
+test noise_spread_deg-2.2 {garbled noise fails} -body {
+    measure::noise_spread_deg nan 0.3 250e-12 27
+} -returnCodes error -match glob -result {noise_spread_deg:*}
+
+test noise_spread_deg-2.3 {a pulse count without a range factor fails} -body {
+    measure::noise_spread_deg 100e-6 0.3 250e-12 27 3e-9 7
+} -returnCodes error -result {noise_spread_deg: no range factor for 7 pulses}
+
+# ----------------------------------------------------------------------------
 # main_lobe_width
 # ----------------------------------------------------------------------------
 

@@ -8,7 +8,7 @@ package provide measure 1.0
 namespace eval measure {
     namespace export read_table column difference edges rising_crossings \
         burst_cycles cycle_errors pulse_errors ringdown_periods mean_period \
-        frequency t80 peak_abs average_power main_lobe_width start_phase \
+        frequency t80 peak_abs average_power main_lobe_width start_phase noise_spread_deg \
         spread worst_max worst_min
 
     # Decimal numbers only, so nan, inf and hex never pass as data. A
@@ -673,6 +673,33 @@ proc measure::start_phase {times diff release period {hysteresis 0.005}} {
         }
     }
     error "start_phase: no rising crossing after release at $release"
+}
+
+# noise_spread_deg noise_vrms amplitude period temp_c ?inductance? ?pulses?
+# -> expected spread in degrees of the start phase over PULSES bursts
+# The tank's state at release carries the shunted tank's voltage noise
+# (from .noise) and the inductor's current noise, kT/L, which the release
+# turns into a voltage of variance kT/C. Either, against the amplitude at
+# the first crossing, moves the crossing by noise / amplitude radians. The
+# expected range of five normal samples is 2.326 sigma.
+proc measure::noise_spread_deg {noise_vrms amplitude period temp_c {inductance 3.0e-9} {pulses 5}} {
+    check_numbers noise_spread_deg "noise, amplitude, period, temperature and inductance" \
+        [list $noise_vrms $amplitude $period $temp_c $inductance]
+    foreach {name value} [list noise $noise_vrms amplitude $amplitude period $period \
+            inductance $inductance] {
+        if {$value <= 0} {
+            error "noise_spread_deg: $name $value is not positive"
+        }
+    }
+    set ranges {2 1.128 3 1.693 4 2.059 5 2.326 6 2.534 10 3.078}
+    if {![dict exists $ranges $pulses]} {
+        error "noise_spread_deg: no range factor for $pulses pulses"
+    }
+    set boltzmann 1.380649e-23
+    set omega [expr {2.0 * acos(-1) / $period}]
+    set current_term [expr {$boltzmann * ($temp_c + 273.15) * $inductance * $omega * $omega}]
+    set sigma [expr {sqrt($noise_vrms * $noise_vrms + $current_term) / $amplitude}]
+    return [expr {[dict get $ranges $pulses] * $sigma * 180.0 / acos(-1)}]
 }
 
 # ----------------------------------------------------------------------------
