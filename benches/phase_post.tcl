@@ -6,7 +6,18 @@ set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root tools measure.tcl]
 
 set vddd $::env(SIGNOFF_VDDD)
+
 set table [measure::read_table [file join $::env(SIGNOFF_DIR) phase.txt]]
+
+# tank noise of the .noise run, read before anything is printed
+set path [file join $::env(SIGNOFF_DIR) noise.txt]
+set channel [open $path]
+set text [string trim [read $channel]]
+close $channel
+if {![regexp {^onoise_total\s*=\s*(\S+)$} $text -> noise] || ![measure::is_number $noise]} {
+    error "cannot read the tank noise from $path"
+}
+
 set times [measure::column $table time]
 set releases [measure::edges $times [measure::column $table v(run)] \
     [expr {$vddd / 2}] rise]
@@ -40,13 +51,6 @@ puts "spread_deg = [measure::spread $phases]"
 # burst over the period before its measured crossing. The noise that the
 # pair and the tank's loss add during the ring-up is left out.
 
-set path [file join $::env(SIGNOFF_DIR) noise.txt]
-set channel [open $path]
-set text [string trim [read $channel]]
-close $channel
-if {![regexp {^onoise_total\s*=\s*(\S+)$} $text -> noise] || ![measure::is_number $noise]} {
-    error "cannot read the tank noise from $path"
-}
 set release [lindex $releases 0]
 set period [measure::mean_period [measure::between [lindex $bursts 0] $release \
     [measure::first_after $shunts $release]]]

@@ -65,7 +65,7 @@ proc run_post {name folder args} {
     set saved [pwd]
     cd $::root
     set code [catch {
-        exec env SIGNOFF_DIR=$folder SIGNOFF_VDD=$::vdd SIGNOFF_VDDD=$::vddd \
+        exec env SIGNOFF_DIR=$folder SIGNOFF_VDD=$::vdd SIGNOFF_VDDD=$::vddd SIGNOFF_TEMP=27 \
             [info nameofexecutable] [file join benches ${name}_post.tcl] \
             {*}$args 2> $errors
     } output options]

@@ -753,6 +753,9 @@ proc phase_file {name bursts} {
         [list $times [dict get $columns run] \
             [plus [dict get $columns diff] 1.2] \
             [minus [dict get $columns diff] 1.2] [dict get $columns shunt]]
+    set channel [open [file join $directory noise.txt] w]
+    puts $channel "onoise_total = 1.0000000000e-04"
+    close $channel
     return $directory
 }
 
@@ -766,7 +769,10 @@ test phase_post-1.1 {start phases of five bursts and their spread} -setup {
         lappend expected start_phase_[incr index]_deg \
             [expr {360.0 + 360.0 * $delay * $frequency}] 0.05
     }
-    check [run_post phase $directory] [concat $expected {spread_deg 12.96 0.05}]
+    # 100 uV and the inductor's kT/C of 88.6 uV at 4 GHz against 0.5 V
+    lappend expected spread_deg 12.96 0.05 tank_noise_uv 100 0.01 \
+        noise_spread_deg_estimate 0.035613 0.0005
+    check [run_post phase $directory] $expected
 } -cleanup {
     removeDirectory post_phase
 } -result ok
@@ -777,14 +783,20 @@ test phase_post-2.1 {four bursts, missing and garbled files are refused} -setup 
     set empty [makeDirectory post_phase_none]
 } -body {
     set missing [run_post phase $empty]
+    set noise_file [phase_file post_phase_noise $phase_bursts]
+    set channel [open [file join $noise_file noise.txt] w]
+    puts $channel "onoise_total = nan"
+    close $channel
     garble [file join $directory phase.txt] nan
     list [refused [run_post phase $short] "*expected five releases, found 4*"] \
         [refused $missing "*no vector file*phase.txt*"] \
-        [refused [run_post phase $directory] "*holds 'nan'*"]
+        [refused [run_post phase $directory] "*holds 'nan'*"] \
+        [refused [run_post phase $noise_file] "*cannot read the tank noise*"]
 } -cleanup {
     removeDirectory post_phase_short
     removeDirectory post_phase_bad
     removeDirectory post_phase_none
-} -result {ok ok ok}
+    removeDirectory post_phase_noise
+} -result {ok ok ok ok}
 
 cleanupTests
