@@ -13,9 +13,9 @@ LAYOUTS   := $(BLOCKS) tx_core
 CONFIGS   := $(wildcard signoff/*.toml)
 CONFIGS   := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all sequencer layout plots whole test unit signoff crossings clean
+.PHONY: all sequencer flow layout plots whole test unit signoff crossings clean
 
-all: sequencer layout
+all: sequencer flow layout
 
 # ----------------------------------------------------------------------------
 # Sequencer: RTL to kit standard cells to a transistor netlist
@@ -23,12 +23,33 @@ all: sequencer layout
 
 sequencer: build/sequencer/sequencer.spice
 
-build/sequencer/sequencer_syn.v: rtl/sequencer.sv flow/synth.tcl
+build/sequencer/sequencer.json: rtl/sequencer.sv flow/synth.tcl
 	mkdir -p build/sequencer
 	$(YOSYS) -q -c flow/synth.tcl
 
-build/sequencer/sequencer.spice: build/sequencer/sequencer_syn.v tools/netlist_to_spice.tcl
-	$(TCLSH) tools/netlist_to_spice.tcl $< $@
+build/sequencer/sequencer.spice: build/sequencer/sequencer.json tools/json_to_spice.tcl
+	$(TCLSH) tools/json_to_spice.tcl $< $@
+
+# ----------------------------------------------------------------------------
+# Flow: the sequencer through the kit's OpenROAD flow
+# ----------------------------------------------------------------------------
+# The flow's own rules miss a changed SDC or track script, so every change
+# runs it again from an empty folder.
+
+FLOW_WORK   := build/flow
+FLOW_RUN    := ihp-sg13g2/sequencer/base
+FLOW_INPUTS := rtl/sequencer.sv flow/config.mk flow/sequencer.sdc flow/tracks.tcl
+
+flow: $(FLOW_WORK)/logs/$(FLOW_RUN)/6_report.json
+
+$(FLOW_WORK)/logs/$(FLOW_RUN)/6_report.json: $(FLOW_INPUTS)
+	test -n "$(FLOW_HOME)" || { echo "FLOW_HOME is not set"; exit 1; }
+	rm -rf $(FLOW_WORK)
+	mkdir -p $(FLOW_WORK)
+	$(MAKE) -f $(FLOW_HOME)/Makefile DESIGN_CONFIG=$(CURDIR)/flow/config.mk \
+		WORK_HOME=$(CURDIR)/$(FLOW_WORK) > $(FLOW_WORK)/flow.log 2>&1 \
+		|| { tail -n 40 $(FLOW_WORK)/flow.log; exit 1; }
+	test -s $@
 
 # ----------------------------------------------------------------------------
 # Layout: Magic Tcl to GDS, one cell at a time

@@ -14,7 +14,7 @@ if {![info exists ::env(PDK_ROOT)]} {
 set library   $::env(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell
 set liberty   $library/lib/sg13g2_stdcell_typ_1p20V_25C.lib
 set spice     $library/spice/sg13g2_stdcell.spice
-set netlist   $root/build/sequencer/sequencer_syn.v
+set netlist   $root/build/sequencer/sequencer.json
 
 foreach path [list $liberty $spice $root/rtl/sequencer.sv] {
     if {![file readable $path]} {
@@ -76,4 +76,5 @@ yosys check -assert
 yosys select -assert-none {t:$*}
 file mkdir [file dirname $netlist]
 yosys tee -o [file dirname $netlist]/sequencer_stat.txt stat -liberty $liberty
-yosys write_verilog -noattr $netlist
+yosys write_verilog -noattr [file rootname $netlist]_syn.v
+yosys write_json $netlist
