@@ -21,8 +21,9 @@ set_timing_derate -late  1.05
 # Ports
 # ----------------------------------------------------------------------------
 # Every port is taken as registered on clk outside the block, with a fifth
-# of the period spent outside. done comes from the macro and is
-# asynchronous, so its synchroniser alone must meet this budget.
+# of the period (1 ns) spent outside. done is asynchronous to clk and enters
+# a two-stage synchroniser, so its budget only bounds the wire to the first
+# stage.
 
 set data_inputs [lsearch -all -inline -not [all_inputs] [get_ports clk]]
 
