@@ -13,7 +13,8 @@ LAYOUTS   := $(BLOCKS) tx_core
 CONFIGS   := $(wildcard signoff/*.toml)
 CONFIGS   := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all sequencer flow layout plots whole test unit signoff crossings clean
+.PHONY: all sequencer flow layout plots whole test unit signoff crossings clean \
+	datasheet-plots record-mismatch record-trim
 
 all: sequencer flow layout
 
@@ -101,6 +102,31 @@ signoff: all
 		$(SIGNOFF) run $$config || status=1; \
 	done; \
 	exit $$status
+
+# ----------------------------------------------------------------------------
+# Long records and datasheet curves, outside CI
+# ----------------------------------------------------------------------------
+# Failures are part of a record, so the exit status of signoff is ignored
+# and the table is written from whatever values it left. The curves are
+# drawn from the folder of the latest signoff run on lucid_burst.
+
+RECORDS := build/records
+RUN     := build/signoff/lucid_burst/spec
+
+record-mismatch: all
+	-$(SIGNOFF) sim signoff/lucid_burst.toml burst --corner tt --samples 100 \
+		-j 8 --out $(RECORDS)/mismatch
+	$(TCLSH) tools/records.tcl mismatch $(RECORDS)/mismatch/spec/values.csv \
+		doc/records_mismatch.rst
+
+record-trim: all
+	-$(SIGNOFF) sim signoff/lucid_burst.toml trim --samples 0 -j 4 \
+		--out $(RECORDS)/trim
+	$(TCLSH) tools/records.tcl trim $(RECORDS)/trim/spec/trim doc/records_trim.rst
+
+datasheet-plots: build/plots/tx_core.png
+	$(TCLSH) tools/datasheet_plots.tcl $(RUN) doc/plots
+	cp build/plots/tx_core.png doc/plots/tx_core_layout.png
 
 # ----------------------------------------------------------------------------
 # Block benches at the corner crossings, outside CI
