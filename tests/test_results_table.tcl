@@ -1,0 +1,80 @@
+# ----------------------------------------------------------------------------
+# test_results_table.tcl   tests of the results table
+# ----------------------------------------------------------------------------
+
+package require tcltest 2.5
+namespace import ::tcltest::*
+
+set here [file dirname [file normalize [info script]]]
+set root [file dirname $here]
+set ::argv0 [file join $here test_results_table.tcl]
+source [file join $root tools results_table.tcl]
+
+proc run_folder {name csv_lines {logs {}}} {
+    set run [makeDirectory $name]
+    set channel [open [file join $run values.csv] w]
+    puts $channel [join [list "row,where,value,unit,netlist" {*}$csv_lines] \n]
+    close $channel
+    foreach {folder text} $logs {
+        file mkdir [file join $run $folder]
+        set channel [open [file join $run $folder post.log] w]
+        puts $channel $text
+        close $channel
+    }
+    return $run
+}
+
+proc line_of {lines name} {
+    return [lsearch -inline -glob $lines "| $name |*"]
+}
+
+test table-1.1 {a corner over its limit is marked, the others are not} -setup {
+    set run [run_folder results_1 {
+        startup,tt,0.58,ns,schematic startup,slow_cold,1.2,ns,schematic
+        startup,slow_hot,0.79,ns,schematic startup,fast_cold,0.24,ns,schematic}]
+} -body {
+    line_of [results::table markdown $run] startup
+} -cleanup {
+    removeDirectory results_1
+} -result {| startup | at most 1.0 ns | 0.58 | 1.2 (missed) | 0.79 | 0.24 | extracted core, schematic blocks |}
+
+test table-1.2 {samples give their least and greatest in either order} -setup {
+    set first [run_folder results_2 {
+        {cycles_mismatch,tt sample 1,2,cycles,schematic}
+        {cycles_mismatch,tt sample 2,0,cycles,schematic}}]
+    set second [run_folder results_3 {
+        {cycles_mismatch,tt sample 1,0,cycles,schematic}
+        {cycles_mismatch,tt sample 2,2,cycles,schematic}}]
+} -body {
+    list [line_of [results::table markdown $first] cycles_mismatch] \
+        [line_of [results::table markdown $second] cycles_mismatch]
+} -cleanup {
+    removeDirectory results_2
+    removeDirectory results_3
+} -result [lrepeat 2 {| cycles_mismatch | at most 0 cycles | 0 to 2 in 2 samples, 1 missed |  |  |  | extracted core, schematic blocks |}]
+
+test table-1.3 {a row left out of values.csv is read from its bench's logs} -setup {
+    set run [run_folder results_4 {} {trim/tt "error_pct = 0.48" trim/fast_cold "error_pct = 1.18"}]
+} -body {
+    line_of [results::table markdown $run] trim_accuracy
+} -cleanup {
+    removeDirectory results_4
+} -result {| trim_accuracy | at most 1.0 % | 0.48 | no figure | no figure | 1.18 (missed) | extracted core, schematic blocks |}
+
+test table-2.1 {a garbled value fails} -setup {
+    set run [run_folder results_5 {startup,tt,fast,ns,schematic}]
+} -body {
+    results::table markdown $run
+} -cleanup {
+    removeDirectory results_5
+} -returnCodes error -match glob -result {crossings: value 'fast' of startup at tt is not a number}
+
+test table-2.2 {a run without values.csv fails} -setup {
+    set run [makeDirectory results_6]
+} -body {
+    results::table markdown $run
+} -cleanup {
+    removeDirectory results_6
+} -returnCodes error -match glob -result {couldn't open *values.csv*}
+
+cleanupTests

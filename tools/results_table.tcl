@@ -1,0 +1,208 @@
+# ----------------------------------------------------------------------------
+# results_table.tcl   results table of a sign-off run
+# ----------------------------------------------------------------------------
+# Usage: tclsh tools/results_table.tcl markdown|rst RUN_FOLDER OUTPUT
+# RUN_FOLDER is the spec folder of a signoff run. Its values.csv leaves out
+# a row that gave no value at some corner, so such a row's figures come
+# from the logs of its bench's runs.
+# Writes the table alone. The README and the datasheet carry it between
+# their marker lines, filled in by make results.
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+source [file join $root tools crossings.tcl]
+
+namespace eval results {
+    variable configs {signoff/lucid_burst.limits.toml signoff/lucid_burst.toml}
+    variable corners {tt slow_cold slow_hot fast_cold}
+}
+
+# rows of every configuration, in file order, with their corners and figure
+proc results::rows {} {
+    global root
+    variable configs
+    variable corners
+    set rows [dict create]
+    foreach config $configs {
+        set path [file join $root $config]
+        set limits [crossings::limits $path]
+        set channel [open $path]
+        set text [read $channel]
+        close $channel
+        # blocks run from one table header line to the next
+        set blocks {}
+        set block ""
+        foreach line [split $text \n] {
+            if {[regexp {^\[} $line]} {
+                lappend blocks $block
+                set block ""
+            }
+            append block $line \n
+        }
+        lappend blocks $block
+        foreach block $blocks {
+            if {![string match {\[\[spec\]\]*} $block]} {
+                continue
+            }
+            regexp -line {^name\s*=\s*"([^"]+)"} $block -> name
+            set row [dict get $limits $name]
+            set row_corners $corners
+            if {[regexp -line {^corners\s*=\s*\[([^\]]*)\]} $block -> list]} {
+                set row_corners [regexp -all -inline {[a-z_]+} $list]
+            } elseif {[regexp -line {^samples\s*=} $block]} {
+                set row_corners {tt}
+            }
+            regexp -line {^figure\s*=\s*"([^"]+)"} $block -> figure
+            dict set row corners $row_corners
+            dict set row figure $figure
+            dict set row stretch [regexp -line {^stretch\s*=\s*true} $block]
+            dict set row samples [regexp -line {^samples\s*=} $block]
+            dict set rows $name $row
+        }
+    }
+    return $rows
+}
+
+# source of a figure: model, logic, flow or transistors
+proc results::source {figure} {
+    switch -glob -- $figure {
+        driver.* -
+        bias.*   {return "schematic"}
+        model.*  {return "model against extracted core"}
+        logic.*  {return "RTL and model, Icarus"}
+        reset.*  {return "RTL, Icarus"}
+        flow.*   {return "routed sequencer, OpenROAD"}
+        default  {return "extracted core, schematic blocks"}
+    }
+}
+
+proc results::number {value} {
+    return [format %.4g $value]
+}
+
+# text of one cell
+proc results::cell {row values name corner} {
+    if {$corner ni [dict get $row corners]} {
+        return ""
+    }
+    if {[dict get $row samples]} {
+        set found {}
+        if {[dict exists $values $name]} {
+            dict for {where value} [dict get $values $name] {
+                if {[string match "$corner sample *" $where]} {
+                    lappend found $value
+                }
+            }
+        }
+        if {[llength $found] == 0} {
+            return "no figure"
+        }
+        set failing 0
+        foreach value $found {
+            if {![crossings::met $row $value]} {
+                incr failing
+            }
+        }
+        set sorted [lsort -real $found]
+        set text "[number [lindex $sorted 0]] to [number [lindex $sorted end]] in [llength $found] samples"
+        if {$failing > 0} {
+            append text ", $failing missed"
+        }
+        return $text
+    }
+    if {![dict exists $values $name $corner]} {
+        return "no figure"
+    }
+    set value [dict get $values $name $corner]
+    set text [number $value]
+    if {![crossings::met $row $value]} {
+        append text [expr {[dict get $row stretch] ? " (stretch, missed)" : " (missed)"}]
+    }
+    return $text
+}
+
+# figures of one run folder, from its post or command log
+proc results::logged {folder} {
+    set figures [dict create]
+    foreach name {post.log command.log} {
+        set path [file join $folder $name]
+        if {![file readable $path]} {
+            continue
+        }
+        set channel [open $path]
+        foreach line [split [read $channel] \n] {
+            if {[regexp {^(\w+) = (\S+)$} $line -> key value] && [regexp {^[-+]?[0-9.]+([eE][-+]?[0-9]+)?$} $value]} {
+                dict set figures $key $value
+            }
+        }
+        close $channel
+    }
+    return $figures
+}
+
+# values.csv, completed from the logs of every row missing from it
+proc results::values {run rows} {
+    variable corners
+    set values [crossings::values [file join $run values.csv]]
+    dict for {name row} $rows {
+        if {[dict exists $values $name]} {
+            continue
+        }
+        lassign [split [dict get $row figure] .] bench figure
+        foreach folder [glob -nocomplain -directory [file join $run $bench] -type d *] {
+            set where [string map {_sample_ " sample "} [file tail $folder]]
+            set figures [logged $folder]
+            if {[dict exists $figures $figure]} {
+                dict set values $name $where [dict get $figures $figure]
+            }
+        }
+    }
+    return $values
+}
+
+proc results::table {format run} {
+    variable corners
+    set rows [rows]
+    set values [values $run $rows]
+    set header [list Row Limit {*}$corners Source]
+    set body {}
+    dict for {name row} $rows {
+        set line [list $name [crossings::limit_text $row]]
+        foreach corner $corners {
+            lappend line [cell $row $values $name $corner]
+        }
+        lappend line [source [dict get $row figure]]
+        lappend body $line
+    }
+    if {$format eq "markdown"} {
+        set lines [list "| [join $header { | }] |" "|[string repeat ---| [llength $header]]"]
+        foreach line $body {
+            lappend lines "| [join $line { | }] |"
+        }
+        return $lines
+    }
+    set lines [list ".. list-table::" "   :header-rows: 1" ""]
+    foreach line [list $header {*}$body] {
+        lappend lines "   * - [lindex $line 0]"
+        foreach field [lrange $line 1 end] {
+            lappend lines [string trimright "     - $field"]
+        }
+    }
+    return $lines
+}
+
+if {[file normalize [info script]] eq [file normalize $::argv0]} {
+    if {[llength $argv] != 3 || [lindex $argv 0] ni {markdown rst}} {
+        puts stderr "usage: tclsh tools/results_table.tcl markdown|rst RUN_FOLDER OUTPUT"
+        exit 2
+    }
+    lassign $argv format run output
+    if {[catch {
+        set lines [results::table $format $run]
+        set channel [open $output w]
+        puts $channel [join $lines \n]
+        close $channel
+    } message]} {
+        puts stderr $message
+        exit 1
+    }
+}
