@@ -77,4 +77,26 @@ test table-2.2 {a run without values.csv fails} -setup {
     removeDirectory results_6
 } -returnCodes error -match glob -result {couldn't open *values.csv*}
 
+test characteristics-1.1 {least, typical and greatest over the corners} -setup {
+    set run [run_folder results_7 {
+        startup,slow_cold,0.76,ns,schematic startup,tt,0.58,ns,schematic
+        startup,fast_cold,0.24,ns,schematic startup,slow_hot,0.79,ns,schematic}]
+} -body {
+    set lines [results::characteristics $run]
+    set index [lsearch -exact $lines "   * - Release to 80% of the tank amplitude"]
+    lrange $lines $index+1 $index+4
+} -cleanup {
+    removeDirectory results_7
+} -result {{     - 0.24} {     - 0.58} {     - 0.79} {     - ns}}
+
+test characteristics-1.2 {a row without values prints no figure} -setup {
+    set run [run_folder results_8 {}]
+} -body {
+    set lines [results::characteristics $run]
+    set index [lsearch -exact $lines "   * - Supply power, 10 MP/s, N = 16, 4.0 GHz"]
+    lrange $lines $index+1 $index+3
+} -cleanup {
+    removeDirectory results_8
+} -result {{     - no figure} {     - no figure} {     - no figure}}
+
 cleanupTests

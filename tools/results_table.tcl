@@ -190,14 +190,81 @@ proc results::table {format run} {
     return $lines
 }
 
+# ----------------------------------------------------------------------------
+# Electrical characteristics: least, typical and greatest over the corners
+# ----------------------------------------------------------------------------
+
+namespace eval results {
+    variable characteristics {
+        range_high       "Carrier at cap 0"                        GHz
+        range_low        "Carrier at cap 63"                       GHz
+        trim_accuracy    "Carrier error after trim"                %
+        swing            "Antenna swing at the trimmed codes"      mV
+        driver_swing     "Driver swing, 0.5 to 0.8 V tank"         mV
+        startup          "Release to 80% of the tank amplitude"    ns
+        ringdown         "Shunt to antenna below 10% of its peak"  periods
+        stop_early       "Stop delay above the window's early end" ps
+        stop_late        "Stop delay below the window's late end"  ps
+        bank_settle      "Carrier error one clock after a code change" %
+        bias_settle      "Bias settling to 2%"                     ns
+        power            "Supply power, 10 MP/s, N = 16, 4.0 GHz"  mW
+        phase_spread     "Start-phase spread under mismatch"       deg
+        model_bw         "Model main-lobe width against transistors" %
+    }
+}
+
+proc results::characteristics {run} {
+    variable characteristics
+    variable corners
+    set rows [rows]
+    set values [values $run $rows]
+    set lines [list ".. list-table::" "   :header-rows: 1" "" \
+        "   * - Parameter" "     - Min" "     - Typ (tt)" "     - Max" "     - Unit" \
+        "     - Bench" "     - Source"]
+    foreach {name text unit} $characteristics {
+        if {![dict exists $rows $name]} {
+            error "results: no row $name"
+        }
+        set row [dict get $rows $name]
+        set found {}
+        set typical ""
+        if {[dict exists $values $name]} {
+            dict for {where value} [dict get $values $name] {
+                lappend found $value
+                if {$where eq "tt" || ($typical eq "" && [string match "tt sample *" $where])} {
+                    set typical $value
+                }
+            }
+        }
+        if {[llength $found] == 0} {
+            set least "no figure"
+            set greatest "no figure"
+            set typical "no figure"
+        } else {
+            set sorted [lsort -real $found]
+            set least [number [lindex $sorted 0]]
+            set greatest [number [lindex $sorted end]]
+            set typical [expr {$typical eq "" ? "no figure" : [number $typical]}]
+        }
+        lappend lines "   * - $text" "     - $least" "     - $typical" "     - $greatest" \
+            "     - $unit" "     - [lindex [split [dict get $row figure] .] 0]" \
+            "     - [source [dict get $row figure]]"
+    }
+    return $lines
+}
+
 if {[file normalize [info script]] eq [file normalize $::argv0]} {
-    if {[llength $argv] != 3 || [lindex $argv 0] ni {markdown rst}} {
-        puts stderr "usage: tclsh tools/results_table.tcl markdown|rst RUN_FOLDER OUTPUT"
+    if {[llength $argv] != 3 || [lindex $argv 0] ni {markdown rst characteristics}} {
+        puts stderr "usage: tclsh tools/results_table.tcl markdown|rst|characteristics RUN_FOLDER OUTPUT"
         exit 2
     }
     lassign $argv format run output
     if {[catch {
-        set lines [results::table $format $run]
+        if {$format eq "characteristics"} {
+            set lines [results::characteristics $run]
+        } else {
+            set lines [results::table $format $run]
+        }
         set channel [open $output w]
         puts $channel [join $lines \n]
         close $channel
