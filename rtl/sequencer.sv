@@ -24,16 +24,34 @@ module sequencer (
     // Count value at the sixth clock after run rose
     localparam logic [2:0] LastRunClock = 3'd5;
 
+    logic [1:0] reset_pipe;
+    logic       reset_n;
     logic       done_meta;
     logic       done_seen;
     logic [2:0] run_clocks;
 
     // ------------------------------------------------------------------------
+    // Reset release
+    // ------------------------------------------------------------------------
+
+    // rst_n clears every register at once, which powers the macro down in
+    // mid-pulse. Its release passes two flip-flops, so that every register
+    // leaves reset on the same clock edge.
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n)
+            reset_pipe <= 2'b00;
+        else
+            reset_pipe <= {reset_pipe[0], 1'b1};
+    end
+
+    assign reset_n = reset_pipe[1];
+
+    // ------------------------------------------------------------------------
     // done synchroniser
     // ------------------------------------------------------------------------
 
-    always_ff @(posedge clk or negedge rst_n) begin
-        if (!rst_n) begin
+    always_ff @(posedge clk or negedge reset_n) begin
+        if (!reset_n) begin
             done_meta <= 1'b0;
             done_seen <= 1'b0;
         end else begin
@@ -54,6 +72,9 @@ module sequencer (
     logic stop;
     logic pulse_next;
     logic idle_next;
+    logic free_next;
+    logic start;
+    logic refused;
 
     // While test_free is high the macro runs free for the trim, so
     // requests are ignored and raise no error.
@@ -65,21 +86,31 @@ module sequencer (
     // done from the accepting edge, which a free-running macro may have left
     // high, and a real done cannot reach it before the next clock.
     assign finished  = busy && run && done_seen && run_clocks != 3'd0;
-    assign timeout   = busy && run && !done_seen && run_clocks == LastRunClock
-                       && !test_free;
+    assign timeout   = busy && run && !done_seen && run_clocks == LastRunClock;
     assign stop      = collision || finished || timeout;
 
     // Every pulse end leaves one clock with run low, so the macro's stop
-    // latch clears before free-running can resume.
+    // latch clears before free-running can resume. A pulse that was running
+    // when test_free rose ends by done or by the timeout first.
     assign pulse_next = accept || (busy && !stop);
     assign idle_next  = !pulse_next && !stop;
+    assign free_next  = idle_next && test_free && (free_run || legal);
+
+    // Free-running takes its settings on entry, as a pulse does. Only an
+    // accepted request clears error, so a fault stays visible in test mode.
+    assign start      = accept || (free_next && !free_run);
+    assign refused    = (tx_req && !test_free && !accept)
+                        || (idle_next && test_free && !free_run && !legal);
 
     // ------------------------------------------------------------------------
     // Outputs and run timer
     // ------------------------------------------------------------------------
 
-    always_ff @(posedge clk or negedge rst_n) begin
-        if (!rst_n) begin
+    // A reset clears error as well. The host that asserted it already knows
+    // that the pulse was lost, and error reports only what the sequencer
+    // found by itself.
+    always_ff @(posedge clk or negedge reset_n) begin
+        if (!reset_n) begin
             bias_en    <= 1'b0;
             run        <= 1'b0;
             free_run   <= 1'b0;
@@ -90,12 +121,12 @@ module sequencer (
             ibias      <= 2'd0;
             run_clocks <= 3'd0;
         end else begin
-            bias_en  <= pulse_next || (idle_next && test_free);
-            run      <= (busy && !stop) || (idle_next && test_free);
-            free_run <= idle_next && test_free;
+            bias_en  <= pulse_next || free_next;
+            run      <= (busy && !stop) || free_next;
+            free_run <= free_next;
             busy     <= pulse_next;
 
-            if (accept) begin
+            if (start) begin
                 n_code <= n_req;
                 cap    <= cap_req;
                 ibias  <= ibias_req;
@@ -103,7 +134,7 @@ module sequencer (
 
             if (accept)
                 error <= 1'b0;
-            else if ((tx_req && !test_free) || timeout)
+            else if (refused || timeout)
                 error <= 1'b1;
 
             if (busy && run)
