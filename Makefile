@@ -31,6 +31,31 @@ build/sequencer/sequencer.spice: build/sequencer/sequencer_syn.v tools/netlist_t
 	$(TCLSH) tools/netlist_to_spice.tcl $< $@
 
 # ----------------------------------------------------------------------------
+# Logic testbenches in Icarus
+# ----------------------------------------------------------------------------
+
+IVERILOG       ?= iverilog
+VVP            ?= vvp
+IVERILOG_FLAGS := -g2012 -Wall -Wno-timescale
+MACRO_MODEL    := tb/lucid_burst_stand_in.sv
+
+.PHONY: logic-bench reset-bench
+
+logic-bench: build/tb/sequencer_tb.vvp
+	$(VVP) -n $<
+
+reset-bench: build/tb/sequencer_reset_tb.vvp
+	$(VVP) -n $<
+
+build/tb/sequencer_tb.vvp: tb/sequencer_tb.sv rtl/sequencer.sv $(MACRO_MODEL)
+	mkdir -p build/tb
+	$(IVERILOG) $(IVERILOG_FLAGS) -s sequencer_tb -o $@ $^
+
+build/tb/sequencer_reset_tb.vvp: tb/sequencer_reset_tb.sv rtl/sequencer.sv
+	mkdir -p build/tb
+	$(IVERILOG) $(IVERILOG_FLAGS) -s sequencer_reset_tb -o $@ $^
+
+# ----------------------------------------------------------------------------
 # Layout: Magic Tcl to GDS, one cell at a time
 # ----------------------------------------------------------------------------
 
