@@ -5,6 +5,7 @@
 SIGNOFF   ?= signoff
 TCLSH     ?= tclsh
 YOSYS     ?= yosys
+IVERILOG  ?= iverilog
 MAGIC     ?= magic
 PYTHON    ?= $(PYTHON_EXE)
 MAGICRC   := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
@@ -13,9 +14,9 @@ LAYOUTS   := $(BLOCKS) tx_core
 CONFIGS   := $(wildcard signoff/*.toml)
 CONFIGS   := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all sequencer layout plots whole test unit signoff crossings clean
+.PHONY: all sequencer layout model plots whole test unit signoff crossings clean
 
-all: sequencer layout
+all: sequencer layout model
 
 # ----------------------------------------------------------------------------
 # Sequencer: RTL to kit standard cells to a transistor netlist
@@ -57,6 +58,16 @@ plots: $(LAYOUTS:%=build/plots/%.png)
 build/plots/%.png: build/gds/%.gds layout/plot.py
 	mkdir -p build/plots
 	$(PYTHON) layout/plot.py $< $@ 800
+
+# ----------------------------------------------------------------------------
+# Model: real-number SystemVerilog under Icarus
+# ----------------------------------------------------------------------------
+
+model: build/model/burst_record.vvp
+
+build/model/burst_record.vvp: model/lucid_burst.sv model/burst_record.sv
+	mkdir -p build/model
+	$(IVERILOG) -g2012 -o $@ model/lucid_burst.sv model/burst_record.sv
 
 # ----------------------------------------------------------------------------
 # Main job: the whole circuit at typical
