@@ -35,10 +35,9 @@ build/sequencer/sequencer.spice: build/sequencer/sequencer_syn.v tools/netlist_t
 # Logic testbenches in Icarus
 # ----------------------------------------------------------------------------
 
-IVERILOG       ?= iverilog
 VVP            ?= vvp
 IVERILOG_FLAGS := -g2012 -Wall -Wno-timescale
-MACRO_MODEL    := tb/lucid_burst_stand_in.sv
+MACRO_MODEL    := model/lucid_burst.sv
 
 .PHONY: logic-bench reset-bench
 
