@@ -272,12 +272,20 @@ module sequencer_tb;
         want_run = 1'b1;
     endtask
 
-    // Power-down at the second clock after the first one that samples done
-    task automatic finish_burst(input int accepted, input string label);
+    // Power-down at the second clock after the first one that samples done.
+    // A request at that clock still finds the sequencer busy.
+    task automatic finish_burst(input int accepted, input string label,
+                                input bit request_at_end = 1'b0);
         while (cycle < accepted + 1 + TimeoutClocks) begin
             if (done_cycle >= 0 && cycle + 1 >= done_cycle + 2) begin
                 want_off();
+                if (request_at_end) begin
+                    request(3'd1, 6'd9, 2'd0);
+                    want_error = 1'b1;
+                end
                 tick({label, ", power-down"});
+                if (request_at_end)
+                    move_settings();
                 return;
             end
             tick({label, ", burst"});
@@ -298,7 +306,18 @@ module sequencer_tb;
         check_range(label, "antenna cycles", lobes, 2 * (n + 1), 2 * (n + 1));
     endtask
 
-    // Requests every eight clocks at the longest burst, read back at the end
+    // A request at the power-down clock is refused, one a clock later taken
+    task automatic back_to_back(input string label);
+        int accepted;
+        start_pulse(3'd3, 6'd0, 2'd2, label, accepted);
+        finish_burst(accepted, label, 1'b1);
+        start_pulse(3'd7, 6'd63, 2'd1, {label, ", second pulse"}, accepted);
+        finish_burst(accepted, {label, ", second pulse"});
+        idle_until(accepted + PulseClocks, label);
+        check_range(label, "antenna cycles", lobes, 16, 16);
+    endtask
+
+    // N 4, 8 and 16 at both end codes and between, a request every 8 clocks
     task automatic pulse_train(input real period, input string label);
         set_clock(period);
         pulse(3'd7, 6'd63, 2'd3, {label, ", N 16 cap 63"});
@@ -487,6 +506,8 @@ module sequencer_tb;
         want_reset();
         repeat (4)
             tick("reset release");
+        if (macro_done !== 1'b0 || div_out !== 1'b0)
+            $fatal(1, "macro model idles with done %b and div_out %b", macro_done, div_out);
 
         // 80 MHz, ten million pulses a second
         pulse_train(SlowPeriod, "80 MHz");
@@ -506,6 +527,7 @@ module sequencer_tb;
         free_after_pulse(1'b0, "80 MHz, test_free in pulse");
         free_after_pulse(1'b1, "80 MHz, test_free in pulse, done missing");
         free_to_pulse("80 MHz, request as test_free falls");
+        back_to_back("80 MHz, back to back");
 
         // 200 MHz
         pulse_train(FastPeriod, "200 MHz");
@@ -517,6 +539,7 @@ module sequencer_tb;
         reset_in_pulse(1'b1, "200 MHz, reset in burst");
         free_after_pulse(1'b0, "200 MHz, test_free in pulse");
         free_to_pulse("200 MHz, request as test_free falls");
+        back_to_back("200 MHz, back to back");
         test_free = 1'b1;
         n_req     = 3'd7;
         want_free(3'd7, cap_req, ibias_req);
