@@ -28,51 +28,57 @@ module lucid_burst #(
     // Parameters
     // ------------------------------------------------------------------------
     // The defaults are the tt figures that the model bench extracted from the
-    // blocks (extracted core, cap 0 and 63 free-running, one N=16 burst near
-    // 4.0 GHz at bias code 2). A file given as +params=FILE, one "name value"
-    // a line, replaces any of them.
+    // blocks (signoff sim of bench model at tt, extracted core, ngspice 45):
+    // cap 0 and 63 free-running, then one N=16 burst at cap 20, the code
+    // nearest 4.0 GHz, at bias code 2. A file given as +params=FILE, one
+    // "name value" a line, replaces any of them. tau_bias is not extracted,
+    // and 1 ns takes nbias within 2% in 4 ns, its budget.
 
     real l_tank        = 3.0e-9;     // H, differential
-    real c_fixed       = 0.3593e-12; // F, tank at cap 0
-    real c_unit        = 8.78e-15;   // F, one bank LSB
-    real amp_code0     = 0.604;      // V peak differential, settled, bias code 2
-    real amp_code63    = 0.442;      // V
-    real kick_charge   = 0.125e-12;  // C, first excursion times tank capacitance
-    real tau_rise      = 0.47e-9;    // s, envelope approach to the settled level
-    real release_delay = 31.0e-12;   // s, run at vddd/2 to the start of the first cycle
-    real stop_delay    = 150.0e-12;  // s, counted edge N to the shunt gate at vddd/2
-    real r_shunt       = 12.0;       // ohm
-    real drive_gain    = 0.62;       // antenna over tank, small signal
-    real drive_ceiling = 0.265;      // V peak differential
-    real drive_delay   = 45.0e-12;   // s, tank to antenna
-    real tau_tail      = 40.0e-12;   // s, driver tail turn-off after the stop
-    real ant_drop      = 0.45;       // V, antenna common-mode drop with the tail on
+    real c_fixed       = 362.8e-15;  // F, tank at cap 0
+    real c_unit        = 8.172e-15;  // F, one bank LSB
+    real amp_code0     = 0.845;      // V peak differential, settled, bias code 2
+    real amp_code63    = 0.502;      // V
+    real amp_middle    = 0.726;      // V, at cap_middle
+    real cap_middle    = 20.0;       // code of the burst record
+    real kick_charge   = 260.3e-15;  // C, first lobe times tank capacitance
+    real tau_rise      = 94.5e-12;   // s, envelope approach from the first lobe
+    real release_delay = 275.3e-12;  // s, run at vddd/2 to the start of the first cycle
+    real stop_delay    = 179.2e-12;  // s, counted edge N to the shunt gate at vddd/2
+    real r_shunt       = 18.2;       // ohm, with the inductor's series loss
+    real drive_gain    = 0.383;      // antenna over tank, small signal
+    real drive_ceiling = 0.920;      // V peak differential
+    real drive_delay   = 29.0e-12;   // s, tank to antenna
+    real tau_tail      = 36.2e-12;   // s, driver tail turn-off after the stop
+    real ant_drop      = 0.288;      // V, antenna common-mode drop with the tail on
     real tau_bias      = 1.0e-9;     // s, bias settling after bias_en
 
     // ------------------------------------------------------------------------
     // Parameter file
     // ------------------------------------------------------------------------
 
+    // Icarus compares strings in a case statement as vectors of unequal
+    // width, so the names are matched by an if chain.
     task automatic set_parameter(input string name, input real value);
-        case (name)
-            "l_tank":        l_tank        = value;
-            "c_fixed":       c_fixed       = value;
-            "c_unit":        c_unit        = value;
-            "amp_code0":     amp_code0     = value;
-            "amp_code63":    amp_code63    = value;
-            "kick_charge":   kick_charge   = value;
-            "tau_rise":      tau_rise      = value;
-            "release_delay": release_delay = value;
-            "stop_delay":    stop_delay    = value;
-            "r_shunt":       r_shunt       = value;
-            "drive_gain":    drive_gain    = value;
-            "drive_ceiling": drive_ceiling = value;
-            "drive_delay":   drive_delay   = value;
-            "tau_tail":      tau_tail      = value;
-            "ant_drop":      ant_drop      = value;
-            "tau_bias":      tau_bias      = value;
-            default:         $fatal(1, "lucid_burst: unknown parameter '%s'", name);
-        endcase
+        if      (name == "l_tank")        l_tank        = value;
+        else if (name == "c_fixed")       c_fixed       = value;
+        else if (name == "c_unit")        c_unit        = value;
+        else if (name == "amp_code0")     amp_code0     = value;
+        else if (name == "amp_code63")    amp_code63    = value;
+        else if (name == "amp_middle")    amp_middle    = value;
+        else if (name == "cap_middle")    cap_middle    = value;
+        else if (name == "kick_charge")   kick_charge   = value;
+        else if (name == "tau_rise")      tau_rise      = value;
+        else if (name == "release_delay") release_delay = value;
+        else if (name == "stop_delay")    stop_delay    = value;
+        else if (name == "r_shunt")       r_shunt       = value;
+        else if (name == "drive_gain")    drive_gain    = value;
+        else if (name == "drive_ceiling") drive_ceiling = value;
+        else if (name == "drive_delay")   drive_delay   = value;
+        else if (name == "tau_tail")      tau_tail      = value;
+        else if (name == "ant_drop")      ant_drop      = value;
+        else if (name == "tau_bias")      tau_bias      = value;
+        else $fatal(1, "lucid_burst: unknown parameter '%s'", name);
     endtask
 
     task automatic read_parameters(input string path);
@@ -103,6 +109,8 @@ module lucid_burst #(
             read_parameters(path);
         if (c_fixed <= 0.0 || c_unit <= 0.0 || l_tank <= 0.0)
             $fatal(1, "lucid_burst: tank values must be positive");
+        if (cap_middle < 1.0 || cap_middle > 62.0)
+            $fatal(1, "lucid_burst: cap_middle %f lies outside 1 to 62", cap_middle);
     end
 
     // ------------------------------------------------------------------------
@@ -118,15 +126,21 @@ module lucid_burst #(
     endfunction
 
     // The pair runs current-limited, so the settled amplitude scales with the
-    // tail code (1.0 mA base, legs of 0.5 and 1.0 mA) from the code-2 figure,
-    // and is interpolated in carrier between the end codes.
+    // tail code (1.0 mA base, legs of 0.5 and 1.0 mA) from the code-2 figure.
+    // Over the bank it is piecewise linear in carrier through the end codes
+    // and the code of the burst record.
     function automatic real settled_amplitude(input logic [5:0] code, input logic [1:0] bias);
-        real f0, f63, position, tail;
+        real f, f0, f63, f_middle, tail, amplitude;
+        f        = carrier(code);
         f0       = carrier(6'd0);
         f63      = carrier(6'd63);
-        position = (carrier(code) - f63) / (f0 - f63);
-        tail     = (1.0 + 0.5 * bias[0] + 1.0 * bias[1]) / 2.0;
-        return tail * (amp_code63 + position * (amp_code0 - amp_code63));
+        f_middle = carrier($rtoi(cap_middle));
+        if (f >= f_middle)
+            amplitude = amp_middle + (f - f_middle) / (f0 - f_middle) * (amp_code0 - amp_middle);
+        else
+            amplitude = amp_code63 + (f - f63) / (f_middle - f63) * (amp_middle - amp_code63);
+        tail = (1.0 + 0.5 * bias[0] + 1.0 * bias[1]) / 2.0;
+        return tail * amplitude;
     endfunction
 
     // ------------------------------------------------------------------------
@@ -140,6 +154,7 @@ module lucid_burst #(
     real    tail_level       = 0.0;  // driver output tail, 0 to 1
     real    now_s            = 0.0;
     real    release_at       = 0.0;
+    real    first_lobe_at    = 0.0;
     real    stop_at          = 0.0;
     real    decay_from       = 0.0;  // tank voltage just after the shunt closed
     real    decay_start      = 0.0;
@@ -227,13 +242,16 @@ module lucid_burst #(
             driving  = bias_en;
             phase    = 2.0 * PI * carrier(cap) * (now_s - release_at);
             envelope = kick_charge / capacitance(cap);
+            first_lobe_at = release_at + 0.25 / carrier(cap);
         end
 
-        // tank
+        // tank: the kick sets the first lobe, and the pair takes the envelope
+        // on from there
         if (ringing) begin
-            omega    = 2.0 * PI * carrier(cap);
-            settled  = bias_level * settled_amplitude(cap, ibias);
-            envelope = settled + (envelope - settled) * $exp(-dt / tau_rise);
+            omega   = 2.0 * PI * carrier(cap);
+            settled = bias_level * settled_amplitude(cap, ibias);
+            if (now_s >= first_lobe_at)
+                envelope = settled + (envelope - settled) * $exp(-dt / tau_rise);
             previous   = phase;
             phase    = phase + omega * dt;
 
