@@ -5,6 +5,7 @@
 SIGNOFF   ?= signoff
 TCLSH     ?= tclsh
 YOSYS     ?= yosys
+IVERILOG  ?= iverilog
 MAGIC     ?= magic
 PYTHON    ?= $(PYTHON_EXE)
 MAGICRC   := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
@@ -13,10 +14,10 @@ LAYOUTS   := $(BLOCKS) tx_core
 CONFIGS   := $(wildcard signoff/*.toml)
 CONFIGS   := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all sequencer flow layout plots whole test unit signoff crossings clean \
+.PHONY: all sequencer flow layout model plots whole test unit signoff crossings clean \
 	datasheet-plots record-mismatch record-trim
 
-all: sequencer flow layout
+all: sequencer flow layout model
 
 # ----------------------------------------------------------------------------
 # Sequencer: RTL to kit standard cells to a transistor netlist
@@ -53,6 +54,30 @@ $(FLOW_WORK)/logs/$(FLOW_RUN)/6_report.json: $(FLOW_INPUTS)
 	test -s $@
 
 # ----------------------------------------------------------------------------
+# Logic testbenches in Icarus
+# ----------------------------------------------------------------------------
+
+VVP            ?= vvp
+IVERILOG_FLAGS := -g2012 -Wall -Wno-timescale
+MACRO_MODEL    := model/lucid_burst.sv
+
+.PHONY: logic-bench reset-bench
+
+logic-bench: build/tb/sequencer_tb.vvp
+	$(VVP) -n $<
+
+reset-bench: build/tb/sequencer_reset_tb.vvp
+	$(VVP) -n $<
+
+build/tb/sequencer_tb.vvp: tb/sequencer_tb.sv rtl/sequencer.sv $(MACRO_MODEL)
+	mkdir -p build/tb
+	$(IVERILOG) $(IVERILOG_FLAGS) -s sequencer_tb -o $@ $^
+
+build/tb/sequencer_reset_tb.vvp: tb/sequencer_reset_tb.sv rtl/sequencer.sv
+	mkdir -p build/tb
+	$(IVERILOG) $(IVERILOG_FLAGS) -s sequencer_reset_tb -o $@ $^
+
+# ----------------------------------------------------------------------------
 # Layout: Magic Tcl to GDS, one cell at a time
 # ----------------------------------------------------------------------------
 
@@ -79,6 +104,16 @@ plots: $(LAYOUTS:%=build/plots/%.png)
 build/plots/%.png: build/gds/%.gds layout/plot.py
 	mkdir -p build/plots
 	$(PYTHON) layout/plot.py $< $@ 800
+
+# ----------------------------------------------------------------------------
+# Model: real-number SystemVerilog under Icarus
+# ----------------------------------------------------------------------------
+
+model: build/model/burst_record.vvp
+
+build/model/burst_record.vvp: model/lucid_burst.sv model/burst_record.sv
+	mkdir -p build/model
+	$(IVERILOG) -g2012 -o $@ model/lucid_burst.sv model/burst_record.sv
 
 # ----------------------------------------------------------------------------
 # Main job: the whole circuit at typical
