@@ -43,10 +43,11 @@ cdiv       div_out   0         1p
 .save v(run) v(xwhole.xmacro.tank_p) v(xwhole.xmacro.tank_n) i(vdda) i(vddd)
 .control
 set num_threads=1
-* KLU and a 1 ns step limit. The tank and the sequencer's clock edges set
-* the step where it matters, and between pulses nothing needs a finer one.
-* Together they cut the run by about 40% with the same pulse counts.
+* Gear integration, KLU and a 1 ns step limit. With the trapezoidal method
+* at this reltol the release was taken in steps too coarse for the kick,
+* the tank started about 0.4 ns late and the first counted edges were lost.
 option klu
+option method=gear
 option reltol=1e-3
 tran 50p 640n 0 1n
 set wr_singlescale

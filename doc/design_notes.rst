@@ -329,18 +329,24 @@ periods (0.44 at fast_cold, burst bench on the extracted core). The power
 bench then read 3.21 and 3.25 mW at tt against 3.18 mW without it, over the
 3.2 mW limit, and the cause was not found, so the device was not kept.
 
-3.11 Three extra cycles at cap 24 in whole_corners (open)
---------------------------------------------------------
+3.11 Extra cycles in the whole-circuit runs
+-------------------------------------------
 
 With the clock-gated stop latch, whole_corners (trapezoidal integration,
 reltol 1e-3, cap 24, bias 2) ran every burst at tt and fast_cold three
-cycles long (19, 11 and 7 cycles for N = 16, 8 and 4), while the burst
-bench at codes 0 and 63 is exact at both corners and whole_typ at cap 24
-with Gear integration sent 40 exact pulses at tt. The stop path's margins
-are thin at tt (qualifier margin 9 to 19 ps and last's setup margin -18 to
--26 ps at code 0, burst bench), and no bench times the stop at a mid-band
-code yet. The cause is not found. A burst bench case at cap 24 is the next
-step.
+cycles long (19, 11 and 7 cycles for N = 16, 8 and 4), and the power bench,
+with the same settings at cap 21, sent 21 to 23 cycles a pulse, so its
+3.18 mW was read on bursts longer than N = 16. A run of the first
+whole_corners pulse that saved the stop nodes showed the cause. At that
+reltol the trapezoidal method took the release in steps of 30 to 100 ps,
+too coarse for the 84 to 207 ps kick, so the tank started about 0.4 ns late
+with a 75 mV first lobe and the tank buffer missed the first three counted
+edges. The same deck with reltol 1e-4, or with Gear integration at 1e-3,
+started the tank at release and clocked the stop latch 16 times before the
+shunt. whole_corners and the power bench now use Gear integration at reltol
+1e-3, as whole_typ does. A 6 ps earlier ``run`` edge from a changed
+sequencer netlist had moved the long bursts by a further two cycles, which
+is how the fault showed up.
 
 4. Counter
 ==========
@@ -551,6 +557,35 @@ the accepting edge and was read as the terminal count. The synchronised
 Yosys saw the kit cells without pin directions and reported every output
 undriven. The Liberty file is now read with ``read_liberty -lib`` before
 synthesis.
+
+6.3 Timeout disabled in test mode
+---------------------------------
+
+A pulse that was running when ``test_free`` rose, and got no ``done``,
+never ended, because the timeout was gated by ``test_free``, and the macro
+stayed powered. The gate was removed, so such a pulse times out with
+``error`` before free-running starts.
+
+6.4 Free-run with stale settings
+--------------------------------
+
+Free-run straight after reset used the reset value of ``n_code`` (0), or
+the settings of the previous pulse. Free-run now latches the requested
+settings when it starts and refuses an illegal ``n_code`` with ``error``.
+
+6.5 Reset released on different clocks
+--------------------------------------
+
+``rst_n`` cleared every register asynchronously and released them
+asynchronously as well, so registers could leave reset on different clock
+edges. Reset now asserts at once and is released through two flip-flops.
+
+6.6 Figures printed under their bench's name
+--------------------------------------------
+
+The logic testbench printed ``logic.failures = N``, which the sign-off
+command does not read as a figure, because it adds the bench name itself.
+Both testbenches now print bare names (``failures``, ``unknown_outputs``).
 
 7. Simulation and measurement
 =============================
