@@ -13,37 +13,127 @@ lucid-burst datasheet
 lucid-burst sends carrier bursts of exactly N cycles (N = 4 to 16, even) at
 a trimmed carrier between 3.25 and 4.75 GHz into a 50 ohm differential
 antenna. An NMOS cross-coupled LC VCO with a 6-bit switched MIM bank is its
-own time base. A tank buffer clocks on every falling differential crossing,
+own time base. A tank buffer clocks on each falling differential crossing,
 a TSPC prescaler and a set/reset ripple counter count those crossings, and a
 stop latch shunts the tank on the N-th of them, so the main lobe is 2f0/N
 without a frequency reference. The macro runs from 1.2 V analog and digital
 supplies on IHP SG13G2 sg13_lv devices, and a sequencer on sg13g2_stdcell
-times each pulse from an external clock.
+times each pulse from an external clock of 8 times the pulse rate up to
+200 MHz.
 
-2. Ports
-========
+2. Block diagram
+================
 
-The macro's ports are listed below. Digital inputs are on vddd.
+The diagram shows the signal path. Everything inside the dashed box is the
+drawn core (tx_core). The inductor is a lumped model outside the core.
 
-===============  =========  ===================================================
-Port             Direction  Function
-===============  =========  ===================================================
-vdda, vddd, vss  supply     1.2 V analog, 1.2 V digital, ground
-ant_p, ant_n     output     antenna, 50 ohm differential
-bias_en          input      bias on, tank held shunted
-run              input      release the tank; the burst runs to the terminal
-                            count
-free_run         input      test mode: no stop, the counter divides
-                            continuously
-cap[5:0]         input      capacitor code, 0 is the highest frequency
-ibias[1:0]       input      VCO tail current code (1.1, 1.65, 2.2, 2.7 mA at
-                            tt, bias bench, schematic)
-n_code[2:0]      input      N = 2 (n_code + 1), legal values 1 to 7
-done             output     terminal count reached, cleared when run falls
-div_out          output     test pin, carrier / N in free-run mode, 1 pF load
-===============  =========  ===================================================
+.. code-block:: text
 
-3. Operation
+                 vdda (centre tap)
+                     |
+              tank_inductor (3.0 nH diff, Q 10 at 4 GHz, lumped)
+               tank_p | tank_n
+       - - - - - - - -+- - - - - - - - - - - - - - - - - - - - -   tx_core
+      | vco: pair, tail enable, PMOS shunt, kick pair on tank_n |
+      | capacitor_bank (6 bit, differential MIM switching)      |
+      | tank_buffer (falling crossing) -> prescaler -> ck2      |-----> counter -> div_out
+      | stop_latch (armed = last & ck2_b, fire latch) <- last   |<----- last
+       - - - - - - - - - - - - - - - - - - - - - - - - - - - - -
+            | tank_p/n                   | shunt, tail_en, done
+            v                            v
+      driver (AC-coupled pre-driver,     sequencer (sg13g2_stdcell)
+      diff pair, rppd loads) -> ant      clk, tx_req -> bias_en, run
+      bias_dac (Vgs/R reference, 2-bit VCO tail, nbias)
+
+3. Pins
+=======
+
+The macro lucid_burst has the pins below. Digital inputs are on vddd and
+switch rail to rail.
+
+===============  =========  ========  ==============  ==================================
+Pin              Direction  Type      Voltage range   Function
+===============  =========  ========  ==============  ==================================
+vdda             supply     power     1.08 to 1.32 V  analog supply, tank centre tap
+vddd             supply     power     1.08 to 1.32 V  digital supply
+vss              supply     ground    0 V             ground
+ant_p, ant_n     output     analog    vdda - 0.55 V   antenna, 50 ohm differential,
+                                      to vdda         up to 0.28 V peak differential
+bias_en          input      digital   0 to vddd       bias on, tank held shunted
+run              input      digital   0 to vddd       release; the burst runs to the
+                                                      terminal count
+free_run         input      digital   0 to vddd       test mode: no stop, the counter
+                                                      divides
+cap[5:0]         input      digital   0 to vddd       capacitor code, 0 is the highest
+                                                      frequency
+ibias[1:0]       input      digital   0 to vddd       VCO tail code (1.1, 1.65, 2.2,
+                                                      2.7 mA at tt)
+n_code[2:0]      input      digital   0 to vddd       N = 2 (n_code + 1), legal 1 to 7
+done             output     digital   0 to vddd       terminal count reached, cleared
+                                                      when run falls
+div_out          output     digital   0 to vddd       test pin, carrier / N in
+                                                      free-run, 1 pF load
+===============  =========  ========  ==============  ==================================
+
+The sequencer has the pins below. It drives bias_en, run, free_run,
+n_code, cap and ibias of the macro and reads its done.
+
+===============  =========  ==================================================
+Pin              Direction  Function
+===============  =========  ==================================================
+clk              input      8 times the pulse rate, up to 200 MHz
+rst_n            input      asynchronous reset, released on the clock
+tx_req           input      pulse request, sampled on the rising clock edge
+test_free        input      hold the macro free-running for the trim
+n_req[2:0]       input      N of the next pulse
+cap_req[5:0]     input      capacitor code of the next pulse
+ibias_req[1:0]   input      bias code of the next pulse
+done             input      the macro's done, synchronised in two flip-flops
+error            output     set by a refused request or a missing done,
+                            cleared by the next accepted request
+busy             output     a pulse is in progress
+===============  =========  ==================================================
+
+4. Operating conditions
+=======================
+
+The table gives the default conditions, at which typical figures are
+given, and the range over which every row of the specification holds.
+
+==========================  ===================  ===========================
+Condition                   Default              Range
+==========================  ===================  ===========================
+vdda, vddd                  1.20 V               1.08 to 1.32 V
+Temperature                 27 C                 -20 to 85 C
+Process                     typical (tt)         ss and ff, passives wcs and
+                                                 bcs with them
+Pulse rate                  10 MP/s              up to clk / 8
+clk                         80 MHz               8 times the pulse rate to
+                                                 200 MHz
+N                           16                   4 to 16, even
+Antenna                     50 ohm differential
+div_out load                1 pF
+==========================  ===================  ===========================
+
+The sign-off corners are tt (1.20 V, 27 C), slow_cold (ss, 1.08 V, -20 C),
+slow_hot (ss, 1.08 V, 85 C) and fast_cold (ff, 1.32 V, -20 C).
+
+5. Electrical characteristics
+=============================
+
+The table gives the least, the typical and the greatest figure over the
+corners at which each row is judged. Every figure comes from the sign-off
+run named in the note below it, in ngspice 45, with the drawn core
+simulated from its extracted layout and the other blocks from their
+schematics, unless the source column says otherwise. The README gives
+every row at every corner, and the sign-off pending list gives the reason
+for every figure that misses its limit.
+
+.. characteristics begin
+
+.. characteristics end
+
+6. Operation
 ============
 
 One clock before release the sequencer raises bias_en. A Vgs/R reference,
@@ -81,7 +171,47 @@ turns on, its plates are discharged by switches, and when it turns off, a
 pull-up is pulsed for about 0.6 ns, so a burst one 5 ns clock after a code
 change is on frequency.
 
-4. Trim
+
+7. Sequencer
+============
+
+A pulse starts when tx_req is sampled high on a rising clock edge while the
+sequencer is idle and n_req is legal. The sequencer latches n_req, cap_req
+and ibias_req, raises bias_en on that edge (clock k) and run one clock later
+(k + 1), so the bias settles with the tank shunted for one clock. done is
+synchronised in two flip-flops, and the macro is powered down (bias_en and
+run low) on the clock after the synchronised done. At 200 MHz and N = 16 at
+cap 63 the pulse ends five clocks after the accept.
+
+The table lists every mode and how it ends.
+
+==============================  ==============================================
+Case                            Behaviour
+==============================  ==============================================
+Normal pulse                    bias_en at k, run at k + 1, power-down on the
+                                clock after the synchronised done
+Illegal n_req (0)               request refused, macro stays off, error set
+Missing done                    run held for six clocks, then power-down with
+                                error set
+Request while busy              pulse ended at that clock, error set
+Reset in mid-pulse              bias_en and run fall at once; error reads 0
+                                after reset, as every register does
+test_free                       bias_en, run and free_run high, settings
+                                latched on entry, requests ignored without
+                                error; an illegal n_req keeps the macro off
+                                with error set
+==============================  ==============================================
+
+Every pulse end leaves one clock with run low, so the stop latch clears
+before free-running can resume. A done that is still high at the accepting
+edge, from a free-running macro, is ignored at the first clock after run
+rises. rst_n clears every register at once and is released through two
+flip-flops. The sequencer is synthesised onto sg13g2_stdcell (68 cells,
+1054 transistors) for the whole-circuit benches, and is placed and routed
+through the kit's stock OpenROAD flow at 200 MHz with the slow and fast
+Liberty corners and a 5% derate.
+
+8. Trim
 =======
 
 The production procedure holds the tank free-running at N = 16 and reads
@@ -94,208 +224,64 @@ code changed. The trim table holds, for each target, the capacitor and bias
 codes, the carrier read at div_out and from the tank, the antenna swing and
 the tank amplitude.
 
-5. Figures
+The trim table has one line for each target, with the columns below.
+
+==========  ======  =========================================================
+Column      Unit    Contents
+==========  ======  =========================================================
+target_ghz  GHz     target carrier
+cap                 capacitor code chosen
+bias                bias code chosen
+pin_ghz     GHz     carrier read at div_out, times 16
+tank_ghz    GHz     carrier from the tank's differential crossings
+swing_mv    mV      largest differential antenna swing in an N = 16 burst
+tank_mv     mV      tank amplitude, peak differential
+check               ok, or the limit that the final check found missed
+==========  ======  =========================================================
+
+9. Model
+========
+
+.. model begin
+
+.. model end
+
+10. Curves
 ==========
 
-The figures below come from the sign-off run of 21 December 2026 in
-ngspice 45. The drawn core (tx_core) is simulated from its extracted layout
-and the rest of the macro from its schematic. The corners are tt (1.20 V,
-27 C), slow_cold (ss, 1.08 V, -20 C), slow_hot (ss, 1.08 V, 85 C) and
-fast_cold (ff, 1.32 V, -20 C), and rows with one figure are judged at tt
-alone. The sign-off pending list gives the reason for every figure that
-misses its limit.
+The curves are drawn by ``make datasheet-plots`` (tools/datasheet_plots.tcl)
+from the run folder of the sign-off run named in section 5.
 
-.. list-table::
-   :header-rows: 1
+.. figure:: plots/carrier_code.png
 
-   * - Row
-     - Limit
-     - tt
-     - slow_cold
-     - slow_hot
-     - fast_cold
-   * - whole_typ, pulse errors in 40 pulses
-     - 0
-     - 0
-     - --
-     - --
-     - --
-   * - whole_corners, pulse errors in 3 pulses at cap 24
-     - 0
-     - 3 (missed)
-     - 3 (missed)
-     - no figure (step too small)
-     - 3 (missed)
-   * - power at 10 MP/s, N = 16, 4.0 GHz
-     - at most 3.2 mW
-     - 3.18 mW
-     - --
-     - --
-     - --
-   * - cycles, N = 4, 8, 16 at cap 0 and 63
-     - 0 errors
-     - 0
-     - 82 (missed)
-     - 102 (missed)
-     - 0
-   * - ringdown after the shunt
-     - at most 1 period
-     - 1.17 (missed)
-     - 0.57
-     - 0.19
-     - 0.58
-   * - cycles under mismatch, 10 samples at tt
-     - 0 errors
-     - 0 in every sample
-     - --
-     - --
-     - --
-   * - range_high, code 0
-     - at least 4.75 GHz
-     - 4.85
-     - 4.83
-     - 4.82
-     - 4.88
-   * - range_low, code 63
-     - at most 3.25 GHz
-     - 3.11
-     - 2.99
-     - 2.99
-     - 3.24
-   * - trim accuracy, 3.5, 4.0, 4.5 GHz
-     - at most 1%
-     - 0.48%
-     - no figure
-     - no figure
-     - 1.18% (missed)
-   * - swing at the trimmed codes
-     - at least 200 mV
-     - 244 mV
-     - no figure
-     - no figure
-     - 233 mV
-   * - startup, release to 80% of the settled amplitude
-     - at most 1 ns
-     - 0.58 ns
-     - 0.76 ns
-     - 0.79 ns
-     - 0.24 ns
-   * - model main-lobe bandwidth
-     - within 10%
-     - not built
-     - --
-     - --
-     - --
-   * - phase spread at 4.0 GHz (stretch), 10 samples at tt
-     - under 5 deg
-     - 0.02 to 0.41 deg
-     - --
-     - --
-     - --
-   * - stop delay, early margin
-     - at least 0 ps
-     - 74
-     - 669
-     - 673
-     - 40
-   * - stop delay, late margin
-     - at least 0 ps
-     - 14
-     - -5014 (missed)
-     - -5026 (missed)
-     - 64
-   * - stop delay margins, 10 samples at tt
-     - at least 0 ps
-     - early 71 to 80, late 0.04 to 25
-     - --
-     - --
-     - --
-   * - bank settling after a code change
-     - at most 0.5%
-     - 0.028%
-     - 0.017%
-     - 0.013%
-     - 0.031%
-   * - div_out against the tank's carrier
-     - at most 0.5%
-     - 0.005%
-     - 100% (missed)
-     - 100% (missed)
-     - 0.009%
-   * - prescaler speed, missed or extra edges
-     - 0
-     - 96 (missed)
-     - 321 (missed)
-     - 252 (missed)
-     - 96 (missed)
-   * - counter division errors
-     - 0
-     - 1 (missed)
-     - 7 (missed)
-     - 7 (missed)
-     - 0
-   * - counter last errors
-     - 0
-     - 14 (missed)
-     - 28 (missed)
-     - 28 (missed)
-     - 14 (missed)
-   * - counter preset after a wrap
-     - 0
-     - 0
-     - 0
-     - 0
-     - 0
-   * - bias start-up, pulses of 4
-     - 4
-     - 4
-     - 4
-     - 4
-     - 4
-   * - bias settling to 2%
-     - at most 4 ns
-     - 2.31 ns
-     - 1.68 ns
-     - 2.54 ns
-     - 3.59 ns
-   * - driver swing, 0.5 and 0.8 V tank
-     - at least 240 mV
-     - 256 mV
-     - 275 mV
-     - 237 mV (missed)
-     - 246 mV
-   * - core alone, code-0 carrier
-     - at least 4.75 GHz
-     - 4.84
-     - 4.82
-     - 4.80
-     - 4.87
+   Carrier against capacitor code at the four corners, from the range bench
+   at the end codes and every trim point, extracted core.
+
+.. figure:: plots/burst_n16.png
+
+   An N = 16 burst at cap 0 and tt at the tank and at the antenna, with the
+   shunt gate's fall marked, burst bench, extracted core.
+
+.. figure:: plots/spectrum_n16.png
+
+   Spectrum of an N = 16 burst at 4.0 GHz from the model and from the
+   transistors, with the main lobe of each marked, model bench at tt.
+
+11. Layout
+==========
 
 The drawn core is 27,683 um2, DRC clean in the kit's deck and matched in
-LVS, with about 84 fF of extracted wiring on each tank node. Its plot below
-is made by ``make plots`` (layout/plot.py) from the GDS that ``make layout``
+LVS, with about 84 fF of extracted wiring on each tank node. Its plot is
+made by ``make plots`` (layout/plot.py) from the GDS that ``make layout``
 builds.
 
-.. figure:: tx_core_layout.png
+.. figure:: plots/tx_core_layout.png
 
    Drawn core, tank axis vertical, bank at the bottom.
 
-6. Limitations
-==============
+12. Limitations
+===============
 
-The macro is signed off at no corner. The open rows and parts stand in the
-sign-off pending list, which CI prints. The main design limits are these:
+.. limitations begin
 
-- At the slow corners the tank buffer misses counted edges at code 0, the
-  prescaler takes about 300 ps from its clock to ck2, and last comes too
-  late, so no burst stops on edge N there.
-- At tt and code 0 the shunt lands near the peak of the inductor current,
-  and the antenna takes about 1.2 carrier periods to fall below 10% of its
-  peak, against one.
-- The driver gives 237 mV at slow_hot for a 0.5 V tank at 4.5 GHz, short
-  of the 240 mV it is designed for, because more pre-driver current would
-  take the power over its limit.
-- At fast_cold the trim picks bias code 0 for 4.5 GHz, where div_out
-  misreads the small tank, so the trim error there is 1.18%.
-- In the whole circuit at cap 24, bursts at tt and fast_cold ran three
-  cycles long in whole_corners, while whole_typ at the same code was exact.
+.. limitations end
