@@ -15,7 +15,7 @@ CONFIGS   := $(wildcard signoff/*.toml)
 CONFIGS   := $(filter-out %.limits.toml,$(CONFIGS))
 
 .PHONY: all sequencer flow layout model plots whole test unit signoff crossings clean \
-	datasheet-plots record-mismatch record-trim
+	datasheet-plots results record-mismatch record-trim
 
 all: sequencer flow layout model
 
@@ -158,6 +158,10 @@ record-trim: all
 	-$(SIGNOFF) sim signoff/lucid_burst.toml trim --samples 0 -j 4 \
 		--out $(RECORDS)/trim
 	$(TCLSH) tools/records.tcl trim $(RECORDS)/trim/spec/trim doc/records_trim.rst
+
+# Results table of the README and characteristics of the datasheet
+results:
+	$(TCLSH) tools/results_table.tcl splice $(RUN) README.md doc/datasheet.rst
 
 datasheet-plots: build/plots/tx_core.png
 	$(TCLSH) tools/datasheet_plots.tcl $(RUN) doc/plots

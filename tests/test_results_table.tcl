@@ -99,4 +99,21 @@ test characteristics-1.2 {a row without values prints no figure} -setup {
     removeDirectory results_8
 } -result {{     - no figure} {     - no figure} {     - no figure}}
 
+test splice-1.1 {the lines between the markers are replaced} -setup {
+    set path [makeFile "head\n<!-- b -->\nold\n<!-- e -->\ntail" splice_1.md]
+} -body {
+    results::splice $path "<!-- b -->" "<!-- e -->" {one two}
+    viewFile splice_1.md
+} -cleanup {
+    removeFile splice_1.md
+} -result "head\n<!-- b -->\n\none\ntwo\n\n<!-- e -->\ntail"
+
+test splice-2.1 {a missing end marker fails} -setup {
+    set path [makeFile "head\n<!-- b -->\nold" splice_2.md]
+} -body {
+    results::splice $path "<!-- b -->" "<!-- e -->" {one}
+} -cleanup {
+    removeFile splice_2.md
+} -returnCodes error -match glob -result {results: * needs one '<!-- b -->' line before one '<!-- e -->' line}
+
 cleanupTests
