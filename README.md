@@ -83,7 +83,20 @@ Two commands serve a fresh clone on this machine (ngspice 45, Yosys with read_sl
 | `make whole` | builds the sequencer netlist and runs the main job, the whole circuit at typical, printing the pulses it sent |
 | `make test` | builds everything, runs the Tcl unit tests and then `signoff run` on each configuration in `signoff/` |
 
-`.ci/run` installs the Debian packages it needs, runs `make test`, prints its user and system time and then `signoff/pending`. Longer records are make targets outside CI: `make crossings` runs each block's shortest bench at the corner crossings and writes `doc/crossings.rst`.
+`.ci/run` installs the Debian packages it needs, runs `make test`, prints its user and system time and then `signoff/pending`. `make all` also builds the sequencer's netlist for the whole-circuit benches, runs it through the kit's stock OpenROAD flow (`flow/`, into `build/flow`), and compiles the model and the logic testbenches in Icarus.
+
+Longer records and the documents' curves are make targets outside CI, and each writes its result into `doc/`, failures included.
+
+| Command | What it does |
+|---|---|
+| `make record-mismatch` | burst bench at tt with 100 mismatch samples, table in `doc/records_mismatch.rst` |
+| `make record-trim` | production trim at the four corners, extracted core, table in `doc/records_trim.rst` |
+| `make record-spectrum` | spectrum of a 10 MP/s pulse train over 20 us from the model, in `doc/records_spectrum.rst` |
+| `make crossings` | each block's shortest bench at the corner crossings, `doc/crossings.rst` |
+| `make results` | the results table above and the datasheet's characteristics, from the latest `signoff run` |
+| `make datasheet-plots` | the datasheet's curves in `doc/plots/`, from the latest `signoff run` |
+
+The curves are drawn with ImageMagick (`magick`), because no plotting package for Python or Tcl is installed here.
 
 ## 4. Sign-off
 
@@ -97,9 +110,11 @@ Each folder holds one kind of file.
 |---|---|
 | `cells/` | one block a file, hand-written SPICE |
 | `benches/` | ngspice decks and the Tcl scripts that turn their vectors into figures |
-| `tools/` | measurement procedures, the production trim, the crossing table, netlist conversion of the sequencer |
-| `rtl/`, `flow/` | sequencer SystemVerilog and its synthesis script |
+| `tools/` | measurement procedures, the production trim, netlist conversion of the sequencer, report readers, tables and curves for the documents |
+| `rtl/`, `tb/` | sequencer SystemVerilog, its self-checking testbench around the model and its reset test |
+| `model/` | real-number SystemVerilog model of the macro and its parameter extraction bench |
+| `flow/` | synthesis script for the netlist, OpenROAD flow configuration, SDC and track script |
 | `layout/` | Magic Tcl of the drawn core |
 | `signoff/` | limits, configurations and the pending list |
 | `tests/` | tcltest tests, their cases and the planted faults |
-| `doc/` | datasheet, design review record, design notes, crossing table |
+| `doc/` | datasheet, design review record, design notes, record tables, curves |
