@@ -393,6 +393,21 @@ builds.
 12. Limitations
 ===============
 
-.. limitations begin
+The macro is signed off at no corner. The open rows stand in the sign-off
+pending list, which CI prints. The main limits of the design are these:
 
-.. limitations end
+- At the slow corners the tank buffer misses counted edges at code 0, the
+  prescaler takes about 300 ps from its clock to ck2, and last comes too
+  late, so no burst stops on edge N there, and the trim finds div_out flat.
+- At tt and code 0 the shunt lands near the peak of the inductor current,
+  and the antenna takes about 1.2 carrier periods to fall below 10% of its
+  peak, against one.
+- The driver gives 237 mV at slow_hot for a 0.5 V tank at 4.5 GHz, short
+  of the 240 mV it is designed for, because more pre-driver current would
+  take the power over its limit.
+- At fast_cold the trim picks bias code 0 for 4.5 GHz, where div_out
+  misreads the small tank, so the trim error there is 1.18%.
+- The start-phase spread is simulated without noise, because ngspice's
+  devices are silent in a transient. Its noise part is an estimate from a
+  .noise run of the shunted tank (phase bench, noise_spread_deg_estimate),
+  which leaves out the noise added during the ring-up.
