@@ -635,6 +635,13 @@ in a whole_corners run at tt, 4.6 Newton iterations a time point). KLU and a
 same pulse counts. A trtol of 15 was tried and gave wrong pulses, and was not
 kept.
 
+whole_typ still took 45 CPU minutes on one core on the extracted core,
+against 20, and as the longest run it set the length of the whole sign-off
+run. Its twenty N = 16 pulses and its twenty N = 8 pulses now run as two
+records side by side, each from reset (benches/whole_typ.tcl), which halves
+the time to the figure but not its CPU time. At tt both records sent 20
+exact pulses (signoff sim, extracted core).
+
 7.7 A detector armed between release and kick
 ---------------------------------------------
 
