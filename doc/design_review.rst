@@ -109,8 +109,8 @@ The findings of the first review are listed in its order, with their severity.
      - With a four-clock timeout, ``done`` at 200 MHz arrives on the timeout
        clock.
      - The sequencer times out six clocks after ``run``.
-     - Sequencer smoke bench (``timeout_clocks``). The logic bench is not
-       built yet.
+     - Sequencer smoke bench (``timeout_clocks``) and the logic testbench's
+       case at 200 MHz, N = 16 and cap 63 (``logic_bench`` row).
    * - DR-11
      - low
      - The bias stays on until power-down, longer than the plan assumed.
@@ -207,10 +207,13 @@ simulation where a block allowed it.
    * - C-2
      - The sequencer's missing-done timeout ends free-run mode, so a finished
        part cannot be trimmed.
-     - Held. While ``test_free`` is high, requests are ignored, the timeout
-       is suspended and nothing raises ``error``; the run ends when
-       ``test_free`` falls.
-     - Sequencer smoke bench (test-mode checks).
+     - Held. While ``test_free`` is high, requests are ignored without
+       ``error``, and free-running is not a pulse, so the timeout does not
+       end it; the run ends when ``test_free`` falls. A pulse that was
+       running when ``test_free`` rose ends by ``done`` or by the timeout
+       first.
+     - Sequencer smoke bench (test-mode checks) and the logic testbench's
+       ``test_free`` cases (``logic_bench`` row).
    * - C-3
      - The bank has no settling budget after a code change one clock before
        release.
