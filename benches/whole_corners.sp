@@ -44,12 +44,12 @@ cdiv       div_out   0         1p
 .save v(run) v(xwhole.xmacro.tank_p) v(xwhole.xmacro.tank_n) v(done) v(error)
 .control
 set num_threads=1
-* Gear integration, KLU and a 1 ns step limit. With the trapezoidal method
-* at this reltol the release was taken in steps too coarse for the kick,
-* the tank started about 0.4 ns late and the first counted edges were lost.
+* KLU, a 1 ns step limit and reltol 1e-4. At reltol 1e-3 the trapezoidal
+* method took the release in steps too coarse for the kick, and the tank
+* started about 0.4 ns late, while Gear integration lost prescaler edges
+* at bias code 1. Either way the bursts ran long.
 option klu
-option method=gear
-option reltol=1e-3
+option reltol=1e-4
 tran 50p 175n 0 1n
 set wr_singlescale
 set wr_vecnames

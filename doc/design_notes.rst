@@ -343,10 +343,15 @@ too coarse for the 84 to 207 ps kick, so the tank started about 0.4 ns late
 with a 75 mV first lobe and the tank buffer missed the first three counted
 edges. The same deck with reltol 1e-4, or with Gear integration at 1e-3,
 started the tank at release and clocked the stop latch 16 times before the
-shunt. whole_corners and the power bench now use Gear integration at reltol
-1e-3, as whole_typ does. A 6 ps earlier ``run`` edge from a changed
-sequencer netlist had moved the long bursts by a further two cycles, which
-is how the fault showed up.
+shunt. Gear at 1e-3 was tried first in both benches. whole_corners then
+sent exact pulses at tt and fast_cold, but in the power bench (cap 21, bias
+code 1) the prescaler lost edges, done never rose and every pulse ran to
+the sequencer's timeout. With the trapezoidal method at reltol 1e-4 the
+first power pulse stopped after 16 counted edges, so whole_corners and the
+power bench now run at reltol 1e-4, as the burst bench does, at about twice
+the CPU time. A 6 ps earlier ``run`` edge from a changed sequencer netlist
+had moved the long bursts by a further two cycles, which is how the fault
+showed up.
 
 4. Counter
 ==========
