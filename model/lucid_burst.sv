@@ -22,7 +22,8 @@ module lucid_burst #(
     output logic       div_out
 );
 
-    localparam real PI = 3.14159265358979;
+    localparam real PI     = 3.14159265358979;
+    localparam real Q_TANK = 10.0;   // lumped inductor, the tank's own loss
 
     // ------------------------------------------------------------------------
     // Parameters
@@ -181,9 +182,10 @@ module lucid_burst #(
     // Release and clear
     // ------------------------------------------------------------------------
 
-    // The counter preloads n_code while run is low. A preload of zero is
-    // read by the ripple counter as a full count of eight, so n_code 0 gives
-    // the burst of n_code 7 with two more cycles (18), as the transistors do.
+    // The counter preloads n_code while run is low. The ripple counter wraps
+    // a preload of zero to seven on its first edge, so n_code 0 gives two
+    // cycles more than n_code 7 (18, as a tt burst of the transistors at
+    // cap 0 gave).
     always @(posedge run) begin
         release_at       = $realtime * 1.0e-12 + release_delay;
         waiting          = 1;
@@ -233,9 +235,10 @@ module lucid_burst #(
                      * (1.0 - $exp(-dt / tau_bias));
 
         // release: the shunt opens and the kick starts the first cycle. Without
-        // bias_en the kick still fires, but the tail, the tank buffer and the
-        // driver have no current, so the tank rings down with its own loss,
-        // nothing is counted, done stays low and the antenna stays quiet.
+        // bias_en the shunt still opens and the kick still fires, but the VCO
+        // tail, the tank buffer and the driver have no current, so the tank
+        // rings down with its own loss, nothing is counted, done stays low and
+        // the antenna stays quiet (under 1 mV in a tt run of the transistors).
         if (waiting && now_s >= release_at) begin
             waiting  = 0;
             ringing  = 1;
@@ -250,9 +253,11 @@ module lucid_burst #(
         if (ringing) begin
             omega   = 2.0 * PI * carrier(cap);
             settled = bias_level * settled_amplitude(cap, ibias);
-            if (now_s >= first_lobe_at)
+            if (bias_level < 0.5)
+                envelope = envelope * $exp(-dt * omega / (2.0 * Q_TANK));
+            else if (now_s >= first_lobe_at)
                 envelope = settled + (envelope - settled) * $exp(-dt / tau_rise);
-            previous   = phase;
+            previous = phase;
             phase    = phase + omega * dt;
 
             // counted edges: falling crossings at odd multiples of pi

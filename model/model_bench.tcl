@@ -28,15 +28,17 @@ namespace eval model_bench {
     variable lowest_code0_ghz  4.4
     variable lowest_code63_ghz 2.75
 
-    # burst record, in ns, with a bias phase of one 200 MHz clock
+    # burst record, in ns, with a bias phase of one 200 MHz clock. It runs
+    # on 2 ns past the burst that the fit expects, which leaves room for the
+    # release and stop delays, the ring-down and a carrier 20% below the fit.
     variable burst_bias_ns    0.2
     variable burst_release_ns 5.2
-    variable burst_tail_ns    1.5
+    variable burst_tail_ns    2.0
 
     # An 8 ps step limit reads the carrier about 0.4% low at code 0, but the
     # model takes its bank from the same records, so the lobes still agree.
-    # At tt the widths agreed within 0.15% with a 4 ps limit and 0.3% with
-    # 8 ps, and the records take 60% of the CPU time.
+    # At tt the widths agreed within 0.16% with a 4 ps limit (cap 21) and
+    # 0.02% with 8 ps (cap 20), and the 8 ps burst took 60% of the CPU time.
     variable reltol  1e-4
     variable step_ps 8
 }
@@ -529,6 +531,18 @@ proc model_bench::main {} {
         error "the target needs end code $cap, so the bank has no middle point"
     }
 
+    # bank figures, printed ahead of the burst so that a burst that fails
+    # leaves them in the log
+    puts "cap = $cap"
+    puts "f_code0_ghz = [format %.4f [expr {$f0 / 1e9}]]"
+    puts "f_code63_ghz = [format %.4f [expr {$f63 / 1e9}]]"
+    puts "f_fit_ghz = [format %.4f [expr {$f_fit / 1e9}]]"
+    puts "c_fixed_ff = [format %.2f [expr {$c_fixed * 1e15}]]"
+    puts "c_unit_ff = [format %.3f [expr {$c_unit * 1e15}]]"
+    puts "amp_code0_mv = [format %.1f [expr {$amp0 * 1e3}]]"
+    puts "amp_code63_mv = [format %.1f [expr {$amp63 * 1e3}]]"
+    flush stdout
+
     # one burst of N = 16 at that code
     set burst_stop_ns [expr {$burst_release_ns + $cycles / $f_fit * 1e9 + $burst_tail_ns}]
     simulate burst [deck_text "model bench: burst at N = $cycles" \
@@ -579,16 +593,8 @@ proc model_bench::main {} {
     set width_transistors [dict get $lobes transistors width_hz]
     set width_model [dict get $lobes model width_hz]
 
-    # figures
-    puts "cap = $cap"
-    puts "f_code0_ghz = [format %.4f [expr {$f0 / 1e9}]]"
-    puts "f_code63_ghz = [format %.4f [expr {$f63 / 1e9}]]"
-    puts "f_fit_ghz = [format %.4f [expr {$f_fit / 1e9}]]"
+    # burst figures
     puts "f_burst_ghz = [format %.4f [expr {1e-9 / [dict get $burst burst_period]}]]"
-    puts "c_fixed_ff = [format %.2f [expr {$c_fixed * 1e15}]]"
-    puts "c_unit_ff = [format %.3f [expr {$c_unit * 1e15}]]"
-    puts "amp_code0_mv = [format %.1f [expr {$amp0 * 1e3}]]"
-    puts "amp_code63_mv = [format %.1f [expr {$amp63 * 1e3}]]"
     puts "amp_burst_mv = [format %.1f [expr {[dict get $burst burst_settled] * 1e3}]]"
     puts "kick_mv = [format %.1f [expr {[dict get $burst kick_charge] / $capacitance * 1e3}]]"
     puts "tau_rise_ps = [format %.1f [expr {[dict get $burst tau_rise] * 1e12}]]"
