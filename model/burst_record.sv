@@ -62,6 +62,8 @@ module burst_record;
         if (cap_code < 0 || cap_code > 63 || bias_code < 0 || bias_code > 3
                 || count_code < 0 || count_code > 7)
             $fatal(1, "burst_record: code out of range");
+        if (bias_ps < 0 || release_ps < 0 || end_ps <= 0)
+            $fatal(1, "burst_record: times must be positive");
 
         cap      = cap_code[5:0];
         ibias    = bias_code[1:0];
@@ -73,9 +75,11 @@ module burst_record;
             $fatal(1, "burst_record: cannot write %s", out_path);
         $fdisplay(file, "time v(run) v(ant_p) v(ant_n) v(done) v(div_out)");
 
-        #(bias_ps) bias_en = 1'b1;
-        #(release_ps - bias_ps) run = 1'b1;
-        #(end_ps - release_ps);
+        fork
+            #(bias_ps) bias_en = 1'b1;
+            #(release_ps) run = 1'b1;
+        join_none
+        #(end_ps);
         $fclose(file);
         $finish;
     end
