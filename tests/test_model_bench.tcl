@@ -106,6 +106,36 @@ test burst-2.2 {a record without the run pin fails} -body {
 } -returnCodes error -match glob -result {column: no column 'v(run)'*}
 
 # ----------------------------------------------------------------------------
+# Free-running record
+# ----------------------------------------------------------------------------
+# Released at 1 ns, 3.1 GHz, growing to 0.5 V within the settling time.
+
+proc free_table {f} {
+    set table [dict create]
+    foreach t [time_grid 0 7e-9 2e-12] {
+        set tank 0.0
+        if {$t > 1e-9} {
+            set envelope [expr {0.5 - 0.3 * exp(-($t - 1e-9) / 0.2e-9)}]
+            set tank [expr {$envelope * sin(2.0 * $::pi * $f * ($t - 1e-9))}]
+        }
+        dict lappend table time $t
+        dict lappend table v(xdut.tank_p) [expr {1.2 + 0.5 * $tank}]
+        dict lappend table v(xdut.tank_n) [expr {1.2 - 0.5 * $tank}]
+    }
+    return $table
+}
+
+test free_running-1.1 {carrier and settled amplitude} -body {
+    set point [model_bench::free_running [free_table 3.1e9] 1e-9]
+    list [near [dict get $point carrier_hz] 3.1e9 0.001] \
+        [near [dict get $point amplitude_v] 0.5 0.005]
+} -result {ok ok}
+
+test free_running-2.1 {too few periods fail} -body {
+    model_bench::free_running [free_table 1.0e9] 1e-9
+} -returnCodes error -match glob -result {frequency: * periods after *, at least 8 are needed}
+
+# ----------------------------------------------------------------------------
 # Half-cycle peaks
 # ----------------------------------------------------------------------------
 
