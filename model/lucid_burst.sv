@@ -135,7 +135,7 @@ module lucid_burst #(
         f        = carrier(code);
         f0       = carrier(6'd0);
         f63      = carrier(6'd63);
-        f_middle = carrier($rtoi(cap_middle));
+        f_middle = carrier(6'($rtoi(cap_middle)));
         if (f >= f_middle)
             amplitude = amp_middle + (f - f_middle) / (f0 - f_middle) * (amp_code0 - amp_middle);
         else
@@ -191,7 +191,7 @@ module lucid_burst #(
         waiting          = 1;
         counted          = 0;
         stop_pending     = 0;
-        cycles_per_burst = (n_code == 3'd0) ? 18 : 2 * (n_code + 1);
+        cycles_per_burst = (n_code == 3'd0) ? 18 : 2 * (int'(n_code) + 1);
     end
 
     // Run falling closes the shunt, clears the stop latch and reloads the
