@@ -353,9 +353,63 @@ check               ok, or the limit that the final check found missed
 9. Model
 ========
 
-.. model begin
+A timed real-number SystemVerilog model of the macro (model/lucid_burst.sv,
+module lucid_burst) carries the records that are too long for transistors,
+and the sequencer's testbench runs around it. It has the macro's pins, with
+ant_p and ant_n as real outputs, and steps every 1 ps in Icarus. Its
+equations are these:
 
-.. model end
+- The carrier is f = 1 / (2 pi sqrt(L C)), with L = 3.0 nH and
+  C = C_fixed + code C_unit for the binary-weighted bank.
+- Release opens the shunt after release_delay, and the kick sets a first
+  lobe of kick_charge / C. The envelope then approaches the settled
+  amplitude with tau_rise. The settled amplitude is taken at cap 0, cap 63
+  and the code of the burst record, interpolated in carrier between them,
+  and scaled with the tail code.
+- Each falling differential crossing is a counted edge. Counted edge N plus
+  stop_delay shunts the tank, which steps to the inductor current times
+  r_shunt and decays with L / r_shunt. done rises with the stop and clears
+  when run falls. In free-run the stop is off, and div_out has a period of
+  N carrier periods.
+- The antenna is the tank, delayed by drive_delay, through
+  drive_ceiling tanh(drive_gain v / drive_ceiling), and the driver's tail
+  falls with tau_tail after the stop.
+
+The model bench (model/model_bench.tcl, bench model) extracts the
+parameters at each corner from block runs of the same netlist that the
+other benches use. Two free-running records at cap 0 and cap 63 give
+C_fixed and C_unit. One N = 16 burst at the code that the fit gives for
+4.0 GHz gives the kick, the envelope, the delays, the shunt and the driver.
+The bench then runs the model at the same code and compares the main-lobe
+width of the two antenna spectra (tools/spectrum.tcl). The table gives the
+parameters at tt, which are also the model's defaults.
+
+===============  ==========  =================================================
+Parameter        tt          Taken from
+===============  ==========  =================================================
+c_fixed          362.8 fF    free-running carrier at cap 0
+c_unit           8.172 fF    free-running carriers at cap 0 and cap 63
+amp_code0        845 mV      settled tank amplitude at cap 0, bias code 2
+amp_code63       502 mV      settled tank amplitude at cap 63
+amp_middle       726 mV      settled tank amplitude at the burst's code (20)
+kick_charge      260.3 fC    first lobe of the burst times C
+tau_rise         94.5 ps     envelope from the first lobe to the settled level
+release_delay    275.3 ps    run at vddd / 2 to the start of the first cycle
+stop_delay       179.2 ps    counted edge N to the shunt gate at vddd / 2
+r_shunt          18.2 ohm    tank decay after the shunt, with the inductor's
+                             series loss
+drive_gain       0.383       antenna over tank, small signal
+drive_ceiling    0.920 V     antenna ceiling of the tanh transfer
+drive_delay      29.0 ps     tank to antenna
+tau_tail         36.2 ps     antenna decay after the stop
+ant_drop         0.288 V     antenna common-mode drop with the tail on
+tau_bias         1.0 ns      not extracted; nbias within 2% in 4 ns
+===============  ==========  =================================================
+
+The model does not follow the slow corners' failure to count, because the
+bench there stops on a transistor burst that never ends and prints no
+figure. It has no noise, no supply dependence other than through its
+parameters, and no bank settling after a code change.
 
 10. Curves
 ==========
