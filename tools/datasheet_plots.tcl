@@ -92,6 +92,71 @@ proc plots::burst {run output} {
 }
 
 # ----------------------------------------------------------------------------
+# Spectrum of an N = 16 burst, model against transistors
+# ----------------------------------------------------------------------------
+# The model bench writes both spectra (magnitude against frequency). The
+# lobe edges are marked at the sweep's own minima beside its peak.
+
+proc plots::sweep {path} {
+    set lines [split [string trim [read_text $path]] \n]
+    if {[regexp -all -inline {\S+} [lindex $lines 0]] ne {frequency_hz magnitude_vs}} {
+        error "plots: $path is not a spectrum sweep"
+    }
+    set frequencies {}
+    set levels {}
+    foreach line [lrange $lines 1 end] {
+        lassign [regexp -all -inline {\S+} $line] frequency level
+        if {![string is double -strict $frequency] || ![string is double -strict $level]} {
+            error "plots: cannot read '$line' in $path"
+        }
+        lappend frequencies $frequency
+        lappend levels $level
+    }
+    return [list $frequencies $levels]
+}
+
+proc plots::lobe_edges {frequencies levels} {
+    set top 0
+    for {set bin 1} {$bin < [llength $levels]} {incr bin} {
+        if {[lindex $levels $bin] > [lindex $levels $top]} {
+            set top $bin
+        }
+    }
+    set left $top
+    while {$left > 0 && [lindex $levels $left-1] < [lindex $levels $left]} {
+        incr left -1
+    }
+    set right $top
+    while {$right < [llength $levels] - 1 && [lindex $levels $right+1] < [lindex $levels $right]} {
+        incr right
+    }
+    return [list [lindex $frequencies $left] [lindex $frequencies $right]]
+}
+
+proc plots::spectrum {run output} {
+    set folder [file join $run model tt]
+    set series {}
+    set marks {}
+    set reference {}
+    foreach {name label} {transistors "transistors (extracted core)" model "model"} {
+        lassign [sweep [file join $folder spectrum_$name.txt]] frequencies levels
+        if {$reference eq ""} {
+            set reference [tcl::mathfunc::max {*}$levels]
+        }
+        set decibels [lmap level $levels {expr {20.0 * log10(max($level, 1e-30) / $reference)}}]
+        lappend series [dict create x [lmap f $frequencies {expr {$f / 1e9}}] \
+            y $decibels label $label style line]
+        lassign [lobe_edges $frequencies $levels] low high
+        if {$name eq "transistors"} {
+            lappend marks [list [expr {$low / 1e9}] ""] [list [expr {$high / 1e9}] "main lobe"]
+        }
+    }
+    plot::png [plot::draw $series title "Spectrum of an N = 16 burst at 4.0 GHz, tt" \
+        xlabel "frequency (GHz)" ylabel "magnitude (dB, transistors' peak = 0)" \
+        xrange {2 6} yrange {-40 3} marks $marks] $output
+}
+
+# ----------------------------------------------------------------------------
 # Main
 # ----------------------------------------------------------------------------
 
@@ -99,6 +164,7 @@ proc plots::main {run folder} {
     file mkdir $folder
     carrier $run [file join $folder carrier_code.png]
     burst $run [file join $folder burst_n16.png]
+    spectrum $run [file join $folder spectrum_n16.png]
 }
 
 if {[file normalize [info script]] eq [file normalize $::argv0]} {

@@ -24,7 +24,7 @@ proc plot::tick_step {span {count 5}} {
 }
 
 proc plot::quote {text} {
-    return "'[string map {' {\\'}} $text]'"
+    return "'[string map {' {\'}} $text]'"
 }
 
 # range of every series' values on one axis
@@ -138,6 +138,9 @@ proc plot::draw {series args} {
         }
         set points {}
         foreach x [dict get $line x] y [dict get $line y] {
+            if {$x < $x0 || $x > $x1} {
+                continue
+            }
             set px [expr {$left + ($x - $x0) * $sx}]
             set py [expr {$bottom_y - ($y - $y0) * $sy}]
             set py [expr {max($top, min($bottom_y, $py))}]
