@@ -708,45 +708,6 @@ test noise_spread_deg-2.3 {a pulse count without a range factor fails} -body {
 } -returnCodes error -result {noise_spread_deg: no range factor for 7 pulses}
 
 # ----------------------------------------------------------------------------
-# main_lobe_width
-# ----------------------------------------------------------------------------
-
-proc sine_burst {times start n f} {
-    set stop [expr {$start + $n / $f}]
-    set values {}
-    foreach t $times {
-        if {$t < $start || $t > $stop} {
-            lappend values 0.0
-        } else {
-            lappend values [expr {0.5 * sin(2.0 * $::pi * $f * ($t - $start))}]
-        }
-    }
-    return $values
-}
-
-set times [grid 0 7e-9 2e-12]
-
-test main_lobe_width-1.1 {16 cycles at 4 GHz give 0.5 GHz} -body {
-    near [measure::main_lobe_width $times [sine_burst $times 1e-9 16 4e9]] 0.5e9 0.02
-} -result ok
-
-test main_lobe_width-1.2 {8 cycles at 3.5 GHz give 0.875 GHz} -body {
-    near [measure::main_lobe_width $times [sine_burst $times 1e-9 8 3.5e9]] 0.875e9 0.02
-} -result ok
-
-test main_lobe_width-2.1 {a peak above fmax leaves no minimum} -body {
-    measure::main_lobe_width $times [sine_burst $times 1e-9 16 4e9] 3e9
-} -returnCodes error -match glob -result {main_lobe_width: no minimum on each side of the peak*}
-
-test main_lobe_width-2.2 {a flat record fails} -body {
-    measure::main_lobe_width $times [lrepeat [llength $times] 0.0]
-} -returnCodes error -result {main_lobe_width: the record is flat zero}
-
-test main_lobe_width-2.3 {negative fmax fails} -body {
-    measure::main_lobe_width $times [sine_burst $times 1e-9 16 4e9] -1
-} -returnCodes error -result {main_lobe_width: fmax -1 is not positive}
-
-# ----------------------------------------------------------------------------
 # spread, worst_max, worst_min
 # ----------------------------------------------------------------------------
 

@@ -8,7 +8,7 @@ package provide measure 1.0
 namespace eval measure {
     namespace export read_table column difference edges rising_crossings \
         burst_cycles cycle_errors pulse_errors ringdown_periods mean_period \
-        frequency t80 peak_abs average_power main_lobe_width start_phase noise_spread_deg \
+        frequency t80 peak_abs average_power start_phase noise_spread_deg \
         spread worst_max worst_min
 
     # Decimal numbers only, so nan, inf and hex never pass as data. A
@@ -748,116 +748,6 @@ proc measure::average_power {times currents voltages t_from t_to} {
     }
     check_window average_power $times $t_from $t_to
     return [expr {[integral $times $power $t_from $t_to] / ($t_to - $t_from)}]
-}
-
-# ----------------------------------------------------------------------------
-# Spectrum
-# ----------------------------------------------------------------------------
-
-# Power of a uniformly sampled record at one frequency (Goertzel).
-proc measure::power_at {samples step frequency} {
-    set coefficient [expr {2.0 * cos(2.0 * acos(-1) * $frequency * $step)}]
-    set s1 0.0
-    set s2 0.0
-    foreach x $samples {
-        set s0 [expr {$x + $coefficient * $s1 - $s2}]
-        set s2 $s1
-        set s1 $s0
-    }
-    return [expr {$s1 * $s1 + $s2 * $s2 - $coefficient * $s1 * $s2}]
-}
-
-proc measure::golden_minimum {samples step low high} {
-    set ratio [expr {(sqrt(5.0) - 1.0) / 2.0}]
-    set a [expr {$high - $ratio * ($high - $low)}]
-    set b [expr {$low + $ratio * ($high - $low)}]
-    set power_a [power_at $samples $step $a]
-    set power_b [power_at $samples $step $b]
-    for {set iteration 0} {$iteration < 40} {incr iteration} {
-        if {$power_a < $power_b} {
-            set high $b
-            set b $a
-            set power_b $power_a
-            set a [expr {$high - $ratio * ($high - $low)}]
-            set power_a [power_at $samples $step $a]
-        } else {
-            set low $a
-            set a $b
-            set power_a $power_b
-            set b [expr {$low + $ratio * ($high - $low)}]
-            set power_b [power_at $samples $step $b]
-        }
-    }
-    return [expr {0.5 * ($low + $high)}]
-}
-
-# main_lobe_width times values ?fmax? -> span in Hz between the minima
-# beside the spectral peak below fmax
-proc measure::main_lobe_width {times values {fmax 20e9}} {
-    check_vectors main_lobe_width $times $values
-    check_numbers main_lobe_width fmax [list $fmax]
-    if {$fmax <= 0} {
-        error "main_lobe_width: fmax $fmax is not positive"
-    }
-
-    # uniform grid
-    set step [expr {0.25 / $fmax}]
-    set start [lindex $times 0]
-    set count [expr {int(([lindex $times end] - $start) / $step) + 1}]
-    if {$count < 16} {
-        error "main_lobe_width: record of [expr {[lindex $times end] - $start}] s\
-            is too short for fmax $fmax"
-    }
-    set samples {}
-    set index 0
-    set limit [expr {[llength $times] - 2}]
-    for {set k 0} {$k < $count} {incr k} {
-        set t [expr {$start + $k * $step}]
-        while {$index < $limit && [lindex $times $index+1] < $t} {
-            incr index
-        }
-        set t0 [lindex $times $index]
-        set t1 [lindex $times $index+1]
-        set v0 [lindex $values $index]
-        set v1 [lindex $values $index+1]
-        lappend samples [expr {$v0 + ($v1 - $v0) * ($t - $t0) / ($t1 - $t0)}]
-    }
-
-    # Coarse spectrum padded eight times, then golden-section search of
-    # each minimum between its coarse neighbours.
-    set resolution [expr {1.0 / (8.0 * $count * $step)}]
-    set bins [expr {int($fmax / $resolution)}]
-    set spectrum {}
-    for {set bin 0} {$bin <= $bins} {incr bin} {
-        lappend spectrum [power_at $samples $step [expr {$bin * $resolution}]]
-    }
-    set top 1
-    for {set bin 1} {$bin <= $bins} {incr bin} {
-        if {[lindex $spectrum $bin] > [lindex $spectrum $top]} {
-            set top $bin
-        }
-    }
-    if {[lindex $spectrum $top] == 0} {
-        error "main_lobe_width: the record is flat zero"
-    }
-
-    set left $top
-    while {$left > 0 && [lindex $spectrum $left-1] < [lindex $spectrum $left]} {
-        incr left -1
-    }
-    set right $top
-    while {$right < $bins && [lindex $spectrum $right+1] < [lindex $spectrum $right]} {
-        incr right
-    }
-    if {$left == 0 || $right == $bins} {
-        error "main_lobe_width: no minimum on each side of the peak at\
-            [expr {$top * $resolution}] Hz below fmax $fmax"
-    }
-    set low [golden_minimum $samples $step \
-        [expr {($left - 1) * $resolution}] [expr {($left + 1) * $resolution}]]
-    set high [golden_minimum $samples $step \
-        [expr {($right - 1) * $resolution}] [expr {($right + 1) * $resolution}]]
-    return [expr {$high - $low}]
 }
 
 # ----------------------------------------------------------------------------
