@@ -159,6 +159,24 @@ record-trim: all
 		--out $(RECORDS)/trim
 	$(TCLSH) tools/records.tcl trim $(RECORDS)/trim/spec/trim doc/records_trim.rst
 
+# Line spectrum of 200 model pulses at 10 MP/s. The old record is removed
+# first, so a failed run never leaves one behind for the script.
+SPECTRUM := $(RECORDS)/spectrum
+
+.PHONY: record-spectrum
+
+record-spectrum: $(SPECTRUM)/pulse_train.vvp tools/pulse_spectrum.tcl
+	rm -f $(SPECTRUM)/pulse_train.txt $(SPECTRUM)/pulse_train.log
+	$(VVP) -n $< +out=$(SPECTRUM)/pulse_train.txt > $(SPECTRUM)/pulse_train.log
+	mkdir -p doc/plots
+	$(TCLSH) tools/pulse_spectrum.tcl $(SPECTRUM)/pulse_train.txt \
+		$(SPECTRUM)/pulse_train.log doc/records_spectrum.rst \
+		doc/plots/pulse_train_spectrum.png
+
+$(SPECTRUM)/pulse_train.vvp: model/lucid_burst.sv model/pulse_train.sv
+	mkdir -p $(SPECTRUM)
+	$(IVERILOG) $(IVERILOG_FLAGS) -s pulse_train -o $@ $^
+
 # Results table of the README and characteristics of the datasheet
 results:
 	$(TCLSH) tools/results_table.tcl splice $(RUN) README.md doc/datasheet.rst
