@@ -432,7 +432,36 @@ from the run folder of the sign-off run named in section 5.
    Spectrum of an N = 16 burst at 4.0 GHz from the model and from the
    transistors, with the main lobe of each marked, model bench at tt.
 
-11. Layout
+.. figure:: plots/pulse_train_spectrum.png
+
+   Line spectrum of a 10 MP/s train of N = 16 bursts over 20 us, from the
+   model with its tt parameters (make record-spectrum).
+
+11. Long records
+================
+
+Records too long for the sign-off run are make targets, and their tables
+are generated into the documents below, failures included. The trim table
+comes from the trim runs of the sign-off run named in section 5, the
+mismatch table from make record-mismatch, and the pulse-train spectrum from
+the model by make record-spectrum.
+
+11.1 Trim at the four corners
+-----------------------------
+
+.. include:: records_trim.rst
+
+11.2 Burst bench under mismatch, 100 samples
+--------------------------------------------
+
+.. include:: records_mismatch.rst
+
+11.3 Spectrum of a pulse train
+------------------------------
+
+.. include:: records_spectrum.rst
+
+12. Layout
 ==========
 
 The drawn core is 27,683 um2, DRC clean in the kit's deck and matched in
@@ -444,7 +473,7 @@ builds.
 
    Drawn core, tank axis vertical, bank at the bottom.
 
-12. Limitations
+13. Limitations
 ===============
 
 The macro is signed off at no corner. The open rows stand in the sign-off
