@@ -72,7 +72,9 @@ The table gives each row of the specification and the project's own rows with th
 
 <!-- results end -->
 
-The whole sign-off run took 52 minutes on 8 cores and 286 CPU minutes (user 17155 s), against a budget of 150. The range and trim benches now run with a 4 ps step limit, because a 10 ps limit read the carrier 0.3 to 0.7% low (design notes 7.10), and a trim at a working corner takes about 30 CPU minutes.
+The drawn core has a configuration of its own (`signoff/tx_core.toml`): zero DRC errors in the kit's deck, an LVS match, and the carrier at code 0 of the extracted core alone at every corner. Its planted fault (an nbias contact left out of the layout) must fail LVS.
+
+CPU_TIME_SENTENCE
 
 ## 3. Set-up
 
