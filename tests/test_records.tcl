@@ -60,7 +60,7 @@ test samples-2.1 {a garbled value fails} -setup {
     records::samples $path
 } -cleanup {
     removeFile records_2.csv
-} -returnCodes error -result {records: value 'nan' of stop_late_mismatch in sample 1 is not a number}
+} -returnCodes error -result {crossings: value 'nan' of stop_late_mismatch at tt sample 1 is not a number}
 
 test samples-2.2 {a file without samples fails} -setup {
     set path [makeFile [join [list $header "stop_late,tt,14.0,ps,schematic"] \n] records_3.csv]
@@ -80,7 +80,7 @@ test samples-2.4 {a short line fails} -setup {
     records::samples $path
 } -cleanup {
     removeFile records_4.csv
-} -returnCodes error -match glob -result {records: cannot read the line *}
+} -returnCodes error -match glob -result {crossings: cannot read the line *}
 
 # ----------------------------------------------------------------------------
 # Trim

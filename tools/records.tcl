@@ -47,24 +47,16 @@ proc records::write {path lines} {
 
 # samples CSV -> dict of row -> list of sample values, in sample order
 proc records::samples {path} {
-    set lines [split [string trim [read_text $path]] \n]
-    if {[lindex $lines 0] ne "row,where,value,unit,netlist"} {
-        error "records: $path does not start with the values header"
+    if {![file readable $path]} {
+        error "records: cannot read $path"
     }
     set found [dict create]
-    foreach line [lrange $lines 1 end] {
-        set fields [split $line ,]
-        if {[llength $fields] != 5} {
-            error "records: cannot read the line '$line' of $path"
+    dict for {row places} [crossings::values $path] {
+        dict for {where value} $places {
+            if {[regexp {^\S+ sample (\d+)$} $where -> sample]} {
+                dict set found $row $sample $value
+            }
         }
-        lassign $fields row where value
-        if {![regexp {^\S+ sample (\d+)$} $where -> sample]} {
-            continue
-        }
-        if {![measure::is_number $value]} {
-            error "records: value '$value' of $row in sample $sample is not a number"
-        }
-        dict set found $row $sample $value
     }
     if {[dict size $found] == 0} {
         error "records: no mismatch sample in $path"
