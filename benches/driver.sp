@@ -91,8 +91,8 @@ let swing_mv_0v5_4g5 = swing[1]
 let swing_mv_0v8_3g5 = swing[2]
 let swing_mv_0v8_4g5 = swing[3]
 * spread against the typical figures of this bench
-let typical_0v5 = 255.8
-let typical_0v8 = 294.6
+let typical_0v5 = 264.5
+let typical_0v8 = 307.4
 let swing_mv = vecmin(swing)
 let swing_mv_0v5 = min(swing[0], swing[1])
 let swing_mv_0v8 = min(swing[2], swing[3])

@@ -13,14 +13,15 @@ xpre_n2   pre_on    pre_off   vss    vss  sg13_lv_nmos w=2u    l=0.13u          
 xpre_p2   pre_on    pre_off   vdda   vdda sg13_lv_pmos w=3u    l=0.13u          ; balanced edges with xpre_n2
 
 * chain into the tail switch
-xout_n1   out_off   out_en    vss    vss  sg13_lv_nmos w=1u    l=0.13u          ; light load on the out_en pin
-xout_p1   out_off   out_en    vdda   vdda sg13_lv_pmos w=1.5u  l=0.13u          ; balanced edges with xout_n1
+xout_n1   out_off   out_en    vss    vss  sg13_lv_nmos w=2u    l=0.13u          ; light load on the out_en pin
+xout_p1   out_off   out_en    vdda   vdda sg13_lv_pmos w=8u    l=0.13u ng=2     ; raises out_off and the kill gate fast
 xout_n2   out_a     out_off   vss    vss  sg13_lv_nmos w=3u    l=0.13u          ; fan-out 3
 xout_p2   out_a     out_off   vdda   vdda sg13_lv_pmos w=4.5u  l=0.13u          ; fan-out 3
 xout_n3   out_b     out_a     vss    vss  sg13_lv_nmos w=10u   l=0.13u ng=2     ; fan-out 3
 xout_p3   out_b     out_a     vdda   vdda sg13_lv_pmos w=15u   l=0.13u ng=2     ; fan-out 3
 xout_n4   out_on    out_b     vss    vss  sg13_lv_nmos w=32u   l=0.13u ng=8     ; fan-out 4 into 450 fF of switch gate
 xout_p4   out_on    out_b     vdda   vdda sg13_lv_pmos w=48u   l=0.13u ng=8     ; fan-out 4 into 450 fF of switch gate
+xout_kill out_on    out_off   vss    vss  sg13_lv_nmos w=32u   l=0.13u ng=8     ; turns the tail off two stages after out_en falls
 
 * ----------------------------------------------------------------------------
 * Pre-driver
@@ -34,12 +35,12 @@ xrin_n    pre_gn    vdda      vss    rppd w=0.5u l=19u                          
 * pair and loads
 xpre_mp   pre_p     pre_gp    pre_cs vss  sg13_lv_nmos w=28u   l=0.13u ng=8     ; widest that keeps the tank load near 24 fF
 xpre_mn   pre_n     pre_gn    pre_cs vss  sg13_lv_nmos w=28u   l=0.13u ng=8     ; matches xpre_mp
-xpre_rp   pre_p     vdda      vss    rppd w=4u l=3.6u                           ; 250 ohm, pole near 3 GHz with the output gate
-xpre_rn   pre_n     vdda      vss    rppd w=4u l=3.6u                           ; matches xpre_rp
+xpre_rp   pre_p     vdda      vss    rppd w=4u l=2.9u                           ; 200 ohm, pole near 3.5 GHz with the output gate
+xpre_rn   pre_n     vdda      vss    rppd w=4u l=2.9u                           ; matches xpre_rp
 
-* tail, 3.6 mA at tt
-xpre_sw   pre_cs    pre_on    pre_td vss  sg13_lv_nmos w=70u   l=0.13u ng=14    ; 70 mV drop
-xpre_t    pre_td    nbias     vss    vss  sg13_lv_nmos w=70u   l=0.5u  ng=35    ; 35 units, gate drive for the output pair at 5 GHz
+* tail, 4.4 mA at tt
+xpre_sw   pre_cs    pre_on    pre_td vss  sg13_lv_nmos w=70u   l=0.13u ng=14    ; 85 mV drop
+xpre_t    pre_td    nbias     vss    vss  sg13_lv_nmos w=88u   l=0.5u  ng=44    ; 44 units, gate drive for the output pair at 4.5 GHz
 
 * ----------------------------------------------------------------------------
 * Output pair
@@ -63,15 +64,15 @@ xout_t    out_td    tail_bias vss    vss  sg13_lv_nmos w=393u  l=0.18u ng=98    
 * ----------------------------------------------------------------------------
 * Drain bleed
 * ----------------------------------------------------------------------------
-* A PMOS source on each output carries part of the pair current, so the
-* loads drop less and the output pair leaves triode sooner at the peaks at
-* slow_hot. A larger bleed loaded the outputs once the off side rose near
-* vdda and cost swing.
-xbl_feed  bl_g      nbias     bl_fd  vss  sg13_lv_nmos w=2u    l=0.5u           ; one unit
-xbl_sw    bl_fd     pre_on    vss    vss  sg13_lv_nmos w=2u    l=0.13u
-xbl_diode bl_g      bl_g      vdda   vdda sg13_lv_pmos w=3u    l=0.18u
+* A PMOS source on each output carries about a quarter of the pair current,
+* so the loads drop less and the output pair stays out of triode at the
+* peaks at slow_hot. A larger bleed loaded the outputs once the off side
+* rose near vdda and cost swing.
+xbl_feed  bl_g      nbias     bl_fd  vss  sg13_lv_nmos w=4u    l=0.5u  ng=2     ; two units
+xbl_sw    bl_fd     pre_on    vss    vss  sg13_lv_nmos w=4u    l=0.13u
+xbl_diode bl_g      bl_g      vdda   vdda sg13_lv_pmos w=6u    l=0.18u
 xbl_off   bl_g      pre_on    vdda   vdda sg13_lv_pmos w=1u    l=0.13u          ; only has to hold bl_g at vdda
-xbl_p     ant_p     bl_g      vdda   vdda sg13_lv_pmos w=120u  l=0.18u ng=24    ; 40 times the diode
+xbl_p     ant_p     bl_g      vdda   vdda sg13_lv_pmos w=120u  l=0.18u ng=24    ; 20 times the diode
 xbl_n     ant_n     bl_g      vdda   vdda sg13_lv_pmos w=120u  l=0.18u ng=24    ; matches xbl_p
 
 * ----------------------------------------------------------------------------

@@ -312,8 +312,8 @@ core gives L of 183 to 209 ps at tt and 144 to 158 ps at fast_cold, with late
 margins of 14.8 and 64.1 ps, and every burst exact at both corners. The
 ring-down at tt was still 1.17 periods (note 3.10).
 
-3.10 Shunt near the inductor current's peak at code 0 (open)
------------------------------------------------------------
+3.10 Shunt near the inductor current's peak at code 0
+-----------------------------------------------------
 
 At tt and code 0 the shunt lands at about 0.88 T, near the peak of the
 inductor current, and leaves a residual of about -0.05 V on the tank that
@@ -327,7 +327,13 @@ or from an inverter of its own, turned the tail off two stages after
 drive_en fell instead of four, and the ring-down at tt fell to 0.89 and 0.91
 periods (0.44 at fast_cold, burst bench on the extracted core). The power
 bench then read 3.21 and 3.25 mW at tt against 3.18 mW without it, over the
-3.2 mW limit, and the cause was not found, so the device was not kept.
+3.2 mW limit, and the cause was not found, so the device was not kept. The
+cause was the power bench itself, whose bursts ran 5 to 7 cycles long
+(note 3.11), so its figure moved with the burst length. With the bench
+mended the device is back (xout_kill, a 32 um NMOS driven from the first
+inverter of the enable chain). The ring-down is 0.89 periods at tt and 0.43
+at fast_cold (burst bench, extracted core), and the power bench reads
+2.88 mW at tt with the 4.4 mA pre-driver of note 5.9.
 
 3.11 Extra cycles in the whole-circuit runs
 -------------------------------------------
@@ -520,7 +526,14 @@ the off side near vdda and gave less. A 4.4 mA pre-driver then reached
 the power at tt to 3.33 mW, over the limit, because the pre-driver runs
 through the whole bias phase. With a 3.6 mA pre-driver the power is met and
 the swing at slow_hot is 237 mV (driver bench, schematic), so the
-driver_swing row stays open after its fourth recorded attempt. The driver's
+driver_swing row stayed open after its fourth recorded attempt. The 3.33 mW
+was read on bursts 5 to 7 cycles long (note 3.11). With the power bench
+mended, the 4.4 mA pre-driver and the two-unit bleed feed are back, the
+driver bench gives 244 to 285 mV over the four corners (244 mV at
+slow_hot, schematic), and the power bench reads 2.88 mW at tt with the tail
+switch pull-off of note 3.10. The swing stays within -7.6% and +7.9% of
+its tt figure over the four corners (driver bench, whose typical figures
+were updated to the new tt run). The driver's
 tail bias node carries about 1.3 pF from one 100 uA unit and takes about
 8 ns to settle at slow_hot, so a 5 ns bias phase costs 5% of swing there.
 
