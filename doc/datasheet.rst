@@ -387,22 +387,22 @@ parameters at tt, which are also the model's defaults.
 ===============  ==========  =================================================
 Parameter        tt          Taken from
 ===============  ==========  =================================================
-c_fixed          362.8 fF    free-running carrier at cap 0
-c_unit           8.172 fF    free-running carriers at cap 0 and cap 63
-amp_code0        845 mV      settled tank amplitude at cap 0, bias code 2
-amp_code63       502 mV      settled tank amplitude at cap 63
-amp_middle       726 mV      settled tank amplitude at the burst's code (20)
-kick_charge      260.3 fC    first lobe of the burst times C
-tau_rise         94.5 ps     envelope from the first lobe to the settled level
-release_delay    275.3 ps    run at vddd / 2 to the start of the first cycle
+c_fixed          363.4 fF    free-running carrier at cap 0
+c_unit           8.169 fF    free-running carriers at cap 0 and cap 63
+amp_code0        843 mV      settled tank amplitude at cap 0, bias code 2
+amp_code63       497 mV      settled tank amplitude at cap 63
+amp_middle       727 mV      settled tank amplitude at the burst's code (20)
+kick_charge      260.6 fC    first lobe of the burst times C
+tau_rise         103.8 ps    envelope from the first lobe to the settled level
+release_delay    275.2 ps    run at vddd / 2 to the start of the first cycle
 stop_delay       179.2 ps    counted edge N to the shunt gate at vddd / 2
 r_shunt          18.2 ohm    tank decay after the shunt, with the inductor's
                              series loss
-drive_gain       0.383       antenna over tank, small signal
-drive_ceiling    0.920 V     antenna ceiling of the tanh transfer
-drive_delay      29.0 ps     tank to antenna
-tau_tail         36.2 ps     antenna decay after the stop
-ant_drop         0.288 V     antenna common-mode drop with the tail on
+drive_gain       0.377       antenna over tank, small signal
+drive_ceiling    1.452 V     antenna ceiling of the tanh transfer
+drive_delay      26.3 ps     tank to antenna
+tau_tail         31.7 ps     antenna decay after the stop
+ant_drop         0.285 V     antenna common-mode drop with the tail on
 tau_bias         1.0 ns      not extracted; nbias within 2% in 4 ns
 ===============  ==========  =================================================
 

@@ -36,22 +36,22 @@ module lucid_burst #(
     // and 1 ns takes nbias within 2% in 4 ns, its budget.
 
     real l_tank        = 3.0e-9;     // H, differential
-    real c_fixed       = 362.8e-15;  // F, tank at cap 0
-    real c_unit        = 8.172e-15;  // F, one bank LSB
-    real amp_code0     = 0.845;      // V peak differential, settled, bias code 2
-    real amp_code63    = 0.502;      // V
-    real amp_middle    = 0.726;      // V, at cap_middle
+    real c_fixed       = 363.4e-15;  // F, tank at cap 0
+    real c_unit        = 8.169e-15;  // F, one bank LSB
+    real amp_code0     = 0.843;      // V peak differential, settled, bias code 2
+    real amp_code63    = 0.497;      // V
+    real amp_middle    = 0.727;      // V, at cap_middle
     real cap_middle    = 20.0;       // code of the burst record
-    real kick_charge   = 260.3e-15;  // C, first lobe times tank capacitance
-    real tau_rise      = 94.5e-12;   // s, envelope approach from the first lobe
-    real release_delay = 275.3e-12;  // s, run at vddd/2 to the start of the first cycle
+    real kick_charge   = 260.6e-15;  // C, first lobe times tank capacitance
+    real tau_rise      = 103.8e-12;  // s, envelope approach from the first lobe
+    real release_delay = 275.2e-12;  // s, run at vddd/2 to the start of the first cycle
     real stop_delay    = 179.2e-12;  // s, counted edge N to the shunt gate at vddd/2
     real r_shunt       = 18.2;       // ohm, with the inductor's series loss
-    real drive_gain    = 0.383;      // antenna over tank, small signal
-    real drive_ceiling = 0.920;      // V peak differential
-    real drive_delay   = 29.0e-12;   // s, tank to antenna
-    real tau_tail      = 36.2e-12;   // s, driver tail turn-off after the stop
-    real ant_drop      = 0.288;      // V, antenna common-mode drop with the tail on
+    real drive_gain    = 0.377;      // antenna over tank, small signal
+    real drive_ceiling = 1.452;      // V peak differential
+    real drive_delay   = 26.3e-12;   // s, tank to antenna
+    real tau_tail      = 31.7e-12;   // s, driver tail turn-off after the stop
+    real ant_drop      = 0.285;      // V, antenna common-mode drop with the tail on
     real tau_bias      = 1.0e-9;     // s, bias settling after bias_en
 
     // ------------------------------------------------------------------------
