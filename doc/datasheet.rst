@@ -244,6 +244,16 @@ for every figure that misses its limit.
 
 .. characteristics end
 
+The start-phase spread above is simulated without noise, because ngspice's
+devices are silent in a transient. The phase bench therefore also prints
+an estimate of the spread that noise adds (noise_spread_deg_estimate). A
+.noise run of the shunted tank just before release gives the tank's voltage
+noise (about 120 uV rms at tt), the inductor's current noise adds kT/C, and
+their sum against the tank amplitude at the measured crossing gives the
+phase error, of which the expected range over five pulses is 2.326 sigma.
+The estimate is about 0.03 deg at tt and leaves out the noise that the
+pair and the tank's loss add during the ring-up.
+
 6. Operation
 ============
 
