@@ -123,7 +123,8 @@ slow_hot (ss, 1.08 V, 85 C) and fast_cold (ff, 1.32 V, -20 C).
 
 The table gives the least, the typical and the greatest figure over the
 corners at which each row is judged. Every figure comes from the sign-off
-run named in the note below it, in ngspice 45, with the drawn core
+run of 21 December 2026 on a clean clone of 5ad32a7, in ngspice 45, with
+the drawn core
 simulated from its extracted layout and the other blocks from their
 schematics, unless the source column says otherwise. The README gives
 every row at every corner, and the sign-off pending list gives the reason
@@ -144,100 +145,100 @@ for every figure that misses its limit.
      - Bench
      - Source
    * - Carrier at cap 0
-     - 4.817
-     - 4.848
-     - 4.881
+     - 4.813
+     - 4.843
+     - 4.876
      - GHz
      - range
      - extracted core, schematic blocks
    * - Carrier at cap 63
      - 2.986
      - 3.106
-     - 3.236
+     - 3.235
      - GHz
      - range
      - extracted core, schematic blocks
    * - Carrier error after trim
-     - 0.4771
-     - 0.4771
-     - 1.176
+     - 0.5554
+     - 0.5554
+     - 1.131
      - %
      - trim
      - extracted core, schematic blocks
    * - Antenna swing at the trimmed codes
-     - 233.2
-     - 243.7
-     - 243.7
+     - 237
+     - 247.1
+     - 247.1
      - mV
      - trim
      - extracted core, schematic blocks
    * - Driver swing, 0.5 to 0.8 V tank
-     - 237.1
-     - 255.8
-     - 275.4
+     - 244.3
+     - 264.5
+     - 285.5
      - mV
      - driver
      - schematic
    * - Release to 80% of the tank amplitude
-     - 0.2425
-     - 0.5789
-     - 0.7866
+     - 0.2432
+     - 0.5876
+     - 0.7841
      - ns
      - startup
      - extracted core, schematic blocks
    * - Shunt to antenna below 10% of its peak
-     - 0.1897
-     - 1.166
-     - 1.166
+     - 0.003129
+     - 0.8901
+     - 0.8901
      - periods
      - burst
      - extracted core, schematic blocks
    * - Stop delay above the window's early end
-     - 39.89
-     - 74.28
-     - 673.2
+     - 39.87
+     - 74.27
+     - 676.3
      - ps
      - burst
      - extracted core, schematic blocks
    * - Stop delay below the window's late end
-     - -5026
-     - 14.03
-     - 63.7
+     - -5025
+     - 14.45
+     - 64.07
      - ps
      - burst
      - extracted core, schematic blocks
    * - Carrier error one clock after a code change
-     - 0.01285
-     - 0.02757
-     - 0.0305
+     - 0.006138
+     - 0.01488
+     - 0.0331
      - %
      - burst
      - extracted core, schematic blocks
    * - Bias settling to 2%
-     - 1.682
-     - 2.314
-     - 3.588
+     - 1.854
+     - 1.854
+     - 3.585
      - ns
      - bias
      - schematic
    * - Supply power, 10 MP/s, N = 16, 4.0 GHz
-     - 3.177
-     - 3.177
-     - 3.177
+     - 2.882
+     - 2.882
+     - 2.882
      - mW
      - power
      - extracted core, schematic blocks
    * - Start-phase spread under mismatch
-     - 0.02294
-     - 0.2198
-     - 0.412
+     - 0.03289
+     - 0.08527
+     - 0.371
      - deg
      - phase
      - extracted core, schematic blocks
    * - Model main-lobe width against transistors
-     - no figure
-     - no figure
-     - no figure
+     - 0.92
+     - 1.849
+     - 1.849
      - %
      - model
      - model against extracted core
@@ -425,7 +426,7 @@ parameters, and no bank settling after a code change.
 ==========
 
 The curves are drawn by ``make datasheet-plots`` (tools/datasheet_plots.tcl)
-from the run folder of the sign-off run named in section 5.
+from the run folder of the sign-off run of section 5.
 
 .. figure:: plots/carrier_code.png
 

@@ -733,3 +733,46 @@ that layer over every resistor. Generator .mag files without magscale were
 scaled by 2 when the core read them, so the core reads the blocks' GDS. A
 tap strap drawn on a row's first column shorted a signal to vss until the
 rows began with a device whose sources sit on the rails.
+
+9. Model
+========
+
+9.1 Parameter names not matched in Icarus
+-----------------------------------------
+
+The model read its parameter file through a case statement on the name.
+Icarus 13 compared the string labels as vectors of unequal width, so no
+parameter was set and the model's antenna stayed flat. The names are now
+matched by an if chain.
+
+9.2 Envelope fit from the phase origin
+--------------------------------------
+
+A single exponential fitted from release hit its 10 ps bound and gave a
+kick of -1.3 MV when a burst overshot at its second lobe. The envelope now
+starts at the kick's first lobe, and only its time constant (at least T/8)
+and its settled level are fitted.
+
+9.3 Shunt decay below the threshold
+-----------------------------------
+
+The decay after the shunt was read from the time the tank fell under 2% of
+its peak, but the shunt leaves a residual of about -14 mV that lies above
+that level, so the model bench failed at tt. The threshold is now taken
+against the residual.
+
+9.4 Model bench over its budget
+-------------------------------
+
+The first model bench took 227 CPU seconds at tt with a 4 ps step and long
+free-running records. An 8 ps step reads the carrier about 0.4% low, but
+the model takes its bank from the same records, and the lobes agreed within
+0.02% at tt (0.16% with the 4 ps step), so the bench now runs with 8 ps and
+shorter records in about 92 CPU seconds a corner.
+
+9.5 Burst recorder hang
+-----------------------
+
+The model's burst recorder hung when bias_en was scheduled after run,
+because its delay came out negative. Bias and run are now scheduled
+independently.

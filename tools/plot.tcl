@@ -180,7 +180,7 @@ proc plot::png {drawing path} {
     puts $channel $drawing
     close $channel
     file delete $path
-    exec magick mvg:$scratch $path
+    exec magick mvg:$scratch -strip -colors 64 PNG8:$path
     file delete $scratch
     if {![file exists $path] || [file size $path] == 0} {
         error "plot: no image written to $path"

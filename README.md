@@ -30,7 +30,7 @@ The tank buffer clocks on each falling differential crossing (the counted edge).
 
 ## 2. Results
 
-The table gives each row of the specification and the project's own rows with the figure of the sign-off run of 21 December 2026 on a clean clone (ngspice 45). The drawn core (tx_core) is simulated from its extracted layout, and the rest of the macro from its schematic. A row missed at a corner is marked, and its reason stands in `signoff/pending`; no figure means the bench printed none.
+The table gives each row of the specification and the project's own rows at every corner at which it is judged, with the figure of the sign-off run of 21 December 2026 on a clean clone of 5ad32a7 (ngspice 45, Icarus 13, OpenROAD 26Q2). The source column says where each figure comes from: the drawn core (tx_core) from its extracted layout with the other blocks from their schematics, the driver and bias benches from schematics, the model against the extracted core, and the logic rows from the RTL and the routed sequencer. A row missed at a corner is marked, and its reason stands in `signoff/pending`; no figure means the bench printed none. The table is written by `make results` from the run's values.
 
 <!-- results begin -->
 
@@ -39,42 +39,42 @@ The table gives each row of the specification and the project's own rows with th
 | Row | Limit | tt | slow_cold | slow_hot | fast_cold | Source |
 |---|---|---|---|---|---|---|
 | whole_typ | at most 0 pulses | 0 |  |  |  | extracted core, schematic blocks |
-| whole_corners | at most 0 pulses | 3 (missed) | 3 (missed) | no figure | 3 (missed) | extracted core, schematic blocks |
-| power | at most 3.2 mW | 3.177 |  |  |  | extracted core, schematic blocks |
-| cycles | at most 0 cycles | 0 | 82 (missed) | 102 (missed) | 0 | extracted core, schematic blocks |
-| ringdown | at most 1.0 periods | 1.166 (missed) | 0.5657 | 0.1897 | 0.5845 | extracted core, schematic blocks |
+| whole_corners | at most 0 pulses | 0 | 3 (missed) | 3 (missed) | 0 | extracted core, schematic blocks |
+| power | at most 3.2 mW | 2.882 |  |  |  | extracted core, schematic blocks |
+| cycles | at most 0 cycles | 0 | 83 (missed) | 102 (missed) | 0 | extracted core, schematic blocks |
+| ringdown | at most 1.0 periods | 0.8901 | 0.647 | 0.003129 | 0.4272 | extracted core, schematic blocks |
 | cycles_mismatch | at most 0 cycles | 0 to 0 in 10 samples |  |  |  | extracted core, schematic blocks |
-| range_high | at least 4.75 GHz | 4.848 | 4.831 | 4.817 | 4.881 | extracted core, schematic blocks |
-| range_low | at most 3.25 GHz | 3.106 | 2.991 | 2.986 | 3.236 | extracted core, schematic blocks |
-| trim_accuracy | at most 1.0 % | 0.4771 | no figure | no figure | 1.176 (missed) | extracted core, schematic blocks |
-| swing | at least 200 mV | 243.7 | no figure | no figure | 233.2 | extracted core, schematic blocks |
-| startup | at most 1.0 ns | 0.5789 | 0.7551 | 0.7866 | 0.2425 | extracted core, schematic blocks |
-| model_bw | at most 10 % | no figure | no figure | no figure | no figure | model against extracted core |
-| logic_bench | at most 0 checks | no figure |  |  |  | RTL and model, Icarus |
-| logic_reset | at most 0 outputs | no figure |  |  |  | RTL, Icarus |
-| logic_setup_slack | at least 0 ns | no figure |  |  |  | routed sequencer, OpenROAD |
-| logic_hold_slack | at least 0 ns | no figure |  |  |  | routed sequencer, OpenROAD |
-| logic_routed | at most 0 violations | no figure |  |  |  | routed sequencer, OpenROAD |
-| phase_spread | at most 5 deg | 0.02294 to 0.412 in 10 samples |  |  |  | extracted core, schematic blocks |
-| stop_early | at least 0 ps | 74.28 | 668.5 | 673.2 | 39.89 | extracted core, schematic blocks |
-| stop_late | at least 0 ps | 14.03 | -5014 (missed) | -5026 (missed) | 63.7 | extracted core, schematic blocks |
-| stop_early_mismatch | at least 0 ps | 70.52 to 79.98 in 10 samples |  |  |  | extracted core, schematic blocks |
-| stop_late_mismatch | at least 0 ps | 0.03563 to 24.86 in 10 samples |  |  |  | extracted core, schematic blocks |
-| bank_settle | at most 0.5 % | 0.02757 | 0.01728 | 0.01285 | 0.0305 | extracted core, schematic blocks |
-| divide_exact | at most 0.5 % | 0.005025 | 100 (missed) | 100 (missed) | 0.008859 | extracted core, schematic blocks |
+| range_high | at least 4.75 GHz | 4.843 | 4.826 | 4.813 | 4.876 | extracted core, schematic blocks |
+| range_low | at most 3.25 GHz | 3.106 | 2.991 | 2.986 | 3.235 | extracted core, schematic blocks |
+| trim_accuracy | at most 1.0 % | 0.5554 | no figure | no figure | 1.131 (missed) | extracted core, schematic blocks |
+| swing | at least 200 mV | 247.1 | no figure | no figure | 237 | extracted core, schematic blocks |
+| startup | at most 1.0 ns | 0.5876 | 0.7459 | 0.7841 | 0.2432 | extracted core, schematic blocks |
+| model_bw | at most 10 % | 1.849 | no figure | no figure | 0.92 | model against extracted core |
+| logic_bench | at most 0 checks | 0 |  |  |  | RTL and model, Icarus |
+| logic_reset | at most 0 outputs | 0 |  |  |  | RTL, Icarus |
+| logic_setup_slack | at least 0 ns | 2.618 |  |  |  | routed sequencer, OpenROAD |
+| logic_hold_slack | at least 0 ns | 0.13 |  |  |  | routed sequencer, OpenROAD |
+| logic_routed | at most 0 violations | 0 |  |  |  | routed sequencer, OpenROAD |
+| phase_spread | at most 5 deg | 0.03289 to 0.371 in 10 samples |  |  |  | extracted core, schematic blocks |
+| stop_early | at least 0 ps | 74.27 | 676.3 | 673.2 | 39.87 | extracted core, schematic blocks |
+| stop_late | at least 0 ps | 14.45 | -5013 (missed) | -5025 (missed) | 64.07 | extracted core, schematic blocks |
+| stop_early_mismatch | at least 0 ps | 70.49 to 79.86 in 10 samples |  |  |  | extracted core, schematic blocks |
+| stop_late_mismatch | at least 0 ps | 0.5454 to 25.09 in 10 samples |  |  |  | extracted core, schematic blocks |
+| bank_settle | at most 0.5 % | 0.01488 | 0.007467 | 0.006138 | 0.0331 | extracted core, schematic blocks |
+| divide_exact | at most 0.5 % | 0.003245 | 100 (missed) | 100 (missed) | 0.008742 | extracted core, schematic blocks |
 | prescaler_speed | at most 0 edges | 96 (missed) | 321 (missed) | 252 (missed) | 96 (missed) | extracted core, schematic blocks |
 | counter_division | at most 0 runs | 1 (missed) | 7 (missed) | 7 (missed) | 0 | extracted core, schematic blocks |
 | counter_last | at most 0 bursts | 14 (missed) | 28 (missed) | 28 (missed) | 14 (missed) | extracted core, schematic blocks |
 | counter_preset | at most 0 nodes | 0 | 0 | 0 | 0 | extracted core, schematic blocks |
 | bias_startup | at least 4 pulses | 4 | 4 | 4 | 4 | schematic |
-| bias_settle | at most 4 ns | 2.314 | 1.682 | 2.539 | 3.588 | schematic |
-| driver_swing | at least 240 mV | 255.8 | 275.4 | 237.1 (missed) | 245.9 | schematic |
+| bias_settle | at most 4 ns | 1.854 | 2.062 | 3.205 | 3.585 | schematic |
+| driver_swing | at least 240 mV | 264.5 | 285.5 | 244.3 | 254.8 | schematic |
 
 <!-- results end -->
 
 The drawn core has a configuration of its own (`signoff/tx_core.toml`): zero DRC errors in the kit's deck, an LVS match, and the carrier at code 0 of the extracted core alone at every corner. Its planted fault (an nbias contact left out of the layout) must fail LVS.
 
-CPU_TIME_SENTENCE
+The sign-off run of the table (`.ci/run` on a clean clone of 5ad32a7, with an empty HOME) took 74 minutes on 8 cores and 374 CPU minutes (user 22450 s), against 45 minutes and 150 CPU minutes. Both stand in `signoff/pending` (ci_cpu_time, whole_typ_runtime): the trim at a working corner takes 35 to 40 minutes in one process and starts about 25 minutes into the run.
 
 ## 3. Set-up
 
