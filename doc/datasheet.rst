@@ -58,7 +58,7 @@ vdda             supply     power     1.08 to 1.32 V  analog supply, tank centre
 vddd             supply     power     1.08 to 1.32 V  digital supply
 vss              supply     ground    0 V             ground
 ant_p, ant_n     output     analog    vdda - 0.55 V   antenna, 50 ohm differential,
-                                      to vdda         up to 0.28 V peak differential
+                                      to vdda         0.24 to 0.32 V peak differential
 bias_en          input      digital   0 to vddd       bias on, tank held shunted
 run              input      digital   0 to vddd       release; the burst runs to the
                                                       terminal count
@@ -98,7 +98,9 @@ busy             output     a pulse is in progress
 =======================
 
 The table gives the default conditions, at which typical figures are
-given, and the range over which every row of the specification holds.
+given, and the range over which the specification asks every row to hold.
+Section 13 and the sign-off pending list give the rows that do not hold
+over all of it yet.
 
 ==========================  ===================  ===========================
 Condition                   Default              Range
@@ -124,9 +126,8 @@ slow_hot (ss, 1.08 V, 85 C) and fast_cold (ff, 1.32 V, -20 C).
 The table gives the least, the typical and the greatest figure over the
 corners at which each row is judged. Every figure comes from the sign-off
 run of 21 December 2026 on a clean clone of 5ad32a7, in ngspice 45, with
-the drawn core
-simulated from its extracted layout and the other blocks from their
-schematics, unless the source column says otherwise. The README gives
+the drawn core simulated from its extracted layout and the other blocks
+from their schematics, unless the source column says otherwise. The README gives
 every row at every corner, and the sign-off pending list gives the reason
 for every figure that misses its limit.
 
@@ -278,21 +279,22 @@ clock is low, and the sampled level gates the clock. On counted edge N the
 gated clock drives one 32 um device on the shunt gate, so the shunt
 conducts between the N-th rising crossing and the trough after it. The same
 pulse sets a fire latch, which holds the stop until run falls, drops the VCO
-tail, the buffer and the pre-driver, and raises done. The sequencer synchronises done and powers the
-macro down.
+tail, the buffer and the pre-driver, and raises done. The sequencer
+synchronises done and powers the macro down.
 
 The driver's output pair switches a tail of about 19 mA at tt, taken from
 the same reference, into 50 ohm rppd loads in parallel with the antenna. A
 small PMOS bleed on each output, fed from the same reference, keeps the pair
 out of triode at the slow corners. The fully switched swing is
 I_tail (R_L || 25 ohm), and the tank amplitude sets how close to it the pair
-switches.
+switches. When the stop fires, a 32 um NMOS pulls the tail switch's gate
+down two stages after the driver's enable falls, so the antenna falls below
+10% of its peak within one carrier period.
 
 The bank's plates are pulled to the inverted code through rppd. When a bit
 turns on, its plates are discharged by switches, and when it turns off, a
 pull-up is pulsed for about 0.6 ns, so a burst one 5 ns clock after a code
 change is on frequency.
-
 
 7. Sequencer
 ============
@@ -331,7 +333,11 @@ rises. rst_n clears every register at once and is released through two
 flip-flops. The sequencer is synthesised onto sg13g2_stdcell (68 cells,
 1054 transistors) for the whole-circuit benches, and is placed and routed
 through the kit's stock OpenROAD flow at 200 MHz with the slow and fast
-Liberty corners and a 5% derate.
+Liberty corners and a 5% derate. The routed block (107 cells before fill)
+has 2.62 ns of setup slack and 0.13 ns of hold slack and no routing or
+antenna violation. The self-checking testbench around the model checks
+every output at every clock (3080 checks at 80 and 200 MHz over every case
+of the table), and the reset test finds no unknown output in Icarus.
 
 8. Trim
 =======
