@@ -78,14 +78,14 @@ The sign-off run of the table (`.ci/run` on a clean clone of 5ad32a7, with an em
 
 ## 3. Set-up
 
-Two commands serve a fresh clone on this machine (ngspice 45, Yosys with read_slang, tclsh 8.6 with tcllib, Magic, KLayout and the IHP SG13G2 kit under `$PDK_ROOT`):
+Two commands serve a fresh clone on this machine (ngspice 45, Yosys with read_slang, tclsh 8.6 with tcllib, Magic, KLayout, Icarus Verilog 13, OpenROAD with its flow scripts in `$FLOW_HOME`, and the IHP SG13G2 kit under `$PDK_ROOT`):
 
 | Command | What it does |
 |---|---|
 | `make whole` | builds the sequencer netlist and runs the main job, the whole circuit at typical, printing the pulses it sent |
 | `make test` | builds everything, runs the Tcl unit tests and then `signoff run` on each configuration in `signoff/` |
 
-`.ci/run` installs the Debian packages it needs, runs `make test`, prints its user and system time and then `signoff/pending`. `make all` also builds the sequencer's netlist for the whole-circuit benches, runs it through the kit's stock OpenROAD flow (`flow/`, into `build/flow`), and compiles the model and the logic testbenches in Icarus.
+`.ci/run` installs the Debian packages it needs, runs `make test`, prints its user and system time and then `signoff/pending`. `make all` also builds the sequencer's netlist for the whole-circuit benches, runs the sequencer through the kit's stock OpenROAD flow (`flow/`, into `build/flow`), and compiles the model in Icarus. The logic testbenches are compiled by their own benches.
 
 Longer records and the documents' curves are make targets outside CI, and each writes its result into `doc/`, failures included.
 
