@@ -507,6 +507,10 @@ pending list, which CI prints. The main limits of the design are these:
   take the power over its limit.
 - At fast_cold the trim picks bias code 0 for 4.5 GHz, where div_out
   misreads the small tank, so the trim error there is 1.18%.
+- At tt and code 0 the stop has little timing margin. In the 100-sample
+  mismatch record three samples sent wrong bursts at code 0 and five
+  stopped just late in the window, while the ten samples of the sign-off
+  run were all exact.
 - The start-phase spread is simulated without noise, because ngspice's
   devices are silent in a transient. Its noise part is an estimate from a
   .noise run of the shunted tank (phase bench, noise_spread_deg_estimate),

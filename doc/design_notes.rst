@@ -361,6 +361,24 @@ extracted core), against the 3.18 mW read on the long bursts. A 6 ps earlier ``r
 had moved the long bursts by a further two cycles, which is how the fault
 showed up.
 
+3.12 Stop failures in 3 of 100 mismatch samples (open)
+-----------------------------------------------------
+
+The 100-sample mismatch record of the burst bench at tt (make
+record-mismatch, extracted core) found wrong bursts at code 0 in three
+samples, which the ten samples of the sign-off run had not met. In samples
+16 and 26 last reached the stop latch about 230 ps after its clock edge of
+counted edge N-1, against -10 to -40 ps in the other samples, so the latch
+armed one counted edge late and every code-0 burst ran one cycle long (17,
+9 and 5 cycles, stop delay 397 ps). In sample 55 the stop came on time
+(187 ps) but one N = 16 burst at code 0 still ran 17 cycles, and in samples
+18, 20 and 49 the late margin of the stop window was -0.7 to -1.1 ps with
+the right count. Both failures come from the thin timing at code 0 of
+notes 3.7 and 3.9, where the nominal late margin is 14 ps. The arming path
+(prescaler clock to ck2 to last) and the stop delay need more margin at
+code 0, which the slow-corner work on the buffer and the prescaler will
+also give.
+
 4. Counter
 ==========
 
