@@ -31,10 +31,12 @@ set bursts [measure::burst_crossings $times $diff $releases [lindex $times end]]
 
 # The period is each burst's own mean, from release to its shunt.
 set phases {}
+set periods {}
 foreach release $releases burst $bursts {
     set shunt [measure::first_after $shunts $release]
     set inside [measure::between $burst $release $shunt]
     set period [measure::mean_period $inside]
+    lappend periods $period
     lappend phases [measure::start_phase $times $diff $release $period]
 }
 set index 0
@@ -52,8 +54,7 @@ puts "spread_deg = [measure::spread $phases]"
 # pair and the tank's loss add during the ring-up is left out.
 
 set release [lindex $releases 0]
-set period [measure::mean_period [measure::between [lindex $bursts 0] $release \
-    [measure::first_after $shunts $release]]]
+set period [lindex $periods 0]
 set crossing [expr {$release + [lindex $phases 0] / 360.0 * $period}]
 set amplitude [measure::peak_abs $times $diff [expr {$crossing - $period}] $crossing]
 puts "tank_noise_uv = [expr {$noise * 1e6}]"
