@@ -14,6 +14,7 @@ burst: cycle count, stop delay, ring-down and bank settling at N = 16, 8, 4 and 
 .param tr = 5.5n
 .param toff = 11.5n
 .param edge = 50p
+.param ibias_code = 2
 
 vdda       vdda      0         {vdd}
 vddd       vddd      0         {vddd}
@@ -30,8 +31,8 @@ vn0_i      n0_i      0         {vddd}
 vn1_i      n1_i      0         pwl(0 {vddd} {2*slot} {vddd} {2*slot+edge} 0 {3*slot} 0 {3*slot+edge} {vddd} {5*slot} {vddd} {5*slot+edge} 0 {6*slot} 0 {6*slot+edge} {vddd})
 vn2_i      n2_i      0         pwl(0 {vddd} {1*slot} {vddd} {1*slot+edge} 0 {3*slot} 0 {3*slot+edge} {vddd} {4*slot} {vddd} {4*slot+edge} 0)
 vfree_i    free_i    0         0
-vib0_i     ib0_i     0         0
-vib1_i     ib1_i     0         {vddd}
+vib0_i     ib0_i     0         {(ibias_code - 2*floor(ibias_code/2))*vddd}
+vib1_i     ib1_i     0         {floor(ibias_code/2)*vddd}
 
 xd_bias    bias_i    bias_en   vddd 0  bench_drive
 xd_run     run_i     run       vddd 0  bench_drive

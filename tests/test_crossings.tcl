@@ -72,6 +72,27 @@ cycles,ss_cold,3.0,cycles,schematic"]
     list [string match "*- 3 (missed)\n     - 0\n*" $first] [expr {$first eq $second}]
 } -result {1 1}
 
+test crossings-1.3 {a row run at settings of its own gets one table row for each} -body {
+    set text [run_table "row,where,value,unit,netlist
+cycles,ss_cold ibias_code=3.0,0.0,cycles,schematic
+cycles,ff_hot_low ibias_code=0.0,7.0,cycles,schematic
+cycles,ss_cold ibias_code=0.0,2.0,cycles,schematic"]
+    set start [string first "* - cycles" $text]
+    string range $text $start end
+} -match glob -result {* - cycles (ibias_code=0.0)
+     - at most 0 cycles
+     - 2 (missed)
+     - 7 (missed)
+   * - cycles (ibias_code=3.0)
+     - at most 0 cycles
+     - 0
+     - none*}
+
+test crossings-1.4 {a value at a corner that the configuration lacks is refused} -body {
+    run_table "row,where,value,unit,netlist
+cycles,tt_warm,0.0,cycles,schematic"
+} -result {error {crossings: cycles has a value at the unknown corner tt_warm}}
+
 test crossings-2.1 {a garbled values file is refused} -body {
     run_table "row,where,value,unit,netlist
 cycles,ss_cold,nan,cycles,schematic"

@@ -53,6 +53,21 @@ test table-1.2 {samples give their least and greatest in either order} -setup {
     removeDirectory results_3
 } -result [lrepeat 2 {| cycles_mismatch | at most 0 cycles | 0 to 2 in 2 samples, 1 missed |  |  |  | extracted core, schematic blocks |}]
 
+test table-1.4 {a row run at settings of its own gives each setting's figure, missed ones marked} -setup {
+    set first [run_folder results_9 {
+        {cycles_bias,tt ibias_code=3.0,0.0,cycles,schematic}
+        {cycles_bias,tt ibias_code=0.0,54.0,cycles,schematic}}]
+    set second [run_folder results_10 {
+        {cycles_bias,tt ibias_code=0.0,54.0,cycles,schematic}
+        {cycles_bias,tt ibias_code=3.0,0.0,cycles,schematic}}]
+} -body {
+    list [line_of [results::table markdown $first] cycles_bias] \
+        [line_of [results::table markdown $second] cycles_bias]
+} -cleanup {
+    removeDirectory results_9
+    removeDirectory results_10
+} -result [lrepeat 2 {| cycles_bias | at most 0 cycles | 54 (ibias_code=0.0, missed); 0 (ibias_code=3.0) |  |  |  | extracted core, schematic blocks |}]
+
 test table-1.3 {a row left out of values.csv is read from its bench's logs} -setup {
     set run [run_folder results_4 {} {trim/tt "error_pct = 0.48" trim/fast_cold "error_pct = 1.18"}]
 } -body {

@@ -98,6 +98,8 @@ proc crossings::limit_text {row} {
 }
 
 # table ROWS VALUES CORNERS -> list-table lines; a missing value reads "none"
+# A row run at settings of its own (signoff's "at") has its values under
+# "CORNER SETTINGS", and gets one table row for each setting.
 proc crossings::table {rows values corners} {
     set lines [list ".. list-table::" "   :header-rows: 1" ""]
     lappend lines "   * - Row" "     - Limit"
@@ -105,14 +107,34 @@ proc crossings::table {rows values corners} {
         lappend lines "     - $corner"
     }
     dict for {name row} $rows {
-        lappend lines "   * - $name" "     - [limit_text $row]"
-        foreach corner $corners {
-            if {[dict exists $values $name $corner]} {
-                set value [dict get $values $name $corner]
-                set mark [expr {[met $row $value] ? "" : " (missed)"}]
-                lappend lines "     - [format %.4g $value]$mark"
-            } else {
-                lappend lines "     - none"
+        set settings {}
+        if {[dict exists $values $name]} {
+            foreach where [dict keys [dict get $values $name]] {
+                set corner [lindex [split $where " "] 0]
+                if {$corner ni $corners} {
+                    error "crossings: $name has a value at the unknown corner $corner"
+                }
+                set setting [string trim [string range $where [string length $corner] end]]
+                if {$setting ni $settings} {
+                    lappend settings $setting
+                }
+            }
+        }
+        if {[llength $settings] == 0} {
+            set settings [list ""]
+        }
+        foreach setting [lsort $settings] {
+            set label [expr {$setting eq "" ? $name : "$name ($setting)"}]
+            lappend lines "   * - $label" "     - [limit_text $row]"
+            foreach corner $corners {
+                set where [string trim "$corner $setting"]
+                if {[dict exists $values $name $where]} {
+                    set value [dict get $values $name $where]
+                    set mark [expr {[met $row $value] ? "" : " (missed)"}]
+                    lappend lines "     - [format %.4g $value]$mark"
+                } else {
+                    lappend lines "     - none"
+                }
             }
         }
     }

@@ -111,7 +111,7 @@ proc results::cell {row values name corner} {
         return $text
     }
     if {![dict exists $values $name $corner]} {
-        return "no figure"
+        return [settings_cell $row $values $name $corner]
     }
     set value [dict get $values $name $corner]
     set text [number $value]
@@ -119,6 +119,27 @@ proc results::cell {row values name corner} {
         append text [expr {[dict get $row stretch] ? " (stretch, missed)" : " (missed)"}]
     }
     return $text
+}
+
+# text of a row run at settings of its own (signoff's "at"), whose values
+# stand under "CORNER SETTINGS", one figure for each setting
+proc results::settings_cell {row values name corner} {
+    set parts {}
+    if {[dict exists $values $name]} {
+        foreach where [lsort [dict keys [dict get $values $name]]] {
+            if {![string match "$corner *" $where] || [string match "$corner sample *" $where]} {
+                continue
+            }
+            set value [dict get $values $name $where]
+            set setting [string range $where [string length "$corner "] end]
+            set mark [expr {[crossings::met $row $value] ? "" : ", missed"}]
+            lappend parts "[number $value] ($setting$mark)"
+        }
+    }
+    if {[llength $parts] == 0} {
+        return "no figure"
+    }
+    return [join $parts "; "]
 }
 
 # figures of one run folder, from its post or command log
