@@ -40,7 +40,7 @@ xgate_off  tail_gate enable_b  vss       vss   sg13_lv_nmos  w=0.5u l=0.13u
 * sense pair, mirror loaded
 * The mirror diode sits on the tank_p side, so sense falls when tank_n
 * leads. The 32 um mirror keeps its diode above the tail node at ss, 85 C.
-xtail      common    tail_gate vss       vss   sg13_lv_nmos  w=30u  l=0.5u  ng=6
+xtail      common    tail_gate vss       vss   sg13_lv_nmos  w=60u  l=0.5u  ng=12  ; 3 mA, so a 0.45 V tank still swings sense rail to rail at 5 GHz
 xpair_p    mirror    in_p      common    vss   sg13_lv_nmos  w=10u  l=0.13u ng=2
 xpair_n    sense     in_n      common    vss   sg13_lv_nmos  w=10u  l=0.13u ng=2
 xload_d    mirror    mirror    vddd      vddd  sg13_lv_pmos  w=32u  l=0.13u ng=8

@@ -79,12 +79,12 @@ stack $vss_x -5.85 1 4
 # Tail
 # ----------------------------------------------------------------------------
 
-set tail [mos sg13_lv_nmos 5 6 0 -9.6 l 0.5 cover 80]
-for {set i 0} {$i <= 6} {incr i} {
+set tail [mos sg13_lv_nmos 5 12 0 -9.6 l 0.5 cover 80]
+for {set i 0} {$i <= 12} {incr i} {
     set x [lindex [dict get $tail s$i] 0]
     via v2 $x [expr {$i % 2 ? -8.4 : -10.8}]
 }
-hwire metal3 -8.4 -1.76 1.76
+hwire metal3 -8.4 -4.4 4.4
 hwire metal3 -10.8 -$vss_x $vss_x
 via v3 0 -8.4
 vwire metal4 0 -5.2 -8.4 0.6
