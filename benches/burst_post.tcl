@@ -141,13 +141,14 @@ puts "ringdown_periods = [lindex [measure::worst_max $ringdowns] 0]"
 # Bank settling
 # ----------------------------------------------------------------------------
 # Bursts 4 and 7 follow a change of the bank from 0 to 63 and back. Each is
-# compared over its first eight cycles with the settled burst of eight
-# cycles at the same code (bursts 5 and 2).
+# compared over its first seven cycles with the settled burst of eight
+# cycles at the same code (bursts 5 and 2). The eighth crossing of those
+# is left out, because the shunt lands next to it and moves it.
 
 set shifts {}
 foreach changed {3 6} settled {4 1} code {63 0} {
-    set fresh [lrange [lindex $bursts $changed] 0 7]
-    set steady [lrange [lindex $bursts $settled] 0 7]
+    set fresh [lrange [lindex $bursts $changed] 0 6]
+    set steady [lrange [lindex $bursts $settled] 0 6]
     set shift [expr {100.0 * abs([measure::mean_period $steady]
         / [measure::mean_period $fresh] - 1.0)}]
     puts "settle_shift_code${code}_pct = $shift"

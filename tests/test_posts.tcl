@@ -25,14 +25,16 @@ set vddd 1.2
 # from 25 ps after that. The stop latch clock rises 30 ps after each counted
 # edge, armed rises qualifier before its edge N, and last rises setup before
 # 1.5 periods after counted edge N-2, or never when setup is empty. With
-# rise above zero the tank envelope is 1 - exp(-t / rise).
+# rise above zero the tank envelope is 1 - exp(-t / rise). With pull above
+# zero the last half cycle is that much shorter, so that the N-th rising
+# crossing comes early, as when the shunt lands next to it.
 proc plan {bursts {first 1e-9} {gap 1.5e-9}} {
     set release $first
     set plan {}
     foreach burst $bursts {
         set burst [dict merge {
             frequency 4e9  delay 30e-12  latency 160e-12  setup 100e-12
-            ring 20e-12    rise 0        qualifier 60e-12
+            ring 20e-12    rise 0        qualifier 60e-12  pull 0
         } $burst]
         set period [expr {1.0 / [dict get $burst frequency]}]
         set cycles [dict get $burst cycles]
@@ -82,6 +84,12 @@ proc burst_columns {times plan} {
             set value 0.0
         } elseif {$t <= $shunt} {
             set value [expr {0.5 * sin($omega * ($t - $start))}]
+            set half [expr {0.5 / $frequency - $pull}]
+            if {$pull > 0 && $t > $crossing && $t < $crossing + $half} {
+                set value [expr {-0.5 * sin($::pi * ($t - $crossing) / $half)}]
+            } elseif {$pull > 0 && $t >= $crossing + $half} {
+                set value [expr {0.5 * sin($omega * ($t - $start + $pull))}]
+            }
             if {$rise > 0} {
                 set value [expr {$value * (1.0 - exp(-($t - $start) / $rise))}]
             }
@@ -312,6 +320,19 @@ test burst_post-1.10 {a fast bank after the change to 0 is the worst shift} -set
     }
 } -cleanup {
     removeDirectory post_burst_settle_b
+} -result ok
+
+test burst_post-1.11 {the shunt's pull on the last crossing of a settled burst is no bank shift} -setup {
+    set directory [burst_file post_burst_settle_c $expected_cycles {
+        1 {pull 20e-12}  4 {pull 20e-12}
+    }]
+} -body {
+    check [run_post burst $directory] {
+        cycle_errors 0 0  settle_shift_code63_pct 0 0.01
+        settle_shift_code0_pct 0 0.01  settle_error_pct 0 0.01
+    }
+} -cleanup {
+    removeDirectory post_burst_settle_c
 } -result ok
 
 test burst_post-2.1 {missing and garbled vector files are refused} -setup {
