@@ -246,6 +246,12 @@ for every figure that misses its limit.
 
 .. characteristics end
 
+A burst is exact when the tank completes N cycles. The burst bench counts a
+cycle at each rising zero crossing of v(tank_p) - v(tank_n) that follows a
+dip below -2.5 mV and is confirmed above +2.5 mV (5 mV of hysteresis), from
+run rising through vddd / 2 to the next release or the end of the record,
+with the count disarmed at each release.
+
 The start-phase spread above is simulated without noise, because ngspice's
 devices are silent in a transient. The phase bench therefore also prints
 an estimate of the spread that noise adds (noise_spread_deg_estimate). A
@@ -348,9 +354,12 @@ code at the middle bias code, starting from a guess made from the code-32
 frequency, keeps the nearer code of the final bracket, walks the bias code
 from the middle to the lowest one whose antenna swing reaches 220 mV without
 taking the tank over 800 mV peak differential, and searches again if the bias
-code changed. The trim table holds, for each target, the capacitor and bias
-codes, the carrier read at div_out and from the tank, the antenna swing and
-the tank amplitude.
+code changed. The swing that the walk compares is the largest differential
+antenna swing of the free-running record from 2 ns after release to its end.
+A code whose div_out stays flat counts as having no swing, so it is never
+chosen. The trim table holds, for each target, the capacitor and bias codes,
+the carrier read at div_out and from the tank, the antenna swing and the
+tank amplitude.
 
 The trim table has one line for each target, with the columns below.
 
@@ -362,7 +371,8 @@ cap                 capacitor code chosen
 bias                bias code chosen
 pin_ghz     GHz     carrier read at div_out, times 16
 tank_ghz    GHz     carrier from the tank's differential crossings
-swing_mv    mV      largest differential antenna swing in an N = 16 burst
+swing_mv    mV      largest differential antenna swing of the free-running
+                    record from 2 ns after release
 tank_mv     mV      tank amplitude, peak differential
 check               ok, or the limit that the final check found missed
 ==========  ======  =========================================================
@@ -499,9 +509,6 @@ pending list, which CI prints. The main limits of the design are these:
 - At the slow corners the tank buffer misses counted edges at code 0, the
   prescaler takes about 300 ps from its clock to ck2, and last comes too
   late, so no burst stops on edge N there, and the trim finds div_out flat.
-- At tt and code 0 the shunt lands near the peak of the inductor current,
-  and the antenna takes about 1.2 carrier periods to fall below 10% of its
-  peak, against one.
 - The driver gives 237 mV at slow_hot for a 0.5 V tank at 4.5 GHz, short
   of the 240 mV it is designed for, because more pre-driver current would
   take the power over its limit.
