@@ -267,6 +267,17 @@ test trim-3.3 {with nothing run, the expected carrier is the design's} -setup {
     format %.3f [trim::expected_ghz 0 2]
 } -result 4.850
 
+test trim-3.5 {the record ends half a step off the step grid} -setup {
+    set saved [array get env SIGNOFF_*]
+    array set env {SIGNOFF_HEADER header.spice SIGNOFF_NETLIST netlist.spice
+        SIGNOFF_VDDD 1.08}
+} -body {
+    lsearch -inline -all [split [trim::deck_text 20 1] \n] tran*
+} -cleanup {
+    array unset env SIGNOFF_*
+    array set env $saved
+} -result {{tran 1p 13.802n 0 4p}}
+
 test trim-3.4 {a run stopped on the first rise of div_out is run again in full} -setup {
     reset_trim
     set calls {}

@@ -54,7 +54,11 @@ proc trim::deck_text {cap bias {expected_ghz {}}} {
     variable step_ps
     set bias_on [format %.3fn $bias_ns]
     set release [format %.3fn $release_ns]
-    set stop [format %.3fn [expr {$release_ns + $settle_ns + $window_ns}]]
+    # The record ends half a step off the step grid. A record of 13.8 ns,
+    # 3450 steps, stopped ngspice with a time step too small at its last
+    # point, and 1 ps either side of it ran through.
+    set stop [format %.3fn [expr {$release_ns + $settle_ns + $window_ns
+        + $step_ps * 0.5e-3}]]
     if {$expected_ghz eq ""} {
         set breakpoint {}
     } else {
