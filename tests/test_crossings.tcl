@@ -13,10 +13,17 @@ set config_text {
 [[corner]]
 name    = "ss_cold"
 process = "ss"
+vdd     = 1.08
+temp    = -20
+params  = {vddd = 1.08}
 
 [[corner]]
 name    = "ff_hot_low"
 process = "ff"
+vdd     = 1.08
+temp    = 85
+res     = "bcs"
+cap     = "bcs"
 
 [[spec]]
 name   = "range_high"
@@ -92,6 +99,39 @@ test crossings-1.4 {a value at a corner that the configuration lacks is refused}
     run_table "row,where,value,unit,netlist
 cycles,tt_warm,0.0,cycles,schematic"
 } -result {error {crossings: cycles has a value at the unknown corner tt_warm}}
+
+test crossings-1.5 {each corner's devices, supply, temperature and passives are listed} -body {
+    set text [run_table "row,where,value,unit,netlist
+cycles,ss_cold,0.0,cycles,schematic"]
+    set start [string first "* - Corner" $text]
+    string range $text $start [expr {[string first "The values" $text] - 1}]
+} -result {* - Corner
+     - Devices
+     - Supply (V)
+     - Temperature (C)
+     - Passives
+   * - ss_cold
+     - ss
+     - 1.08
+     - -20
+     - typ
+   * - ff_hot_low
+     - ff
+     - 1.08
+     - 85
+     - bcs
+
+}
+
+test crossings-2.4 {a corner without its supply is refused} -body {
+    set config [makeFile {[[corner]]
+name    = "tt_warm"
+process = "tt"
+temp    = 40
+} crossings_bad.toml]
+    catch {crossings::conditions $config} message
+    set message
+} -result {crossings: a corner without vdd in */crossings_bad.toml} -match glob
 
 test crossings-2.1 {a garbled values file is refused} -body {
     run_table "row,where,value,unit,netlist

@@ -52,6 +52,32 @@ proc crossings::corners {path} {
     return $names
 }
 
+# conditions CONFIG -> list-table lines of each corner's devices, supply,
+# temperature and passives, in the order of the file
+proc crossings::conditions {path} {
+    set channel [open $path]
+    set text [read $channel]
+    close $channel
+    set lines [list ".. list-table::" "   :header-rows: 1" "" \
+        "   * - Corner" "     - Devices" "     - Supply (V)" \
+        "     - Temperature (C)" "     - Passives"]
+    foreach block [regexp -all -inline {\[\[corner\]\][^\[]*} $text] {
+        set fields [dict create res typ]
+        foreach key {name process vdd temp res} {
+            if {[regexp -line "^$key\\s*=\\s*\"?(\[^\"\\s\]+)\"?" $block -> value]} {
+                dict set fields $key $value
+            } elseif {$key ne "res"} {
+                error "crossings: a corner without $key in $path"
+            }
+        }
+        dict with fields {
+            lappend lines "   * - $name" "     - $process" "     - $vdd" \
+                "     - $temp" "     - $res"
+        }
+    }
+    return $lines
+}
+
 # values CSV -> dict of row name -> corner -> value
 proc crossings::values {path} {
     set channel [open $path]
@@ -151,14 +177,16 @@ proc crossings::main {config csv output} {
         "=========================================" \
         "lucid-burst block benches at the crossings" \
         "=========================================" "" \
-        "Each block's shortest bench was run once at the corners below, which" \
-        "cross process, supply, temperature and passives in ways the four" \
-        "corners of the specification leave out. The drawn core is simulated" \
-        "from its extracted layout and the other blocks from their schematics." \
+        "Each block's shortest bench, the burst bench and the rows that the" \
+        "configuration names were run once at the corners below, which cross" \
+        "process, supply, temperature and passives in ways the four corners of" \
+        "the specification leave out. The drawn core is simulated from its" \
+        "extracted layout and the other blocks from their schematics." "" \
+        {*}[conditions $config] "" \
         "The values are those of the latest run of make crossings, dated" \
         "[clock format [file mtime $csv] -format {%d %B %Y} -gmt 1]. A value" \
         "marked missed fails its row, and none means that the bench gave no" \
-        "figure." ""]
+        "figure. A row run at settings of its own has a line for each setting." ""]
     lappend text {*}[table $rows $values $corners] ""
     set channel [open $output w]
     puts $channel [join $text \n]
