@@ -181,6 +181,55 @@ about 2.2 mA at 5 GHz at tt against the 1 mA planned for the whole counting
 chain, and the buffer loads tank_n with 19.5 to 23.5 fF against 14.5 to
 16.4 fF on tank_p at 2.8 GHz, which is not yet balanced.
 
+2.6 Small tanks, and typical devices at 1.08 V and 85 C (open)
+--------------------------------------------------------------
+
+Bursts at bias code 0 and bursts with typical devices at 1.08 V and 85 C
+ran long, and no bench had run either. On the burst bench with the extracted
+core, bias code 0 gave 27, 16 and 6 cycles for N = 16, 8 and 4 at code 0 at
+tt (54 cycle errors) and 109 errors at ff, 1.32 V, 85 C. Typical devices at
+1.08 V and 85 C gave 34 errors at bias code 2 and 56 at code 3, all in the
+bursts at cap 0, and 102 at code 0. At code 0 with bias code 0 the tank swings about
+0.5 V. The 1.5 mA pair, whose sense node carries about 30 fF of drawn
+wiring, then swung sense too little at 4.9 GHz for its 12/3 um inverter to
+pull the prescaler's clock low, and the TSPC lost toggles.
+
+The table lists what was tried. Attempt 1 is kept. Attempt 2 was run on the
+extracted core's netlist with the named devices scaled, without redrawing,
+and attempt 3 on a block bench of the buffer, prescaler, counter and stop
+latch driven from a sine source, with estimated wiring.
+
+==  ==========================================================  ===============================================
+#   Change                                                      Result
+==  ==========================================================  ===============================================
+1   buffer tail 1.5 to 3 mA                                     bias 0 exact at code 0 at tt and fast_cold;
+                                                                qualifier margin at tt 10 to 63 ps; 1.08 V,
+                                                                85 C still 56 errors (28, 28, 8 at code 0)
+2   1, with the clock inverter's NMOS 3 to 6 um, the TSPC's     1.08 V, 85 C unchanged (53 errors); qualifier
+    stage-1 PMOS 2.4 to 3.2 um, stage-2 NMOS 5 to 3 um, and a   margin at tt down to 2 ps
+    twice wider ck2 buffer
+3   1 and the clock and TSPC sizes of 2, with state preset      the first rise of state takes 128 ps, the TSPC
+    low, ck2 through three inverters so that the counter takes  toggles once too often and the stop comes four
+    the one-stage edge, and the latch's phase taken from state  counted edges late
+==  ==========================================================  ===============================================
+
+With attempt 1 the stop delay at fast_cold fell from about 150 to 119 ps, so
+the early margin of the window there is 16 ps (burst bench, extracted core).
+The same gain with the extra tail switched on only during the burst by
+drive_en kept the power at 2.84 mW, but needs a second tail row in the
+layout. Attempt 1 alone reads 2.97 mW against 2.88 mW (power bench, extracted
+netlist scaled).
+
+At 1.08 V and 85 C an FO4 inverter takes 96 ps, against 78 ps at tt 1.2 V.
+From counted edge N-2, the path through the clock inverter, the TSPC's
+rising state, the two-stage ck2 buffer and the counter's last register took
+about 600 ps in the extracted core, where the stop latch allows about
+370 ps at 4.85 GHz (two periods, plus the stop clock, less the latch), and
+the qualifier path through the ck2_b inverter and the three-stack latch was
+25 to 45 ps late on the block bench. The code-0 bursts there never stop.
+Both paths must come about 80 ps earlier, which the TSPC's loaded state node
+does not give. The bursts at code 63 are exact there.
+
 3. Stop
 =======
 
@@ -727,6 +776,16 @@ With the 4 ps step limit the last step of a trim point could be a few fs
 long, and with 12 digits its time printed equal to the one before while the
 values differed, so the vector reader refused the record and two targets at
 tt went untrimmed. The trim's points now print 15 digits.
+
+7.12 Trim point stopped at its last time step
+---------------------------------------------
+
+With typical devices at 1.08 V and 85 C, the trim point at cap 21 and bias
+code 0 ran its whole 13.8 ns record with div_out flat, and ngspice stopped
+at the record's last point with a time step too small, so the trim ended
+there with no figure (make crossings). The record is 3450 steps of the 4 ps
+limit, and the same deck ending 1 ps earlier or later ran through. The trim's
+records now end half a step off the step grid.
 
 8. Layout
 =========

@@ -186,8 +186,9 @@ The findings of the review of the falling-crossing stop follow.
 4. Cases from the second reading
 ================================
 
-The cases below came from a second reading of the plan and were checked by
-simulation where a block allowed it.
+The cases below came from a second reading of the plan, and the last from
+runs at the corner crossings. Each was checked by simulation where a block
+allowed it.
 
 .. list-table::
    :header-rows: 1
@@ -228,3 +229,9 @@ simulation where a block allowed it.
      - Held. t80 now takes its final amplitude from a free-running record of
        22 ns at the same corner and codes.
      - ``startup`` row; tcltest cases of the start-up script.
+   * - C-5
+     - No bench ran bursts at bias code 0 or with typical devices at 1.08 V
+       and 85 C, where they ran long.
+     - Open. A 3 mA buffer tail mends bias code 0 at code 0. Typical
+       1.08 V, 85 C still misses (design notes 2.6).
+     - ``cycles_bias`` row; crossing rows.
