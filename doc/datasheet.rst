@@ -67,7 +67,8 @@ free_run         input      digital   0 to vddd       test mode: no stop, the co
 cap[5:0]         input      digital   0 to vddd       capacitor code, 0 is the highest
                                                       frequency
 ibias[1:0]       input      digital   0 to vddd       VCO tail code (1.1, 1.65, 2.2,
-                                                      2.7 mA at tt)
+                                                      2.7 mA at tt); code 0 not near
+                                                      cap 63 (section 13)
 n_code[2:0]      input      digital   0 to vddd       N = 2 (n_code + 1), legal 1 to 7
 done             output     digital   0 to vddd       terminal count reached, cleared
                                                       when run falls
@@ -275,18 +276,18 @@ and a second one-shot started by the shunt gate pulls tank_n down through a
 every corner, so every burst starts with the same positive lobe. A MIM from
 the kick gate to tank_p cancels the gate's coupling into tank_n.
 
-The tank buffer, a mirror-loaded pair with a built-in offset of about 75 mV
-at the tank, raises its clocks at each falling differential crossing (the
-counted edge). The prescaler's state is preset high while run is low, so
-ck2 rises on counted edges 2, 4 and so on. The counter is preloaded with
-n_code, counts ck2 down and registers a count of one into last on the ck2
-edge of counted edge N-2. The stop latch samples last and ck2_b while its
-clock is low, and the sampled level gates the clock. On counted edge N the
-gated clock drives one 32 um device on the shunt gate, so the shunt
-conducts between the N-th rising crossing and the trough after it. The same
-pulse sets a fire latch, which holds the stop until run falls, drops the VCO
-tail, the buffer and the pre-driver, and raises done. The sequencer
-synchronises done and powers the macro down.
+The tank buffer, a mirror-loaded pair at 3 mA with a built-in offset of
+about 75 mV at the tank, raises its clocks at each falling differential
+crossing (the counted edge). The prescaler's state is preset high while run
+is low, so ck2 rises on counted edges 2, 4 and so on. The counter is
+preloaded with n_code, counts ck2 down and registers a count of one into
+last on the ck2 edge of counted edge N-2. The stop latch samples last and
+ck2_b while its clock is low, and the sampled level gates the clock. On
+counted edge N the gated clock drives one 32 um device on the shunt gate, so
+the shunt conducts between the N-th rising crossing and the trough after it.
+The same pulse sets a fire latch, which holds the stop until run falls,
+drops the VCO tail, the buffer and the pre-driver, and raises done. The
+sequencer synchronises done and powers the macro down.
 
 The driver's output pair switches a tail of about 19 mA at tt, taken from
 the same reference, into 50 ohm rppd loads in parallel with the antenna. A
@@ -509,6 +510,19 @@ pending list, which CI prints. The main limits of the design are these:
 - At the slow corners the tank buffer misses counted edges at code 0, the
   prescaler takes about 300 ps from its clock to ck2, and last comes too
   late, so no burst stops on edge N there, and the trim finds div_out flat.
+  The same holds with ss devices at 1.08 V and the passives crossed.
+- With typical devices at 1.08 V, at both -20 C and 85 C, the bursts at
+  code 0 never stop, at every bias code, because last and the stop
+  qualifier reach the stop latch too late. The bursts at code 63 are exact
+  there. With ff devices at 1.08 V and 85 C, the code-0 bursts at bias
+  code 0 run long, and those at codes 2 and 3 are exact. Every crossing at
+  1.32 V is exact (lucid-burst block benches at the crossings, make
+  crossings).
+- Bias code 0 is not to be used at the capacitor codes near 63. The tank
+  there swings 0.15 to 0.3 V, the antenna swing stays under the trim's
+  220 mV goal at every corner and crossing, and at most of them the bursts
+  of N = 16 and 8 run 18 cycles. The trim never chooses a code whose swing
+  misses its goal.
 - The driver gives 237 mV at slow_hot for a 0.5 V tank at 4.5 GHz, short
   of the 240 mV it is designed for, because more pre-driver current would
   take the power over its limit.

@@ -94,7 +94,7 @@ Longer records and the documents' curves are make targets outside CI, and each w
 | `make record-mismatch` | burst bench at tt with 100 mismatch samples, table in `doc/records_mismatch.rst` |
 | `make record-trim` | production trim at the four corners, extracted core, table in `doc/records_trim.rst` |
 | `make record-spectrum` | spectrum of a 10 MP/s pulse train over 20 us from the model, in `doc/records_spectrum.rst` |
-| `make crossings` | each block's shortest bench at the corner crossings, `doc/crossings.rst` |
+| `make crossings` | each block's shortest bench and the burst bench at bias codes 0, 2 and 3 at eleven corner crossings, and the trim at tt, 1.08 V, 85 C, `doc/crossings.rst` |
 | `make results` | the results table above and the datasheet's characteristics, from the latest `signoff run` |
 | `make datasheet-plots` | the datasheet's curves in `doc/plots/`, from the latest `signoff run` |
 
