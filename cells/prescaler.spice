@@ -7,7 +7,7 @@
 * ----------------------------------------------------------------------------
 * TSPC core
 * ----------------------------------------------------------------------------
-* clk is the tank buffer's 12u/3u inverter. Its high phase is about 40% of
+* clk is the tank buffer's 12u/4.5u inverter. Its high phase is about 40% of
 * the period with a small tank and 55% with a large one, so each phase must
 * finish its work in well under half a period at 5.5 GHz. The four clocked
 * gates total 13.4 um.
@@ -42,7 +42,7 @@ xpreset  state     run       vddd   vddd  sg13_lv_pmos w=0.5u  l=0.13u  ; holds 
 xob_p    ck2_b     state     vddd   vddd  sg13_lv_pmos w=2.4u  l=0.13u  ; stop latch input and 3 fF of wire
 xob_n    ck2_b     state     vss    vss   sg13_lv_nmos w=1.2u  l=0.13u  ; balanced edges with xob_p
 xoa_p    ck2_mid   state     vddd   vddd  sg13_lv_pmos w=1.2u  l=0.13u  ; fan-out 3, ck2 runs at half the clock rate
-xoa_n    ck2_mid   state     vss    vss   sg13_lv_nmos w=0.6u  l=0.13u  ; balanced edges with xoa_p
+xoa_n    ck2_mid   state     vss    vss   sg13_lv_nmos w=1.2u  l=0.13u  ; state rising is the edge that times ck2 and last
 xo2_p    ck2       ck2_mid   vddd   vddd  sg13_lv_pmos w=4u    l=0.13u  ; about 26 fF of counter clock input
 xo2_n    ck2       ck2_mid   vss    vss   sg13_lv_nmos w=2u    l=0.13u  ; balanced edges with xo2_p
 .ends prescaler

@@ -55,5 +55,5 @@ xrest      sense     enable    vddd      vddd  sg13_lv_pmos  w=1u   l=0.13u
 xstop_p    clk_stop  sense     vddd      vddd  sg13_lv_pmos  w=16u  l=0.13u ng=4
 xstop_n    clk_stop  sense     vss       vss   sg13_lv_nmos  w=4u   l=0.13u
 xpre_p     clk_pre   sense     vddd      vddd  sg13_lv_pmos  w=12u  l=0.13u ng=2
-xpre_n     clk_pre   sense     vss       vss   sg13_lv_nmos  w=3u   l=0.13u
+xpre_n     clk_pre   sense     vss       vss   sg13_lv_nmos  w=4.5u l=0.13u  ; ends the clock pulse early enough for stage 1 to rise before the next edge
 .ends tank_buffer

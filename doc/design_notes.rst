@@ -213,12 +213,25 @@ latch driven from a sine source, with estimated wiring.
     the one-stage edge, and the latch's phase taken from state  counted edges late
 ==  ==========================================================  ===============================================
 
+The tail alone shortened the margin of last at tt: its 100-sample mismatch
+record (make record-mismatch, extracted core) found 13 samples with wrong
+bursts at code 0, against 3 before, with last reaching the stop latch up to
+370 ps late, two of them among the ten samples of the sign-off run. The
+kept design
+therefore also widens the clock inverter's NMOS from 3 to 4.5 um, which ends
+each clock pulse sooner, and the NMOS of the first ck2 buffer stage from 0.6
+to 1.2 um, so that ck2 follows the rise of state sooner. At tt, code 0, last
+then reaches the stop latch 16 to 27 ps ahead of its edge at bias code 2 and
+3 to 11 ps ahead at bias code 0 (burst bench, extracted core, 22 December).
+The mismatch record then finds two samples with a code-0 burst one cycle
+long and the stop inside its window in all 100 (notes 3.12).
+
 With attempt 1 the stop delay at fast_cold fell from about 150 to 119 ps, so
-the early margin of the window there is 16 ps (burst bench, extracted core).
-The same gain with the extra tail switched on only during the burst by
-drive_en kept the power at 2.84 mW, but needs a second tail row in the
-layout. Attempt 1 alone reads 2.97 mW against 2.88 mW (power bench, extracted
-netlist scaled).
+the early margin of the window there is 16.7 ps (burst bench, extracted
+core). The same gain with the extra tail switched on only during the burst
+by drive_en would keep the power near 2.84 mW, but needs a second tail row
+in the layout. The kept design reads 2.95 mW against 2.88 mW before (power
+bench, extracted core).
 
 At 1.08 V and 85 C an FO4 inverter takes 96 ps, against 78 ps at tt 1.2 V.
 From counted edge N-2, the path through the clock inverter, the TSPC's
@@ -226,9 +239,14 @@ rising state, the two-stage ck2 buffer and the counter's last register took
 about 600 ps in the extracted core, where the stop latch allows about
 370 ps at 4.85 GHz (two periods, plus the stop clock, less the latch), and
 the qualifier path through the ck2_b inverter and the three-stack latch was
-25 to 45 ps late on the block bench. The code-0 bursts there never stop.
-Both paths must come about 80 ps earlier, which the TSPC's loaded state node
-does not give. The bursts at code 63 are exact there.
+25 to 45 ps late on the block bench. Both paths must come about 80 ps
+earlier, which the TSPC's loaded state node does not give. With the kept
+design the code-0 bursts at 85 C and bias code 2 run 28, 14 and 5 cycles
+for N = 16, 8 and 4 (39 cycle errors), at -20 C none stops before run
+falls, and the bursts at code 63 are exact. The trim at 85 C trims 3.5 and
+4.0 GHz to within 0.22% but finds div_out flat at cap 6, with a 0.72 V
+tank, so 4.5 GHz is not trimmed there (make crossings, extracted core,
+22 December).
 
 3. Stop
 =======
@@ -410,23 +428,23 @@ extracted core), against the 3.18 mW read on the long bursts. A 6 ps earlier ``r
 had moved the long bursts by a further two cycles, which is how the fault
 showed up.
 
-3.12 Stop failures in 3 of 100 mismatch samples (open)
+3.12 Stop failures in 2 of 100 mismatch samples (open)
 -----------------------------------------------------
 
-The 100-sample mismatch record of the burst bench at tt (make
-record-mismatch, extracted core) found wrong bursts at code 0 in three
-samples, which the ten samples of the sign-off run had not met. In samples
-16 and 26 last reached the stop latch about 230 ps after its clock edge of
-counted edge N-1, against -10 to -40 ps in the other samples, so the latch
-armed one counted edge late and every code-0 burst ran one cycle long (17,
-9 and 5 cycles, stop delay 397 ps). In sample 55 the stop came on time
-(187 ps) but one N = 16 burst at code 0 still ran 17 cycles, and in samples
-18, 20 and 49 the late margin of the stop window was -0.7 to -1.1 ps with
-the right count. Both failures come from the thin timing at code 0 of
-notes 3.7 and 3.9, where the nominal late margin is 14 ps. The arming path
-(prescaler clock to ck2 to last) and the stop delay need more margin at
-code 0, which the slow-corner work on the buffer and the prescaler will
-also give.
+The first 100-sample mismatch record of the burst bench at tt (make
+record-mismatch, extracted core, 21 December) found wrong bursts at code 0
+in three samples and the stop just late in its window in five more, which
+the ten samples of the sign-off run had not met. In two of them last
+reached the stop latch about 230 ps after its clock edge of counted edge
+N-1, so the latch armed one counted edge late. The faster clock inverter
+and ck2 buffer of notes 2.6 gave last 16 to 27 ps of margin at code 0, and
+the record of 22 December finds the stop inside its window in all 100
+samples (late margin 22.6 to 42.3 ps, early margin 64.7 to 76.3 ps). Two
+samples still send a code-0 burst one cycle long: sample 32 at N = 8 and 4,
+and sample 74 at N = 4. There last rises after counted edge N-1 instead of
+N-2, and the stop follows it on time, so the counter reaches its last state
+one counted edge late. The record saves no prescaler or counter node, so
+the edge that the counter misses is not found yet.
 
 4. Counter
 ==========

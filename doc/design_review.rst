@@ -232,6 +232,7 @@ allowed it.
    * - C-5
      - No bench ran bursts at bias code 0 or with typical devices at 1.08 V
        and 85 C, where they ran long.
-     - Open. A 3 mA buffer tail mends bias code 0 at code 0. Typical
-       1.08 V, 85 C still misses (design notes 2.6).
+     - Open. A 3 mA buffer tail and a faster clock inverter and ck2
+       buffer mend bias code 0 at code 0. Typical 1.08 V, 85 C still
+       misses (design notes 2.6).
      - ``cycles_bias`` row; crossing rows.

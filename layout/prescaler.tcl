@@ -25,7 +25,7 @@ set columns {
     {4   vddd   state     stage2   2   vss    s3_mid  stage2}
     {0.5 vddd   state     run      4   s3_mid state   clk}
     {2.4 vddd   ck2_b     state    1.2 vss    ck2_b   state}
-    {1.2 vddd   ck2_mid   state    0.6 vss    ck2_mid state}
+    {1.2 vddd   ck2_mid   state    1.2 vss    ck2_mid state}
     {4   vddd   ck2       ck2_mid  2   vss    ck2     ck2_mid}
 }
 set bars {s1_mid s2_mid s3_mid}

@@ -223,7 +223,7 @@ set columns {
     {-3.45 {4 vddd clk_stop sense}       {0.5 vss tail_gate enable_b}}
     {-1.15 {1 tail_gate nbias enable_b}  {1 tail_gate nbias enable}}
     {1.15  {4 vddd clk_stop sense}       {4 vss clk_stop sense}}
-    {3.45  {4 vddd clk_stop sense}       {3 vss clk_pre sense}}
+    {3.45  {4 vddd clk_stop sense}       {4.5 vss clk_pre sense}}
     {5.75  {4 vddd clk_stop sense}       {1 div_foot vss enable}}
     {8.05  {4 vddd clk_pre sense}        {}}
     {10.35 {4 vddd clk_pre sense}        {}}
