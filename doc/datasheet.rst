@@ -512,12 +512,16 @@ pending list, which CI prints. The main limits of the design are these:
   late, so no burst stops on edge N there, and the trim finds div_out flat.
   The same holds with ss devices at 1.08 V and the passives crossed.
 - With typical devices at 1.08 V, at both -20 C and 85 C, the bursts at
-  code 0 never stop, at every bias code, because last and the stop
-  qualifier reach the stop latch too late. The bursts at code 63 are exact
-  there. With ff devices at 1.08 V and 85 C, the code-0 bursts at bias
-  code 0 run long, and those at codes 2 and 3 are exact. Every crossing at
-  1.32 V is exact (lucid-burst block benches at the crossings, make
-  crossings).
+  code 0 run long at every bias code, because last and the stop qualifier
+  reach the stop latch too late: at 85 C and bias code 2 the N = 16, 8 and
+  4 bursts run 28, 14 and 5 cycles, and at -20 C none stops before run
+  falls. The bursts at code 63 are exact there. At 85 C the trim cannot
+  trim 4.5 GHz, because div_out is flat at cap 6 with a 0.72 V tank; it
+  trims 3.5 and 4.0 GHz to within 0.22%. With ff devices at 1.08 V and
+  85 C, the code-0 bursts at bias code 0 run long, and those at codes 2
+  and 3 are exact. At every crossing of 1.32 V the bursts are exact at
+  bias codes 2 and 3, and at bias code 0 at code 0 (lucid-burst block
+  benches at the crossings, make crossings).
 - Bias code 0 is not to be used at the capacitor codes near 63. The tank
   there swings 0.15 to 0.3 V, the antenna swing stays under the trim's
   220 mV goal at every corner and crossing, and at most of them the bursts
@@ -528,10 +532,10 @@ pending list, which CI prints. The main limits of the design are these:
   take the power over its limit.
 - At fast_cold the trim picks bias code 0 for 4.5 GHz, where div_out
   misreads the small tank, so the trim error there is 1.18%.
-- At tt and code 0 the stop has little timing margin. In the 100-sample
-  mismatch record three samples sent wrong bursts at code 0 and five
-  stopped just late in the window, while the ten samples of the sign-off
-  run were all exact.
+- In the 100-sample mismatch record at tt, two samples sent a burst one
+  cycle long at code 0 (N = 8 and 4), because last rose one counted edge
+  late; the stop came inside its window in every sample (make
+  record-mismatch).
 - The start-phase spread is simulated without noise, because ngspice's
   devices are silent in a transient. Its noise part is an estimate from a
   .noise run of the shunted tank (phase bench, noise_spread_deg_estimate),
